@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* fixture.spice    photodiode, reference, supplies and load around the macro
+* ---------------------------------------------------------------------------
+
+* supplies through their package and grid resistance
+VCC    VCCS 0 {vdd}
+RVCC   VCCS VCC 0.1
+VDDL   VDDLS 0 {vdd_logic}
+RVDDL  VDDLS VDDL 0.5
+
+* photodiode: 0.4 A/W, 150 fF junction, 50 ohm series, cathode at VCC;
+* IPH is the photocurrent, set by each bench through its parameters
+CPD    PDJ VCC 150f
+RPD    PDJ IN 50
+
+* tester reference, 100 uA with 1 Mohm and 2 pF of source impedance
+IREFS  0 IREF 100u
+RREFS  IREF 0 1meg
+CREFS  IREF 0 2p
+
+* 100 ohm differential receiver with its pad capacitance
+RLOAD  OUTP OUTN 100
+CLP    OUTP 0 50f
+CLN    OUTN 0 50f
+
+* the macro
+XDUT   IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 SWAP STROBE COMP VCC VDDL 0  deserfront

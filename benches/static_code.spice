@@ -1,0 +1,16 @@
+* ---------------------------------------------------------------------------
+* static_code.spice    trim code 32 and idle comparator controls
+* ---------------------------------------------------------------------------
+
+* bits through 1 kohm, as from an idle controller output
+RD5    D5 VDDL 1k
+RD4    D4 0 1k
+RD3    D3 0 1k
+RD2    D2 0 1k
+RD1    D1 0 1k
+RD0    D0 0 1k
+RSWAP  SWAP 0 1k
+RSTRB  STROBE 0 1k
+
+* controller input pin on the comparator output
+CCOMP  COMP 0 5f

@@ -1,0 +1,41 @@
+* ---------------------------------------------------------------------------
+* cml_driver.spice    back-terminated CML output stage with input zero
+* ---------------------------------------------------------------------------
+
+.subckt cml_driver FP FN OUTP OUTN VBT VCC GND
+
+* four Nx=4 instances a side at 1.5 mA, each near 1.8 mW, so the thermal
+* tail stays small; Nx=4 holds re' near 6 ohm for D = 2 at A4 = 2;
+* FP drives the OUTN collector so OUTP rises with light
+XQDP1  OUTN FP EDP GND  npn13G2 Nx=4
+XQDP2  OUTN FP EDP GND  npn13G2 Nx=4
+XQDP3  OUTN FP EDP GND  npn13G2 Nx=4
+XQDP4  OUTN FP EDP GND  npn13G2 Nx=4
+XQDN1  OUTP FN EDN GND  npn13G2 Nx=4
+XQDN2  OUTP FN EDN GND  npn13G2 Nx=4
+XQDN3  OUTP FN EDN GND  npn13G2 Nx=4
+XQDN4  OUTP FN EDN GND  npn13G2 Nx=4
+
+* back-termination 50 ohm a side and 37.5 ohm common-mode drop, all rppd, so
+* the output common mode sits 0.75 V under VCC at every resistor corner
+XRBP   VCM OUTP GND  rppd w=20u l=3.6u b=0
+XRBN   VCM OUTN GND  rppd w=20u l=3.6u b=0
+XRCM   VCC VCM  GND  rppd w=40u l=5.6u b=0
+
+* RE || CE on rppd and cmim: 12 ohm for A4 = 2 with D = 2; 1.6 pF puts the
+* zero near 8 GHz, under the input pole, for 0.4 dB of peaking at slow_hot
+XRE    EDP EDN GND  rppd w=20u l=0.67u b=0
+XCE    EDP EDN  cap_cmim w=33u l=33u
+
+* split tails, 6 mA each, undegenerated and wide for 0.25 V headroom at
+* slow_cold
+XMTP   EDP VBT GND GND  sg13_lv_nmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=480u
+XMTN   EDN VBT GND GND  sg13_lv_nmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=480u
+
+* wire loads, estimated
+XCWOP  OUTP GND  cparasitic c=20f
+XCWON  OUTN GND  cparasitic c=20f
+XCWEP  EDP  GND  cparasitic c=10f
+XCWEN  EDN  GND  cparasitic c=10f
+
+.ends cml_driver

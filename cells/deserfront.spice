@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* deserfront.spice    receiver front end top level
+* ---------------------------------------------------------------------------
+
+.subckt deserfront IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 SWAP STROBE COMP
++ VCC VDDL GND
+
+* signal path
+XCORE  IN EN AP AN VBCB VBN VCC GND  tia_core
+XEF    AP AN FP FN VBN VCC GND  followers
+XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
+
+* bias
+XBIAS  IREF VBN VBT VBCB IBDAC IBCMP VCC GND  bias
+
+* offset trim
+XDAC   IN EN D5 D4 D3 D2 D1 D0 IBDAC VCC VDDL GND  trim_dac
+XCMP   OUTP OUTN SWAP STROBE COMP IBCMP VCC VDDL GND  comparator
+
+* wire loads between blocks, estimated
+XCWAP  AP   GND  cparasitic c=15f
+XCWAN  AN   GND  cparasitic c=15f
+XCWFP  FP   GND  cparasitic c=15f
+XCWFN  FN   GND  cparasitic c=15f
+XCWEN  EN   GND  cparasitic c=10f
+XCWOP  OUTP GND  cparasitic c=30f
+XCWON  OUTN GND  cparasitic c=30f
+
+.ends deserfront

@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* followers.spice    emitter followers between gain pair and CML
+* ---------------------------------------------------------------------------
+
+.subckt followers AP AN FP FN VBN VCC GND
+
+* two Nx=1 instances a side at 0.75 mA each, separate so that their
+* Vbe draws average; each dissipates about 0.8 mW
+XQFP1  VCC AP FP GND  npn13G2 Nx=1
+XQFP2  VCC AP FP GND  npn13G2 Nx=1
+XQFN1  VCC AN FN GND  npn13G2 Nx=1
+XQFN2  VCC AN FN GND  npn13G2 Nx=1
+
+* sinks, 1.5 mA each with 0.2 V degeneration; 0.3 V of series rsil keeps
+* the lv drain under 1.2 V at fast_cold and hides its capacitance
+XMFP   DP VBN RFP GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
+XMFN   DN VBN RFN GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
+XRFP   RFP GND GND  rppd w=4u l=2u b=0
+XRFN   RFN GND GND  rppd w=4u l=2u b=0
+XRSP   FP DP GND  rsil w=3u l=86u b=0
+XRSN   FN DN GND  rsil w=3u l=86u b=0
+
+* wire loads, estimated
+XCWFP  FP GND  cparasitic c=8f
+XCWFN  FN GND  cparasitic c=8f
+
+.ends followers
