@@ -4,22 +4,24 @@
 
 * supplies through their package and grid resistance
 VCC    VCCS 0 {vdd}
-RVCC   VCCS VCC 0.1
+RVCC   VCCS VCC 0.1 noisy=0
 VDDL   VDDLS 0 {vdd_logic}
-RVDDL  VDDLS VDDL 0.5
+RVDDL  VDDLS VDDL 0.5 noisy=0
 
 * photodiode: 0.4 A/W, 150 fF junction, 50 ohm series, cathode at VCC;
-* IPH is the photocurrent, set by each bench through its parameters
+* each bench adds its photocurrent IPH from VCC into PDJ. The model is
+* noiseless, and so are the tester's reference and the receiver's load,
+* so that .noise sees the macro alone
 CPD    PDJ VCC 150f
-RPD    PDJ IN 50
+RPD    PDJ IN 50 noisy=0
 
 * tester reference, 100 uA with 1 Mohm and 2 pF of source impedance
 IREFS  0 IREF 100u
-RREFS  IREF 0 1meg
+RREFS  IREF 0 1meg noisy=0
 CREFS  IREF 0 2p
 
 * 100 ohm differential receiver with its pad capacitance
-RLOAD  OUTP OUTN 100
+RLOAD  OUTP OUTN 100 noisy=0
 CLP    OUTP 0 50f
 CLN    OUTN 0 50f
 

@@ -3,14 +3,14 @@
 * ---------------------------------------------------------------------------
 
 * bits through 1 kohm, as from an idle controller output
-RD5    D5 VDDL 1k
-RD4    D4 0 1k
-RD3    D3 0 1k
-RD2    D2 0 1k
-RD1    D1 0 1k
-RD0    D0 0 1k
-RSWAP  SWAP 0 1k
-RSTRB  STROBE 0 1k
+RD5    D5 VDDL 1k noisy=0
+RD4    D4 0 1k noisy=0
+RD3    D3 0 1k noisy=0
+RD2    D2 0 1k noisy=0
+RD1    D1 0 1k noisy=0
+RD0    D0 0 1k noisy=0
+RSWAP  SWAP 0 1k noisy=0
+RSTRB  STROBE 0 1k noisy=0
 
 * controller input pin on the comparator output
 CCOMP  COMP 0 5f

@@ -6,21 +6,22 @@
 
 * four Nx=4 instances a side at 1.5 mA, each near 1.8 mW, so the thermal
 * tail stays small; Nx=4 holds re' near 6 ohm for D = 2 at A4 = 2;
-* FP drives the OUTN collector so OUTP rises with light
-XQDP1  OUTN FP EDP GND  npn13G2 Nx=4
-XQDP2  OUTN FP EDP GND  npn13G2 Nx=4
-XQDP3  OUTN FP EDP GND  npn13G2 Nx=4
-XQDP4  OUTN FP EDP GND  npn13G2 Nx=4
-XQDN1  OUTP FN EDN GND  npn13G2 Nx=4
-XQDN2  OUTP FN EDN GND  npn13G2 Nx=4
-XQDN3  OUTP FN EDN GND  npn13G2 Nx=4
-XQDN4  OUTP FN EDN GND  npn13G2 Nx=4
+* light lowers FP, so OUTP rises with light
+XQDP1  OUTP FP EDP GND  npn13G2 Nx=4
+XQDP2  OUTP FP EDP GND  npn13G2 Nx=4
+XQDP3  OUTP FP EDP GND  npn13G2 Nx=4
+XQDP4  OUTP FP EDP GND  npn13G2 Nx=4
+XQDN1  OUTN FN EDN GND  npn13G2 Nx=4
+XQDN2  OUTN FN EDN GND  npn13G2 Nx=4
+XQDN3  OUTN FN EDN GND  npn13G2 Nx=4
+XQDN4  OUTN FN EDN GND  npn13G2 Nx=4
 
-* back-termination 50 ohm a side and 37.5 ohm common-mode drop, all rppd, so
-* the output common mode sits 0.75 V under VCC at every resistor corner
+* back-termination 50 ohm a side and 45 ohm common-mode drop, all rppd, so
+* the output common mode sits 0.85 V under VCC at every resistor corner and
+* the CML VCE stays under 1.4 V at 2.625 V, 100 uA and -40 C
 XRBP   VCM OUTP GND  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN GND  rppd w=20u l=3.6u b=0
-XRCM   VCC VCM  GND  rppd w=40u l=5.6u b=0
+XRCM   VCC VCM  GND  rppd w=40u l=6.8u b=0
 
 * RE || CE on rppd and cmim: 12 ohm for A4 = 2 with D = 2; 1.6 pF puts the
 * zero near 8 GHz, under the input pole, for 0.4 dB of peaking at slow_hot

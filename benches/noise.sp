@@ -1,0 +1,20 @@
+* ---------------------------------------------------------------------------
+* noise.sp    output noise and transimpedance for the input noise
+* ---------------------------------------------------------------------------
+
+.param vdd=2.5 vdd_logic=1.2
+.include ../cells/deserfront.spice
+.include fixture.spice
+.include static_code.spice
+
+IPH    VCC PDJ dc 0 ac 1
+
+.control
+ac lin 1 100meg 100meg
+let zt = mag(v(outp) - v(outn))
+wrdata zt.txt zt
+noise v(outp, outn) IPH dec 40 1meg 10g
+setplot noise1
+wrdata onoise.txt onoise_spectrum
+.endc
+.end
