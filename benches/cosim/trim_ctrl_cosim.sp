@@ -1,0 +1,74 @@
+trim_ctrl d_cosim smoke test
+* ---------------------------------------------------------------------------
+* trim_ctrl_cosim.sp    trim controller RTL in ngspice through d_cosim
+* ---------------------------------------------------------------------------
+
+.param vddl       = 1.2
+.param comp_level = 1.2
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+
+* Clock rising edges at 5 ns + n * 10 ns
+Vclk   clk        0  pulse(0 {vddl} 5n 50p 50p 4.95n 10n)
+Vrst   rst_n      0  pwl(0 0 22n 0 22.05n {vddl})
+Vstart trim_start 0  pwl(0 0 41n 0 41.05n {vddl})
+Vcomp  comp       0  dc {comp_level}
+
+* trim_start stays high to the end, as a tester that waits for trim_done
+* holds it, so exactly one search must run.
+
+* ---------------------------------------------------------------------------
+* Controller
+* ---------------------------------------------------------------------------
+
+* Thresholds are equal because a band between them yields unknown, and
+* Icarus treats 0 to x and x to 1 as two rising clock edges.
+Ain  [clk rst_n trim_start comp] [clk_d rst_n_d trim_start_d comp_d] to_logic
+.model to_logic adc_bridge(in_low={vddl/2} in_high={vddl/2}
++                          rise_delay=50p fall_delay=50p)
+
+* d_cosim takes one input and one output vector, each in Verilog port
+* order with buses MSB first.
+Actrl [clk_d rst_n_d trim_start_d comp_d]
++     [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d trim_done_d
++      code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
+.model trim_ctrl d_cosim(simulation="ivlng" sim_args=["build/cosim/trim_ctrl.vvp"]
++                        delay=50p)
+
+Aout [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d trim_done_d
++     code5_d code4_d code3_d code2_d code1_d code0_d]
++    [dac5 dac4 dac3 dac2 dac1 dac0 swap strobe trim_done
++     code5 code4 code3 code2 code1 code0] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2}
++                           t_rise=50p t_fall=50p)
+
+* Codes as voltages for the measurements (1 V per LSB)
+Bdac  dac_value  0 v = (32*v(dac5) + 16*v(dac4) + 8*v(dac3) + 4*v(dac2)
++                      + 2*v(dac1) + v(dac0)) / {vddl}
+Bcode code_value 0 v = (32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2)
++                      + 2*v(code1) + v(code0)) / {vddl}
+
+.control
+set num_threads=1
+save clk rst_n trim_start dac4 dac_value code_value swap strobe trim_done
+tran 10p 400n
+
+* Start edge at 45 ns, first decision at 65 ns, done 24 clocks after start
+meas tran dac_reset        find v(dac_value)  at=20n
+meas tran dac_first_change when v(dac4)=0.6 rise=1
+meas tran dac_pass1_end    find v(dac_value)  at=160n
+meas tran swap_pass2       find v(swap)       at=200n
+meas tran dac_pass2_end    find v(dac_value)  at=280n
+meas tran strobe_first     when v(strobe)=0.6 rise=1
+meas tran strobe_last      when v(strobe)=0.6 rise=12
+meas tran strobe_high      avg  v(strobe)     from=300n to=400n
+meas tran done_time        when v(trim_done)=0.6 rise=1
+meas tran code_final       find v(code_value) at=395n
+meas tran dac_final        find v(dac_value)  at=395n
+meas tran swap_final       find v(swap)       at=395n
+meas tran done_final       find v(trim_done)  at=395n
+.endc
+
+.end

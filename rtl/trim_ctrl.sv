@@ -1,0 +1,114 @@
+// ---------------------------------------------------------------------------
+// trim_ctrl.sv    two-pass successive-approximation offset trim controller
+// ---------------------------------------------------------------------------
+
+// d_cosim loads this module into Icarus, which needs a timescale.
+`timescale 1ns / 1ps
+
+module trim_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trim_start,
+    input  logic       comp,
+    output logic [5:0] dac,
+    output logic       swap,
+    output logic       strobe,
+    output logic       trim_done,
+    output logic [5:0] code
+);
+
+    localparam logic [5:0] MID_CODE = 6'd32;
+    localparam logic [2:0] LSB_BIT  = 3'd0;
+    localparam logic [2:0] MSB_BIT  = 3'd5;
+
+    // State
+    logic       start_sampled;
+    logic       busy;
+    logic       strobe_cycle;
+    logic [2:0] bit_index;
+    logic [5:0] first_code;
+
+    // Decision logic
+    logic       start_edge;
+    logic [5:0] bit_mask;
+    logic       keep;
+    logic [5:0] decided;
+    logic [6:0] code_sum;
+    logic [5:0] mean_code;
+
+    // In the second pass the comparator inputs are exchanged, so comp = 0
+    // means the output offset is still positive.
+    always_comb begin
+        start_edge = trim_start & ~start_sampled;
+        bit_mask   = 6'd1 << bit_index;
+        keep       = comp ^ swap;
+        decided    = keep ? dac : (dac & ~bit_mask);
+        code_sum   = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+    end
+
+    assign mean_code = code_sum[6:1];
+
+    // Search sequencer
+    // Each trial is held for two clocks. The first lets the DAC settle, and
+    // comp is taken at the end of the second, after the strobe half cycle.
+    // start_sampled resets to 1, so a trim_start held high through the reset
+    // starts no search until it has been seen low.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_sampled <= 1'b1;
+            busy          <= 1'b0;
+            strobe_cycle  <= 1'b0;
+            bit_index     <= MSB_BIT;
+            first_code    <= MID_CODE;
+            dac           <= MID_CODE;
+            swap          <= 1'b0;
+            trim_done     <= 1'b0;
+            code          <= MID_CODE;
+        end else begin
+            start_sampled <= trim_start;
+
+            if (!busy) begin
+                if (start_edge) begin
+                    busy         <= 1'b1;
+                    strobe_cycle <= 1'b0;
+                    bit_index    <= MSB_BIT;
+                    dac          <= MID_CODE;
+                    swap         <= 1'b0;
+                    trim_done    <= 1'b0;
+                end
+            end else begin
+                strobe_cycle <= ~strobe_cycle;
+
+                if (strobe_cycle) begin
+                    if (bit_index != LSB_BIT) begin
+                        bit_index <= bit_index - 3'd1;
+                        dac       <= decided | (bit_mask >> 1);
+                    end else if (!swap) begin
+                        first_code <= decided;
+                        bit_index  <= MSB_BIT;
+                        dac        <= MID_CODE;
+                        swap       <= 1'b1;
+                    end else begin
+                        busy      <= 1'b0;
+                        dac       <= mean_code;
+                        code      <= mean_code;
+                        swap      <= 1'b0;
+                        trim_done <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // Comparator strobe
+    // Launched on the falling edge so that it rises 15 ns after the trial
+    // code and 5 ns before comp is sampled.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            strobe <= 1'b0;
+        end else begin
+            strobe <= busy & strobe_cycle;
+        end
+    end
+
+endmodule
