@@ -22,6 +22,7 @@ XCWAP  AP   GND  cparasitic c=15f
 XCWAN  AN   GND  cparasitic c=15f
 XCWFP  FP   GND  cparasitic c=15f
 XCWFN  FN   GND  cparasitic c=15f
+XCWIN  IN   GND  cparasitic c=10f
 XCWEN  EN   GND  cparasitic c=10f
 XCWOP  OUTP GND  cparasitic c=30f
 XCWON  OUTN GND  cparasitic c=30f

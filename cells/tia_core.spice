@@ -28,7 +28,7 @@ XRSN   SRN GND GND  rppd w=4u l=2u b=0
 
 * dummy photodiode, 150 fF cmim and 50 ohm rsil back to VCC like the real one
 XCDUM  VCC DUMC  cap_cmim w=9.95u l=9.95u
-XRDUM  DUMC EN GND  rsil w=2u l=13.7u b=0
+XRDUM  DUMC EN GND  rsil w=2u l=13.15u b=0
 
 * ---------------------------------------------------------------------------
 * Gain pair

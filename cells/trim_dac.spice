@@ -1,0 +1,194 @@
+* ---------------------------------------------------------------------------
+* trim_dac.spice    six-bit cascoded current-steering offset DAC
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Unit sink
+* ---------------------------------------------------------------------------
+
+* One LSB of 1.25 uA. The 15 um2 gate keeps the unit mismatch near 1.2 %, and
+* the long channel keeps gm/Id near 6 for low noise. Each unit is a separate
+* instance because copies made with m share one mismatch draw.
+.subckt trim_dac_unit D G GND
+XM1 D G GND GND sg13_hv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 15 um2 for matching, W/L 0.15 for low gm
+.ends trim_dac_unit
+
+* ---------------------------------------------------------------------------
+* Switch driver
+* ---------------------------------------------------------------------------
+
+* Level shifter from VDDL to VCC. With VCC on their gates the switches stay in
+* deep triode with SINKP/SINKN at 0.78 V, where VDDL gates would leave no room
+* for the cascode. The weak pull-ups turn each side on before the other turns
+* off, and the cell current is never interrupted during a code change.
+.subckt trim_dac_driver BIT GATEP GATEN VCC VDDL GND
+
+* input buffer
+XMI1N bitn BIT  GND  GND  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, light load on the bridge
+XMI1P bitn BIT  VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ twice the nMOS for a centred threshold
+XMI2N bitp bitn GND  GND  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMI2P bitp bitn VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ twice the nMOS
+
+* level shifter
+XMLN1 hvn bitp GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ wide, must win at 1.08 V gate drive and -40 C
+XMLN2 hv  bitn GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ same
+XMLP1 hvn hv   VCC VCC sg13_hv_pmos w=0.3u l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ weak pull-up, loses to a 1.08 V pull-down at -40 C
+XMLP2 hv  hvn  VCC VCC sg13_hv_pmos w=0.3u l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+
+* gate buffers
+XMBPN GATEP hvn GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, drives a few fF
+XMBPP GATEP hvn VCC VCC sg13_hv_pmos w=0.6u l=0.4u  as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ twice the nMOS
+XMBNN GATEN hv  GND GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMBNP GATEN hv  VCC VCC sg13_hv_pmos w=0.6u l=0.4u  as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ twice the nMOS
+
+* wire load estimates
+XCW1 bitn  GND cparasitic c=0.5f   $ estimate
+XCW2 bitp  GND cparasitic c=0.5f   $ estimate
+XCW3 hvn   GND cparasitic c=1f     $ estimate
+XCW4 hv    GND cparasitic c=1f     $ estimate
+XCW5 GATEP GND cparasitic c=2f     $ estimate, route to the switch pair
+XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
+.ends trim_dac_driver
+
+* ---------------------------------------------------------------------------
+* DAC
+* ---------------------------------------------------------------------------
+
+.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 IBIAS VCC VDDL GND
+
+* bias reference
+* IBIAS flows through XRB into a diode made of 8 units behind a cascode.
+* The drop on XRB puts the cascode gates (on IBIAS) 0.51 V above the sink
+* gates. This holds every sink drain near 0.5 V, in deep saturation at all
+* corners, and still leaves 0.17 V across the cascode with SINKP at 0.78 V.
+XRB   IBIAS gsink GND rppd w=0.5u l=100u                                                             $ 51 kOhm, 0.51 V at 10 uA
+XMCR  gsink IBIAS sref  GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 16 units of cascode, as cell 4
+XMREF sref  gsink GND   GND sg13_hv_nmos w=1.5u l=10u m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ 8 units for 10 uA to 1.25 uA, sets only the full scale
+
+* cascode gate filter
+* The 1 pF cuts the noise of XRB and of the incoming bias current on the
+* cascode gates, which would otherwise reach the outputs through the
+* capacitance of the sink drains (about 1 pA/sqrt(Hz) at 100 MHz).
+XCF IBIAS GND cap_cmim w=26u l=26u   $ 1.0 pF, corner at 3.1 MHz with XRB
+
+* Cascodes are 0.15 um wide per unit at L = 0.5 um. Their drains load SINKP or
+* SINKN through the closed switch, so they are kept narrow.
+
+* cell 0, 1 unit
+XU0_0 sink0 gsink GND trim_dac_unit
+XMC0  steer0 IBIAS sink0 GND sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum width
+XMP0  SINKP  gatep0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
+XMN0  SINKN  gaten0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XD0   D0 gatep0 gaten0 VCC VDDL GND trim_dac_driver
+
+* cell 1, 2 units
+XU1_0 sink1 gsink GND trim_dac_unit
+XU1_1 sink1 gsink GND trim_dac_unit
+XMC1  steer1 IBIAS sink1 GND sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.15 um per unit
+XMP1  SINKP  gatep1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMN1  SINKN  gaten1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XD1   D1 gatep1 gaten1 VCC VDDL GND trim_dac_driver
+
+* cell 2, 4 units
+XU2_0 sink2 gsink GND trim_dac_unit
+XU2_1 sink2 gsink GND trim_dac_unit
+XU2_2 sink2 gsink GND trim_dac_unit
+XU2_3 sink2 gsink GND trim_dac_unit
+XMC2  steer2 IBIAS sink2 GND sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.15 um per unit
+XMP2  SINKP  gatep2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMN2  SINKN  gaten2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XD2   D2 gatep2 gaten2 VCC VDDL GND trim_dac_driver
+
+* cell 3, 8 units
+XU3_0 sink3 gsink GND trim_dac_unit
+XU3_1 sink3 gsink GND trim_dac_unit
+XU3_2 sink3 gsink GND trim_dac_unit
+XU3_3 sink3 gsink GND trim_dac_unit
+XU3_4 sink3 gsink GND trim_dac_unit
+XU3_5 sink3 gsink GND trim_dac_unit
+XU3_6 sink3 gsink GND trim_dac_unit
+XU3_7 sink3 gsink GND trim_dac_unit
+XMC3  steer3 IBIAS sink3 GND sg13_hv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 0.15 um per unit
+XMP3  SINKP  gatep3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 80 mV at 5 uA, slow_hot
+XMN3  SINKN  gaten3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XD3   D3 gatep3 gaten3 VCC VDDL GND trim_dac_driver
+
+* cell 4, 16 units
+XU4_0  sink4 gsink GND trim_dac_unit
+XU4_1  sink4 gsink GND trim_dac_unit
+XU4_2  sink4 gsink GND trim_dac_unit
+XU4_3  sink4 gsink GND trim_dac_unit
+XU4_4  sink4 gsink GND trim_dac_unit
+XU4_5  sink4 gsink GND trim_dac_unit
+XU4_6  sink4 gsink GND trim_dac_unit
+XU4_7  sink4 gsink GND trim_dac_unit
+XU4_8  sink4 gsink GND trim_dac_unit
+XU4_9  sink4 gsink GND trim_dac_unit
+XU4_10 sink4 gsink GND trim_dac_unit
+XU4_11 sink4 gsink GND trim_dac_unit
+XU4_12 sink4 gsink GND trim_dac_unit
+XU4_13 sink4 gsink GND trim_dac_unit
+XU4_14 sink4 gsink GND trim_dac_unit
+XU4_15 sink4 gsink GND trim_dac_unit
+XMC4  steer4 IBIAS sink4 GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 0.15 um per unit, shared drain
+XMP4  SINKP  gatep4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 80 mV at 10 uA, slow_hot
+XMN4  SINKN  gaten4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ same
+XD4   D4 gatep4 gaten4 VCC VDDL GND trim_dac_driver
+
+* cell 5, 32 units
+XU5_0  sink5 gsink GND trim_dac_unit
+XU5_1  sink5 gsink GND trim_dac_unit
+XU5_2  sink5 gsink GND trim_dac_unit
+XU5_3  sink5 gsink GND trim_dac_unit
+XU5_4  sink5 gsink GND trim_dac_unit
+XU5_5  sink5 gsink GND trim_dac_unit
+XU5_6  sink5 gsink GND trim_dac_unit
+XU5_7  sink5 gsink GND trim_dac_unit
+XU5_8  sink5 gsink GND trim_dac_unit
+XU5_9  sink5 gsink GND trim_dac_unit
+XU5_10 sink5 gsink GND trim_dac_unit
+XU5_11 sink5 gsink GND trim_dac_unit
+XU5_12 sink5 gsink GND trim_dac_unit
+XU5_13 sink5 gsink GND trim_dac_unit
+XU5_14 sink5 gsink GND trim_dac_unit
+XU5_15 sink5 gsink GND trim_dac_unit
+XU5_16 sink5 gsink GND trim_dac_unit
+XU5_17 sink5 gsink GND trim_dac_unit
+XU5_18 sink5 gsink GND trim_dac_unit
+XU5_19 sink5 gsink GND trim_dac_unit
+XU5_20 sink5 gsink GND trim_dac_unit
+XU5_21 sink5 gsink GND trim_dac_unit
+XU5_22 sink5 gsink GND trim_dac_unit
+XU5_23 sink5 gsink GND trim_dac_unit
+XU5_24 sink5 gsink GND trim_dac_unit
+XU5_25 sink5 gsink GND trim_dac_unit
+XU5_26 sink5 gsink GND trim_dac_unit
+XU5_27 sink5 gsink GND trim_dac_unit
+XU5_28 sink5 gsink GND trim_dac_unit
+XU5_29 sink5 gsink GND trim_dac_unit
+XU5_30 sink5 gsink GND trim_dac_unit
+XU5_31 sink5 gsink GND trim_dac_unit
+XMC5  steer5 IBIAS sink5 GND sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u   $ 0.15 um per unit, shared drain
+XMP5  SINKP  gatep5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 90 mV at 20 uA, slow_hot
+XMN5  SINKN  gaten5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ same
+XD5   D5 gatep5 gaten5 VCC VDDL GND trim_dac_driver
+
+* wire load estimates
+XCW1  gsink  GND cparasitic c=20f   $ estimate, gate line over the sink array
+XCW2  IBIAS  GND cparasitic c=10f   $ estimate, cascode gate line
+XCW3  sref   GND cparasitic c=3f    $ estimate
+XCW4  sink0  GND cparasitic c=1f    $ estimate
+XCW5  sink1  GND cparasitic c=1f    $ estimate
+XCW6  sink2  GND cparasitic c=2f    $ estimate
+XCW7  sink3  GND cparasitic c=3f    $ estimate
+XCW8  sink4  GND cparasitic c=5f    $ estimate
+XCW9  sink5  GND cparasitic c=8f    $ estimate
+XCW10 steer0 GND cparasitic c=0.5f  $ estimate
+XCW11 steer1 GND cparasitic c=0.5f  $ estimate
+XCW12 steer2 GND cparasitic c=0.5f  $ estimate
+XCW13 steer3 GND cparasitic c=0.5f  $ estimate
+XCW14 steer4 GND cparasitic c=1f    $ estimate
+XCW15 steer5 GND cparasitic c=1f    $ estimate
+XCW16 SINKP  GND cparasitic c=3f    $ estimate, bus along the six switch pairs
+XCW17 SINKN  GND cparasitic c=3f    $ estimate, bus along the six switch pairs
+.ends trim_dac

@@ -1,0 +1,132 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each entry names the failure as it was seen, its cause and the fix. Figures
+are from the schematic with estimated wire loads unless an entry says
+otherwise.
+
+1 Signal path
+-------------
+
+1.1 Bandwidth 6.3 GHz at typ with eight gain-pair instances a side
+   The CB collector carried about 130 fF, most of it the input and Miller
+   capacitance of eight Nx=1 gain-pair devices, so its pole sat at 3.7 GHz.
+   Fix: four instances a side at 0.63 mA each, which brought the pole to
+   6.3 GHz (gain_pair_pz run, typ).
+
+1.2 Output polarity inverted
+   The dark and 50 uA operating points showed OUTP falling with light. The
+   follower on the lit side drove the OUTN collector of the CML pair. Fix:
+   the CML collectors were exchanged, and light now raises OUTP.
+
+1.3 Transimpedance spread of 4.3 dB over corners, slow_hot at 6.1 GHz
+   With every load on rsil, the transimpedance followed rsil's 0.68 to 1.38
+   spread. Fix: the gain-pair load moved to rppd while RE stays rsil, so the
+   pair's gain falls where rsil rises. The transimpedance now spreads by
+   0.5 dB, and the margin was spent on bandwidth by taking the CB load from
+   400 to 300 ohm: slow_hot went from 6.1 to 8.1 GHz (ac bench).
+
+1.4 CML tails in triode at typ
+   The 200 um tail devices needed more than the 0.46 V left under the CML
+   emitters, and the tail current fell to 4.9 mA. Fix: 400 um devices.
+
+1.5 VCE of 1.46 V at slow_cold, 2.625 V and 100 uA
+   The CML collectors sat 0.79 V under VCC. Fix: the common-mode resistor
+   went from 37.5 to 45 ohm, and the largest VCE is 1.36 V (op bench).
+
+1.6 IREF not connected to the reference diode
+   The first bias netlist left the IREF pin apart from the diode, and VBN
+   sat at 65 mV. Fix: the diode is on IREF, and VBN follows through an RC
+   filter.
+
+1.7 Supply ripple reached the output differentially
+   A top-level wire load sat on the dummy-side emitter only, and the dummy
+   resistor was 52 ohm against the photodiode's 50 ohm. A VCC ripple then
+   gave a differential output 15.5 dB under the ripple at 1 GHz. Fix: equal
+   wire loads on both emitters and a 50 ohm dummy resistor, which moved it
+   to 23.9 dB under (dummy_ac run, typ, whole circuit).
+
+1.8 Untrimmed offset of 31 mV sigma at the output
+   The first trim run at typ gave an untrimmed sigma of 31 mV, about 20 uA at
+   the input, against the plan's 9 uA. The gain pair, the CB loads and the CB
+   sinks each add 6 to 7 uA, and the plan's figure assumed eight gain-pair
+   instances and a 330 ohm load. At 1.25 uA a code the range of 39 uA was
+   only two sigma. Fix: the DAC unit went to 1.25 uA (2.5 uA a code, range
+   79 uA), which costs one LSB of 4 mV at the output against the 8 mV limit.
+
+2 Benches and measurements
+--------------------------
+
+2.1 Dark output read at the 50 uA point
+   In the eye deck, op and a one-point dc sweep both took the PWL source's
+   first value, 50 uA, rather than its dc value. Fix: the PWL starts dark for
+   1 ns, and the dark output is read from the transient.
+
+2.2 Noise spectrum short of 7 GHz
+   40 points a decade from 1 MHz end at 6.68 GHz under 7 GHz. Fix: the sweep
+   runs to 10 GHz and the integration stops at 7 GHz.
+
+2.3 Eye sampled at the edge of a flat top
+   The best-phase search took the first instant of the widest opening, so a
+   clean eye was sampled 40 ps early. Fix: the middle of the plateau.
+
+2.4 Trim operating points at the wrong codes
+   One alterparam line with six parameters changed only the first, so the
+   points at codes 16 and 48 were at codes 0 and 32. Fix: one alterparam a
+   parameter.
+
+3 Trim DAC
+----------
+
+3.1 Bogus first operating point with an ideal bias current
+   An ideal 10 uA source into IBIAS let the first operating point converge
+   with IBIAS at -6e16 V. Fix: the unit decks feed IBIAS from a pMOS mirror,
+   as the bias block does.
+
+3.2 DNL of -0.19 LSB
+   The sinks sat at 0.30 V, in their knee, with 60 mV between cells. Fix: the
+   cascode-gate resistor drop went to 0.51 V.
+
+3.3 Output noise of 2.74 pA/sqrt(Hz)
+   Noise on the cascode gates coupled through the sink drain capacitance.
+   Fix: 1 pF on the cascode gate line, for 1.81 pA/sqrt(Hz).
+
+3.4 Output capacitance of 36 fF
+   Cascodes of 0.3 um a unit and a 2 um MSB switch. Fix: 0.15 um a unit,
+   shared-drain fingers and a 1 um switch, for 23 fF.
+
+3.5 No redraw of mismatch within one ngspice run
+   mc_source, reset and setseed do not draw a new sample. Fix: one run a
+   seed.
+
+4 Trim controller
+-----------------
+
+4.1 Unpacked array task ports in Icarus 13
+   Not supported. Fix: the trial array is at module scope.
+
+4.2 Part select in always_comb
+   Icarus warned and did not support code_sum[6:1] there. Fix: a continuous
+   assignment.
+
+4.3 First strobe check at the wrong time
+   The first trial, 32, repeats the reset code, so dac does not change. Fix:
+   the testbench takes the start edge as that trial's time.
+
+4.4 Unknown outputs counted modulo 2
+   One-bit flags added and wrapped, so a synchronous-reset bug showed 0.
+   Fix: the flags are cast to int.
+
+4.5 Bridge thresholds with a band between them
+   An adc_bridge with 0.3 and 0.9 V thresholds gives 0 to x to 1, which
+   Icarus takes as two rising edges, and the search finished at 165 ns with
+   wrong codes. Fix: both thresholds at half the supply.
+
+4.6 A missing vvp hangs ngspice
+   d_cosim opens sim_args from ngspice's working folder, and Icarus's error
+   leaves ngspice waiting. Fix: the trim bench compiles the controller into
+   its own run folder first and stops if that fails.
