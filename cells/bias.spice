@@ -63,5 +63,14 @@ XCX    VCC VBCB  cap_cmim w=51.6u l=51.6u
 * wire loads, estimated
 XCWBN  VBN  GND  cparasitic c=20f
 XCWBC  VBCB GND  cparasitic c=20f
+XCWBP  VBP  GND  cparasitic c=20f
+XCWBT  VBT  GND  cparasitic c=20f
+XCWBH  VBNH GND  cparasitic c=5f
+XCWDA  IBDAC GND cparasitic c=20f
+XCWCO  IBCMP GND cparasitic c=20f
+XCWRF  IREF GND  cparasitic c=5f
+XCWD1  DN1  GND  cparasitic c=2f
+XCWS1  SN1  GND  cparasitic c=1f
+XCWSR  SREF GND  cparasitic c=1f
 
 .ends bias

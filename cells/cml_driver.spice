@@ -4,8 +4,9 @@
 
 .subckt cml_driver FP FN OUTP OUTN VBT VCC GND
 
-* four Nx=4 instances a side at 1.5 mA, each near 1.8 mW, so the thermal
-* tail stays small; Nx=4 holds re' near 6 ohm for D = 2 at A4 = 2;
+* four Nx=4 instances a side at 1.5 mA (fT 218 GHz, re 7.1 ohm), each near
+* 1.8 mW, so the thermal tail stays small; Nx=4 holds re' near 6 ohm for
+* D = 2 at A4 = 2;
 * light lowers FP, so OUTP rises with light
 XQDP1  OUTP FP EDP GND  npn13G2 Nx=4
 XQDP2  OUTP FP EDP GND  npn13G2 Nx=4
@@ -38,5 +39,6 @@ XCWOP  OUTP GND  cparasitic c=20f
 XCWON  OUTN GND  cparasitic c=20f
 XCWEP  EDP  GND  cparasitic c=10f
 XCWEN  EDN  GND  cparasitic c=10f
+XCWCM  VCM  GND  cparasitic c=20f
 
 .ends cml_driver

@@ -4,8 +4,8 @@
 
 .subckt followers AP AN FP FN VBN VCC GND
 
-* two Nx=1 instances a side at 0.75 mA each, separate so that their
-* Vbe draws average; each dissipates about 0.8 mW
+* two Nx=1 instances a side at 0.75 mA each (fT 275 GHz), separate so that
+* their Vbe draws average; each dissipates about 0.8 mW
 XQFP1  VCC AP FP GND  npn13G2 Nx=1
 XQFP2  VCC AP FP GND  npn13G2 Nx=1
 XQFN1  VCC AN FN GND  npn13G2 Nx=1
@@ -23,5 +23,9 @@ XRSN   FN DN GND  rsil w=3u l=86u b=0
 * wire loads, estimated
 XCWFP  FP GND  cparasitic c=8f
 XCWFN  FN GND  cparasitic c=8f
+XCWDP  DP GND  cparasitic c=3f
+XCWDN  DN GND  cparasitic c=3f
+XCWRP  RFP GND cparasitic c=2f
+XCWRN  RFN GND cparasitic c=2f
 
 .ends followers

@@ -1,0 +1,196 @@
+* ---------------------------------------------------------------------------
+* comparator.spice    HBT-input latched comparator with cross switch
+* ---------------------------------------------------------------------------
+
+.subckt comparator INP INN SWAP STROBE OUT IBIAS VCC VDDL GND
+
+* ---------------------------------------------------------------------------
+* Swap control
+* ---------------------------------------------------------------------------
+
+* logic buffers
+XSWI1N SWAPB  SWAP   GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSWI1P SWAPB  SWAP   VDDL VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWI2N SWAPD  SWAPB  GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSWI2P SWAPD  SWAPB  VDDL VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* level shifter to VCC; the long pMOS loses to the pull-down even with
+* 1.08 V on the nMOS gate and VCC on its own
+XLSNA  SHIFTA SWAPD  GND  GND   sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSNB  SHIFTB SWAPB  GND  GND   sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSPA  SHIFTA SHIFTB VCC  VCC   sg13_hv_pmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLSPB  SHIFTB SHIFTA VCC  VCC   sg13_hv_pmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch gate drivers; GSTRAIGHT follows SWAP, GCROSS its inverse
+XGSN   GSTRAIGHT SHIFTA GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGSP   GSTRAIGHT SHIFTA VCC VCC sg13_hv_pmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XGCN   GCROSS    SHIFTB GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XGCP   GCROSS    SHIFTB VCC VCC sg13_hv_pmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------------------
+* Cross switch
+* ---------------------------------------------------------------------------
+
+* thick-oxide pMOS with the body on VCC; the inputs sit near 1.75 V, so a
+* grounded gate gives 12 kohm, which carries only base current; the narrow
+* switch keeps its own capacitance low and hides the pair's above 0.5 GHz
+XSWP1  PLUS  GSTRAIGHT INP VCC  sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWN1  MINUS GSTRAIGHT INN VCC  sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWP2  MINUS GCROSS    INP VCC  sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSWN2  PLUS  GCROSS    INN VCC  sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------------------
+* Bias mirror
+* ---------------------------------------------------------------------------
+
+* IBIAS diode and its copies; 0.2 V of rppd under each source sets the
+* ratios, which DIBL alone spoiled by 40% at 1 V of drain voltage
+XMBD   IBIAS  IBIAS SBD  GND  sg13_lv_nmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XRBD   SBD    GND   GND  rppd w=1u l=38.2u b=0
+
+* preamplifier tail, 100 uA; 2.25 kohm takes up the last of the DIBL, and
+* 0.25 V in series keeps the lv drain under 1.1 V with the inputs far apart
+* at 2.625 V
+XMTAIL DTL    IBIAS STL  GND  sg13_lv_nmos w=10u l=1u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XRTAIL STL    GND   GND  rppd w=2u l=17u b=0
+XRTS   TAIL   DTL   GND  rppd w=1u l=9.4u b=0
+
+* follower sinks, 40 uA each
+XMFP   LATP   IBIAS SFP  GND  sg13_lv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMFN   LATN   IBIAS SFN  GND  sg13_lv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XRFP   SFP    GND   GND  rppd w=1u l=19u b=0
+XRFN   SFN    GND   GND  rppd w=1u l=19u b=0
+
+* ---------------------------------------------------------------------------
+* Preamplifier
+* ---------------------------------------------------------------------------
+
+* four Nx=1 instances a side, separate so that their area draws average to
+* 1.9 mV of offset; Nx=1 keeps the base capacitance low at 12.5 uA each
+XQAP1  CASP PLUS  TAIL GND  npn13G2 Nx=1
+XQAP2  CASP PLUS  TAIL GND  npn13G2 Nx=1
+XQAP3  CASP PLUS  TAIL GND  npn13G2 Nx=1
+XQAP4  CASP PLUS  TAIL GND  npn13G2 Nx=1
+XQAN1  CASN MINUS TAIL GND  npn13G2 Nx=1
+XQAN2  CASN MINUS TAIL GND  npn13G2 Nx=1
+XQAN3  CASN MINUS TAIL GND  npn13G2 Nx=1
+XQAN4  CASN MINUS TAIL GND  npn13G2 Nx=1
+
+* cascodes remove the Miller multiplication of the input capacitance and
+* split the collector voltage, so no device sees more than 1.5 V even when
+* the inputs are far apart
+XQCP   PREN VCAS  CASP GND  npn13G2 Nx=1
+XQCN   PREP VCAS  CASN GND  npn13G2 Nx=1
+
+* loads, 7 kohm for 0.35 V at 50 uA, a gain near 13
+XRLP   VCC PREP GND  rppd w=1u l=26.6u b=0
+XRLN   VCC PREN GND  rppd w=1u l=26.6u b=0
+
+* VCAS sits 0.3 V under VCC, the drop of the followers' 80 uA in 3.7 kohm;
+* rppd like the output common-mode resistor, so the input pair keeps about
+* 0.45 V of VCE at every corner
+XRCAS  VCC VCAS GND  rppd w=1u l=14u b=0
+XCCAS  VCC VCAS  cap_cmim w=10u l=10u
+
+* ---------------------------------------------------------------------------
+* Level shift
+* ---------------------------------------------------------------------------
+
+* followers with 16 kohm of rppd drop the outputs by 1.4 V into the latch
+* range; their collectors on VCAS hold their VCE under 1.4 V
+XQFP   VCAS PREP FOLP GND  npn13G2 Nx=1
+XQFN   VCAS PREN FOLN GND  npn13G2 Nx=1
+XRSP   FOLP LATP GND  rppd w=1u l=61u b=0
+XRSN   FOLN LATN GND  rppd w=1u l=61u b=0
+
+* ---------------------------------------------------------------------------
+* Strobe buffer
+* ---------------------------------------------------------------------------
+
+XSTI1N STROBEB STROBE  GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSTI1P STROBEB STROBE  VDDL VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSTI2N CLOCK   STROBEB GND  GND   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSTI2P CLOCK   STROBEB VDDL VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------------------
+* StrongARM latch
+* ---------------------------------------------------------------------------
+
+* input pair 4u x 0.26u for about 5 mV of offset at the latch, a tenth of
+* that at the inputs
+XMLT   COMMON CLOCK GND    GND   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIP   DRAINP LATP  COMMON GND   sg13_lv_nmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIN   DRAINN LATN  COMMON GND   sg13_lv_nmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* regenerative pair; SETB falls when LATP is the higher
+XMXNP  SETB   RESETB DRAINP GND  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXNN  RESETB SETB   DRAINN GND  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXPP  SETB   RESETB VDDL   VDDL sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXPN  RESETB SETB   VDDL   VDDL sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reset switches
+XMRSP  SETB   CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRSN  RESETB CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRDP  DRAINP CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRDN  DRAINN CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------------------
+* Output latch and buffer
+* ---------------------------------------------------------------------------
+
+* each latch output drives one inverter, whose input capacitance does not
+* depend on the held state; the set-reset gates loaded the latch directly
+* at first, and their state-dependent Miller capacitance gave over 0.5 mV
+* of hysteresis at the inputs
+XISN   SET    SETB   GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XISP   SET    SETB   VDDL   VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIRN   RESET  RESETB GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIRP   RESET  RESETB VDDL   VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* NOR set-reset latch, holding while both latch outputs are reset high
+XNSN1  HOLD   RESET  GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNSN2  HOLD   HOLDB  GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNSP1  NSET   RESET  VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNSP2  HOLD   HOLDB  NSET   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNRN1  HOLDB  SET    GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRN2  HOLDB  HOLD   GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRP1  NRESET SET    VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNRP2  HOLDB  HOLD   NRESET VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output inverter
+XOBN   OUT    HOLDB  GND    GND   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOBP   OUT    HOLDB  VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------------------
+* Wire loads, estimated
+* ---------------------------------------------------------------------------
+
+XCWPL  PLUS      GND  cparasitic c=3f
+XCWMI  MINUS     GND  cparasitic c=3f
+XCWTL  TAIL      GND  cparasitic c=4f
+XCWCP  CASP      GND  cparasitic c=2f
+XCWCN  CASN      GND  cparasitic c=2f
+XCWPP  PREP      GND  cparasitic c=4f
+XCWPN  PREN      GND  cparasitic c=4f
+XCWCS  VCAS      GND  cparasitic c=5f
+XCWFP  FOLP      GND  cparasitic c=2f
+XCWFN  FOLN      GND  cparasitic c=2f
+XCWLP  LATP      GND  cparasitic c=3f
+XCWLN  LATN      GND  cparasitic c=3f
+XCWCM  COMMON    GND  cparasitic c=1f
+XCWDP  DRAINP    GND  cparasitic c=1f
+XCWDN  DRAINN    GND  cparasitic c=1f
+XCWSB  SETB      GND  cparasitic c=2f
+XCWRB  RESETB    GND  cparasitic c=2f
+XCWCK  CLOCK     GND  cparasitic c=4f
+XCWST  SET       GND  cparasitic c=1f
+XCWRS  RESET     GND  cparasitic c=1f
+XCWHO  HOLD      GND  cparasitic c=1f
+XCWHB  HOLDB     GND  cparasitic c=1f
+XCWGS  GSTRAIGHT GND  cparasitic c=4f
+XCWGC  GCROSS    GND  cparasitic c=4f
+XCWSA  SHIFTA    GND  cparasitic c=1f
+XCWSS  SHIFTB    GND  cparasitic c=1f
+XCWIB  IBIAS     GND  cparasitic c=5f
+
+.ends comparator
