@@ -30,7 +30,8 @@ fi
 # Figures
 failures=$(grep -E '^failures = [0-9]+$' "$log" | tail -n 1)
 unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$log" | tail -n 1)
-if [ -z "$failures" ] || [ -z "$unknown" ]; then
+held=$(grep -E '^held_start_failures = [0-9]+$' "$log" | tail -n 1)
+if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ]; then
     echo "logic.sh: figures missing from $log" >&2
     exit 1
 fi
@@ -38,3 +39,4 @@ fi
 grep '^FAIL' "$log" >&2
 echo "$failures"
 echo "$unknown"
+echo "$held"

@@ -85,6 +85,7 @@ module trim_ctrl_tb;
     // ------------------------------------------------------------------------
 
     int failures     = 0;
+    int held_failures = 0;
     int searches     = 0;
     int checked      = 0;
     int max_cycles   = 0;
@@ -285,11 +286,14 @@ module trim_ctrl_tb;
                 swap !== 1'b0 || strobe !== 1'b0) begin
                 fail($sformatf("offset %0.3f lsb: result did not hold (done %b code %0d dac %0d)",
                                offset_lsb, trim_done, code, dac));
+                if (hold_start) held_failures++;
                 break;
             end
         end
-        if (strobe_count != TRIALS)
+        if (strobe_count != TRIALS) begin
             fail($sformatf("offset %0.3f lsb: %0d strobes after the hold", offset_lsb, strobe_count));
+            if (hold_start) held_failures++;
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -381,6 +385,7 @@ module trim_ctrl_tb;
             $display("mean of code - (offset / lsb + 31.5) at zero comparator offset %0.3f lsb",
                      bias_sum / bias_count);
         $display("failures = %0d", failures);
+        $display("held_start_failures = %0d", held_failures);
         $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_swap) +
                  int'(unknown_strobe) + int'(unknown_done) + int'(unknown_code));
         $finish(0);
