@@ -13,6 +13,7 @@ IPH    VCC PDJ dc 0 ac 1
 .control
 ac dec 40 1meg 50g
 let zt = vdb(outp, outn)
+wrdata zt.txt zt
 meas ac zt_1m find zt at=1e6
 meas ac zt_dbohm find zt at=100e6
 let zt_3db = zt_dbohm - 3
