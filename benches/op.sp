@@ -46,6 +46,30 @@ let vce = v(outn) - v(xdut.xout.edn)
 if vce > vce_max
   let vce_max = vce
 end
+let vce = v(xdut.xcmp.casp) - v(xdut.xcmp.tail)
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = v(xdut.xcmp.casn) - v(xdut.xcmp.tail)
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = v(xdut.xcmp.pren) - v(xdut.xcmp.casp)
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = v(xdut.xcmp.prep) - v(xdut.xcmp.casn)
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = v(xdut.xcmp.vcas) - v(xdut.xcmp.folp)
+if vce > vce_max
+  let vce_max = vce
+end
+let vce = v(xdut.xcmp.vcas) - v(xdut.xcmp.foln)
+if vce > vce_max
+  let vce_max = vce
+end
 end
 print vce_max
 let vce_max_v = vce_max

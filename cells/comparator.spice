@@ -8,7 +8,7 @@
 * Swap control
 * ---------------------------------------------------------------------------
 
-* logic buffers
+* logic buffers, minimum length, pMOS twice the nMOS for even edges
 XSWI1N SWAPB  SWAP   GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSWI1P SWAPB  SWAP   VDDL VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSWI2N SWAPD  SWAPB  GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -21,7 +21,8 @@ XLSNB  SHIFTB SWAPB  GND  GND   sg13_hv_nmos w=2u   l=0.45u as=0.68p ad=0.68p ps
 XLSPA  SHIFTA SHIFTB VCC  VCC   sg13_hv_pmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLSPB  SHIFTB SHIFTA VCC  VCC   sg13_hv_pmos w=0.5u l=1u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* switch gate drivers; GSTRAIGHT follows SWAP, GCROSS its inverse
+* switch gate drivers, GSTRAIGHT following SWAP and GCROSS its inverse; the
+* switches change only between passes, so small drivers do
 XGSN   GSTRAIGHT SHIFTA GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XGSP   GSTRAIGHT SHIFTA VCC VCC sg13_hv_pmos w=2u   l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGCN   GCROSS    SHIFTB GND GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -55,9 +56,18 @@ XMTAIL DTL    IBIAS STL  GND  sg13_lv_nmos w=10u l=1u as=3.4p  ad=3.4p  ps=20.68
 XRTAIL STL    GND   GND  rppd w=2u l=17u b=0
 XRTS   TAIL   DTL   GND  rppd w=1u l=9.4u b=0
 
-* follower sinks, 40 uA each
-XMFP   LATP   IBIAS SFP  GND  sg13_lv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XMFN   LATN   IBIAS SFN  GND  sg13_lv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* follower sinks, 35 uA to 40 uA each, mirrored from a diode fed by a resistor
+* from VCC rather than from IBIAS. The level shift then grows with VCC and
+* shrinks with rising Vgs, so the latch input holds 0.6 V to 0.85 V at
+* every corner, where a fixed current let it fall to 0.43 V at slow_cold
+* and slowed the latch to 2.3 ns. A 1% mismatch between the sinks moves the
+* latch input by 6 mV, so they are long and degenerated for about 0.3%.
+XRED   VCC    NEF   GND  rppd w=1u l=190u b=0
+XMED   NEF    NEF   SED  GND  sg13_lv_nmos w=6.6u l=2u as=2.24p ad=2.24p ps=13.88u pd=13.88u
+XRDE   SED    GND   GND  rppd w=1u l=19u b=0
+XCED   NEF    GND   cap_cmim w=8u l=8u
+XMFP   LATP   NEF   SFP  GND  sg13_lv_nmos w=6.6u l=2u as=2.24p ad=2.24p ps=13.88u pd=13.88u
+XMFN   LATN   NEF   SFN  GND  sg13_lv_nmos w=6.6u l=2u as=2.24p ad=2.24p ps=13.88u pd=13.88u
 XRFP   SFP    GND   GND  rppd w=1u l=19u b=0
 XRFN   SFN    GND   GND  rppd w=1u l=19u b=0
 
@@ -86,10 +96,11 @@ XQCN   PREP VCAS  CASN GND  npn13G2 Nx=1
 XRLP   VCC PREP GND  rppd w=1u l=26.6u b=0
 XRLN   VCC PREN GND  rppd w=1u l=26.6u b=0
 
-* VCAS sits 0.3 V under VCC, the drop of the followers' 80 uA in 3.7 kohm;
-* rppd like the output common-mode resistor, so the input pair keeps about
-* 0.45 V of VCE at every corner
+* VCAS sits 0.28 V under VCC, the followers' 75 uA in 3.7 kohm; their
+* current is VCC over rppd, so the drop follows VCC and the input common
+* mode, and the input pair keeps 0.4 V to 0.47 V of VCE at every corner
 XRCAS  VCC VCAS GND  rppd w=1u l=14u b=0
+* 150 fF holds the cascode bases against the followers' kickback
 XCCAS  VCC VCAS  cap_cmim w=10u l=10u
 
 * ---------------------------------------------------------------------------
@@ -107,6 +118,7 @@ XRSN   FOLN LATN GND  rppd w=1u l=61u b=0
 * Strobe buffer
 * ---------------------------------------------------------------------------
 
+* second stage twice the first, for the latch tail and four reset switches
 XSTI1N STROBEB STROBE  GND  GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSTI1P STROBEB STROBE  VDDL VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSTI2N CLOCK   STROBEB GND  GND   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,19 +128,21 @@ XSTI2P CLOCK   STROBEB VDDL VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p 
 * StrongARM latch
 * ---------------------------------------------------------------------------
 
-* input pair 4u x 0.26u for about 5 mV of offset at the latch, a tenth of
-* that at the inputs
-XMLT   COMMON CLOCK GND    GND   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIP   DRAINP LATP  COMMON GND   sg13_lv_nmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMIN   DRAINN LATN  COMMON GND   sg13_lv_nmos w=4u   l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair 8u x 0.26u, 3.8 mV of offset at the latch and 0.33 mV at the
+* inputs; the 4u tail switch starts the integration in tens of picoseconds
+XMLT   COMMON CLOCK GND    GND   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIP   DRAINP LATP  COMMON GND   sg13_lv_nmos w=8u   l=0.26u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMIN   DRAINN LATN  COMMON GND   sg13_lv_nmos w=8u   l=0.26u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* regenerative pair; SETB falls when LATP is the higher
-XMXNP  SETB   RESETB DRAINP GND  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXNN  RESETB SETB   DRAINN GND  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* regenerative pair; 10 mV on its nMOS moves the trip point by 0.3 mV, so
+* they get 0.5 um2 each, and the pMOS, ten times less sensitive, stay small;
+* SETB falls when LATP is the higher
+XMXNP  SETB   RESETB DRAINP GND  sg13_lv_nmos w=2u   l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMXNN  RESETB SETB   DRAINN GND  sg13_lv_nmos w=2u   l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMXPP  SETB   RESETB VDDL   VDDL sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMXPN  RESETB SETB   VDDL   VDDL sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reset switches
+* reset switches, 0.5u, restore all four nodes well within the 15 ns low
 XMRSP  SETB   CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRSN  RESETB CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRDP  DRAINP CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -138,16 +152,17 @@ XMRDN  DRAINN CLOCK VDDL VDDL  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * Output latch and buffer
 * ---------------------------------------------------------------------------
 
-* each latch output drives one inverter, whose input capacitance does not
-* depend on the held state; the set-reset gates loaded the latch directly
-* at first, and their state-dependent Miller capacitance gave over 0.5 mV
-* of hysteresis at the inputs
+* Each latch output drives one inverter, whose input capacitance does not
+* depend on the held state. Set-reset gates hung directly on the latch load
+* it by state through their Miller capacitance, which gave more than 0.5 mV
+* of hysteresis at the inputs.
 XISN   SET    SETB   GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XISP   SET    SETB   VDDL   VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIRN   RESET  RESETB GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIRP   RESET  RESETB VDDL   VDDL  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NOR set-reset latch, holding while both latch outputs are reset high
+* NOR set-reset latch, holding while both latch outputs are reset high;
+* series pMOS 2u for even edges
 XNSN1  HOLD   RESET  GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNSN2  HOLD   HOLDB  GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNSP1  NSET   RESET  VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -157,7 +172,7 @@ XNRN2  HOLDB  HOLD   GND    GND   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p 
 XNRP1  NRESET SET    VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNRP2  HOLDB  HOLD   NRESET VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* output inverter
+* output inverter, sized for the controller pin and its wire
 XOBN   OUT    HOLDB  GND    GND   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOBP   OUT    HOLDB  VDDL   VDDL  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
