@@ -109,7 +109,11 @@ Each run below was made once with the command given, from the project root.
 "Schematic" means every block as transistors with estimated wire loads.
 
 2.1 Comparator trip point
-   RECORD_COMPARATOR
+   ``python3 tools/comparator_trip.py`` runs the comparator alone at typ
+   over ten mismatch seeds, with SWAP low and then high (schematic). A single
+   trip point has 3.0 mV sigma and reaches 5.0 mV, and the mean of the two
+   SWAP states lies within 0.03 mV of zero on every seed, so the chopped
+   search cancels the comparator's offset.
 
 2.2 Untrimmed offset
    ``signoff sim signoff/deserfront.toml trim --corner typ`` with the DAC
