@@ -52,8 +52,10 @@ otherwise.
 
 1.8 Untrimmed offset of 31 mV sigma at the output
    The first trim run at typ gave an untrimmed sigma of 31 mV, about 20 uA at
-   the input, against the plan's 9 uA. The gain pair, the CB loads and the CB
-   sinks each add 6 to 7 uA, and the plan's figure assumed eight gain-pair
+   the input, against the plan's 9 uA. Operating points over six seeds with
+   the mismatch of one device group at a time gave about 10 uA from the
+   npn13G2 area draws (mostly the gain pair), 7 uA from the resistors and
+   5 uA from the MOS, and the plan's figure assumed eight gain-pair
    instances and a 330 ohm load. At 1.25 uA a code the range of 39 uA was
    only two sigma. Fix: the DAC unit went to 1.25 uA (2.5 uA a code, range
    79 uA), which costs one LSB of 4 mV at the output against the 8 mV limit.
