@@ -207,5 +207,17 @@ XCWGC  GCROSS    GND  cparasitic c=4f
 XCWSA  SHIFTA    GND  cparasitic c=1f
 XCWSS  SHIFTB    GND  cparasitic c=1f
 XCWIB  IBIAS     GND  cparasitic c=5f
+XCWNE  NEF       GND  cparasitic c=4f
+XCWDT  DTL       GND  cparasitic c=1f
+XCWSW  SWAPB     GND  cparasitic c=1f
+XCWSD  SWAPD     GND  cparasitic c=1f
+XCWSN  STROBEB   GND  cparasitic c=2f
+XCWNS  NSET      GND  cparasitic c=0.5f
+XCWNR  NRESET    GND  cparasitic c=0.5f
+XCWBD  SBD       GND  cparasitic c=0.5f
+XCWED  SED       GND  cparasitic c=0.5f
+XCWTS  STL       GND  cparasitic c=0.5f
+XCWFS  SFP       GND  cparasitic c=0.5f
+XCWFT  SFN       GND  cparasitic c=0.5f
 
 .ends comparator

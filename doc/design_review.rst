@@ -113,7 +113,9 @@ Each run below was made once with the command given, from the project root.
    over ten mismatch seeds, with SWAP low and then high (schematic). A single
    trip point has 3.0 mV sigma and reaches 5.0 mV, and the mean of the two
    SWAP states lies within 0.03 mV of zero on every seed, so the chopped
-   search cancels the comparator's offset.
+   search cancels the comparator's offset. Seeds 11 to 20
+   (``--seeds 11 12 13 14 15 16 17 18 19 20``) give 1.98 mV sigma, and the
+   twenty seeds together 2.6 mV.
 
 2.2 Untrimmed offset
    ``signoff sim signoff/deserfront.toml trim --corner typ`` with the DAC

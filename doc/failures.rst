@@ -132,3 +132,33 @@ otherwise.
    d_cosim opens sim_args from ngspice's working folder, and Icarus's error
    leaves ngspice waiting. Fix: the trim bench compiles the controller into
    its own run folder first and stops if that fails.
+
+5 Comparator
+------------
+
+5.1 Cross-switch pins in the wrong order
+   Drain and gate of the switches were exchanged, which left the base node
+   at 0.59 V. Fix: the kit's port order.
+
+5.2 Bias mirror 40 % high
+   Drain-voltage effects at 1 V spoiled the ratio. Fix: 0.2 V of rppd under
+   every source.
+
+5.3 Hysteresis at 0.5 mV
+   The set-reset gates loaded the latch by state, so a 0.5 mV input was
+   decided wrongly after an opposite decision. Fix: isolation inverters and
+   a NOR set-reset latch.
+
+5.4 Input capacitance of 29 fF
+   2 um cross switches. Fix: 1 um switches, for 24.6 fF at typ.
+
+5.5 Thin-oxide tail drain at 1.34 V
+   At 2.625 V with the inputs far apart. Fix: 2.5 kohm in series.
+
+5.6 Slow decision at slow_cold
+   The latch input fell to 0.43 V and the decision took 2.3 ns. Fix: the
+   follower sinks are mirrored from a current drawn from VCC through rppd,
+   for 0.62 V and 1.07 ns.
+
+5.7 MOS share of the comparator offset 0.70 mV
+   Fix: larger latch devices and longer follower sinks, for 0.48 mV.

@@ -59,6 +59,9 @@ VSWAP  swap   0 pwl(0 0 175n 0 175.05n {vdd_logic})
 * controller input pin
 CCOMP  out 0 5f
 
+* STROBE delayed by exactly 1 ns; the delay measurement must read 1 ns on it
+VREFD  strobe_late 0 pulse(0 {vdd_logic} 16n 50p 50p 9.95n 25n)
+
 XDUT   inp inn swap strobe out ibias vcc vddl 0  comparator
 
 * ---------------------------------------------------------------------------
@@ -68,7 +71,7 @@ XDUT   inp inn swap strobe out ibias vcc vddl 0  comparator
 .control
 set num_threads=1
 option method=gear reltol=1e-4 noinit
-save v(out) v(strobe) v(swap) v(diff) v(vddl)
+save v(out) v(strobe) v(strobe_late) v(swap) v(diff) v(vddl)
 tran 5p 325n
 
 let half   = v(vddl)[0]/2
@@ -77,6 +80,17 @@ let low    = 0.1*v(vddl)[0]
 let trials = 13
 let errors = 0
 let delay_max = 0
+
+* known answer for the delay measurement
+let t_strobe = -1
+let t_late   = -1
+meas tran t_strobe when v(strobe)=$&half rise=1 from=14n
+meas tran t_late   when v(strobe_late)=$&half rise=1 from=$&t_strobe
+let delay_check_ns = (t_late - t_strobe)*1e9
+if abs(delay_check_ns - 1) gt 0.001
+  let errors = errors + 1
+end
+
 let k = 0
 while k lt trials
   let t_rise   = 15n + 25n*k
@@ -128,6 +142,6 @@ while k lt trials
 end
 
 let delay_max_ns = delay_max*1e9
-print errors delay_max_ns
+print errors delay_max_ns delay_check_ns
 .endc
 .end

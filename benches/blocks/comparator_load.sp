@@ -47,7 +47,8 @@ XDUT   inp inn swap strobe out ibias vcc vddl 0  comparator
 VREFC  refc 0 dc 0 ac 1
 CREF   refc 0 20f
 
-* Reference 10 kohm on a source at VCC; the supply formula must read 250 uA
+* Reference 10 kohm on a source at VCC; the supply formula must read vdd
+* over 10 kohm, 250 uA at typ
 VREFR  refr 0 dc {vdd}
 RREF   refr 0 10k
 
@@ -128,6 +129,9 @@ let icc_ua        = -ivcc_run*1e6
 let iddl_ua       = -ivddl_run*1e6
 let iref_check_ua = -iref_run*1e6
 let iinp_na       = -iinp_dc*1e9
+* known answers: 20 fF and vdd over 10 kohm
+let check_errors = (abs(cref_check_ff - 20) gt 0.2) + (abs(iref_check_ua*1e-6*10k/v(vcc)[0] - 1) gt 0.01)
+print check_errors
 print cref_check_ff cin_ff cin_swap1_ff cin_diff_ff cin_1g_ff cin_5g_ff preamp_gain
 print icc_idle_ua iddl_idle_ua icc_ua iddl_ua iref_check_ua iinp_na
 .endc

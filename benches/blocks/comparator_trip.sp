@@ -46,6 +46,9 @@ VSWAP  swap   0 dc 0
 
 CCOMP  out 0 5f
 
+* logic supply as a vector for .control
+.csparam logic_supply = {vdd_logic}
+
 XDUT   inp inn swap strobe out ibias vcc vddl 0  comparator
 
 * ---------------------------------------------------------------------------
@@ -80,10 +83,12 @@ let read_hi = 0
 let above = 0
 let above_lo = 0
 let above_hi = 0
+let swap_level = 0
 
 let swap_state = 0
 while swap_state lt 2
-  alter vswap dc = swap_state*1.2
+  let swap_level = swap_state*logic_supply
+  alter vswap dc = $&swap_level
   let lo = -bound
   let hi = bound
 
@@ -110,6 +115,9 @@ while swap_state lt 2
     meas tran read find v(out) at=24n
     if (read gt 0.1*vl) and (read lt 0.9*vl)
       let unclean = unclean + 1
+    end
+    if read lt 0
+      let failures = failures + 1
     end
     let above = (read gt vl/2) ne swap_state
     if above
