@@ -59,7 +59,7 @@ the ten fixed-seed mismatch samples at each corner where the row has samples.
 
 The same run's trim bench also prints the code of a linear model fitted at
 codes 16, 32 and 48 on each sample. Over all 40 samples the transistor
-search lands within one code of it. The whole run took 1058 s of wall time
+search lands within one code of it. The whole of .ci/run took 875 s of wall time
 on eight cores. The open items are listed in `signoff/pending`.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
