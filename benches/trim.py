@@ -99,11 +99,11 @@ def static_deck(common, codes):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-    common = COMMON.format(what="{what}", corner=os.environ["SIGNOFF_CORNER"], seed=os.environ.get("SIGNOFF_SEED") or "none",
-                           header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd_logic=vdd_logic)
+    shared = dict(corner=os.environ["SIGNOFF_CORNER"], seed=os.environ.get("SIGNOFF_SEED") or "none",
+                  header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd_logic=vdd_logic)
 
     # operating points at the model's codes
-    log = run(static_deck(common.replace("{what}", "points"), trim.MODEL_CODES), folder, "points")
+    log = run(static_deck(COMMON.format(what="points", **shared), trim.MODEL_CODES), folder, "points")
     offsets = {}
     for code in trim.MODEL_CODES:
         found = re.findall(rf"(?m)^offset_{code}\s*=\s*(\S+)", log)
@@ -115,7 +115,7 @@ def main():
     vvp = folder / "trim_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
     search = SEARCH.format(reset=RESET_END, reset_end=RESET_END + 50e-12, start=START_EDGE, start_end=START_EDGE + 50e-12, stop=STOP)
-    run(common.replace("{what}", "search") + search, folder, "search")
+    run(COMMON.format(what="search", **shared) + search, folder, "search")
     data = np.loadtxt(folder / "search.txt", ndmin=2)
     time, vdiff = data[:, 0], data[:, 1]
     end = data[-1, 3::2]

@@ -33,8 +33,8 @@ The macro has the following pins.
    * - OUTP, OUTN
      - VCC
      - output
-     - CML output into 100 ohm differential, common mode 0.85 V under VCC;
-       OUTP rises with light
+     - CML output into 100 ohm differential, common mode 0.88 V under VCC
+       (op bench at 2.625 V, typ, schematic); OUTP rises with light
    * - IREF
      - VCC
      - input

@@ -6,8 +6,11 @@ Design failures
 ===============
 
 Each entry names the failure as it was seen, its cause and the fix. Figures
-are from the schematic with estimated wire loads unless an entry says
-otherwise.
+are from the schematic with estimated wire loads. Where an entry names a
+bench or a run, the figure is that bench's at the corner given, through
+``signoff sim``; the other figures come from working decks run while the
+block was designed, which are not kept, and are not reproduced by any
+committed bench.
 
 1 Signal path
 -------------
