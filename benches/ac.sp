@@ -4,6 +4,11 @@
 
 .param vdd=2.5 vdd_logic=1.2
 .include ../cells/deserfront.spice
+.include ../cells/followers.spice
+.include ../cells/cml_driver.spice
+.include ../cells/bias.spice
+.include ../cells/trim_dac.spice
+.include ../cells/comparator.spice
 .include fixture.spice
 .include static_code.spice
 

@@ -9,6 +9,11 @@ RD3    D3 0 1k noisy=0
 RD2    D2 0 1k noisy=0
 RD1    D1 0 1k noisy=0
 RD0    D0 0 1k noisy=0
+
+* half cell on its final side
+RDH    DH VDDL 1k noisy=0
+
+* idle comparator controls
 RSWAP  SWAP 0 1k noisy=0
 RSTRB  STROBE 0 1k noisy=0
 

@@ -34,9 +34,12 @@ IPH    VCC PDJ dc 0
 """
 
 STATIC = """
-* code bits through 1 kohm from the parameters, comparator idle
+* code bits through 1 kohm from the parameters, half cell on its final
+* side, comparator idle
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 {sources}
+VDHS   DHS 0 {{vdd_logic}}
+RDH    DHS DH 1k
 RSWAP  SWAP 0 1k
 RSTRB  STROBE 0 1k
 CCOMP  COMP 0 5f
@@ -59,12 +62,12 @@ VSTART START  0  pwl(0 0 {start} 0 {start_end} {{vdd_logic}})
 AIN    [CLK RST_N START COMP] [clk_d rst_n_d start_d comp_d] to_logic
 .model to_logic adc_bridge(in_low={{vdd_logic/2}} in_high={{vdd_logic/2}} rise_delay=50p fall_delay=50p)
 ACTRL  [clk_d rst_n_d start_d comp_d]
-+      [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d done_d
++      [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 +       code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
 .model trim_ctrl d_cosim(simulation="ivlng" sim_args=["trim_ctrl.vvp"] delay=50p)
-AOUT   [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d done_d
+AOUT   [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 +       code5_d code4_d code3_d code2_d code1_d code0_d]
-+      [D5 D4 D3 D2 D1 D0 SWAP STROBE DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] to_analog
++      [D5 D4 D3 D2 D1 D0 DH SWAP STROBE DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd_logic}} out_undef={{vdd_logic/2}} t_rise=50p t_fall=50p)
 
 .control
@@ -134,6 +137,7 @@ def main():
     print(f"offset_before_mv = {offsets[32] * 1e3:.4f}")
     print(f"offset_after_mv = {abs(after) * 1e3:.4f}")
     print(f"offset_after_signed_mv = {after * 1e3:.4f}")
+    print(f"residual_lsb = {trim.residual_codes(after, offsets):.4f}")
     print(f"code = {code}")
     print(f"model_code = {trim.model_code(offsets)}")
     print(f"lsb_mv = {trim.linear_model(offsets)[1] * 1e3:.4f}")

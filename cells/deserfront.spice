@@ -2,7 +2,7 @@
 * deserfront.spice    receiver front end top level
 * ---------------------------------------------------------------------------
 
-.subckt deserfront IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 SWAP STROBE COMP
+.subckt deserfront IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP
 + VCC VDDL GND
 
 * signal path
@@ -14,7 +14,7 @@ XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
 XBIAS  IREF VBN VBT VBCB IBDAC IBCMP VCC GND  bias
 
 * offset trim
-XDAC   IN EN D5 D4 D3 D2 D1 D0 IBDAC VCC VDDL GND  trim_dac
+XDAC   IN EN D5 D4 D3 D2 D1 D0 DH IBDAC VCC VDDL GND  trim_dac
 XCMP   OUTP OUTN SWAP STROBE COMP IBCMP VCC VDDL GND  comparator
 
 * wire loads between blocks, estimated

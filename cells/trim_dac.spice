@@ -14,6 +14,18 @@ XM1 D G GND GND sg13_hv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u   
 .ends trim_dac_unit
 
 * ---------------------------------------------------------------------------
+* Half sink
+* ---------------------------------------------------------------------------
+
+* Half a unit, 0.625 uA, from the unit's width at twice its length. In the
+* kit's model this holds half a unit within 1.4 % over the four corners, where
+* two unit devices in series run 2 to 3.5 % high. The 30 um2 gate keeps its
+* mismatch under a unit's.
+.subckt trim_dac_half D G GND
+XM1 D G GND GND sg13_hv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 30 um2, half the unit's W/L
+.ends trim_dac_half
+
+* ---------------------------------------------------------------------------
 * Switch driver
 * ---------------------------------------------------------------------------
 
@@ -54,7 +66,7 @@ XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
 * DAC
 * ---------------------------------------------------------------------------
 
-.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 IBIAS VCC VDDL GND
+.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 DH IBIAS VCC VDDL GND
 
 * bias reference
 * IBIAS flows through XRB into a diode made of 8 units behind a cascode.
@@ -80,6 +92,15 @@ XMC0  steer0 IBIAS sink0 GND sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1
 XMP0  SINKP  gatep0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
 XMN0  SINKN  gaten0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD0   D0 gatep0 gaten0 VCC VDDL GND trim_dac_driver
+
+* half cell, half a unit
+* DH high steers it to SINKP like a set bit. Moving it from one side to the
+* other shifts the differential current by half a code.
+XUH   sink_half gsink GND trim_dac_half
+XMCH  steer_half IBIAS sink_half GND sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ cell 0's current density, for the same cascode headroom
+XMPH  SINKP gatep_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
+XMNH  SINKN gaten_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XDH   DH gatep_half gaten_half VCC VDDL GND trim_dac_driver
 
 * cell 1, 2 units
 XU1_0 sink1 gsink GND trim_dac_unit
@@ -174,21 +195,23 @@ XMN5  SINKN  gaten5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=
 XD5   D5 gatep5 gaten5 VCC VDDL GND trim_dac_driver
 
 * wire load estimates
-XCW1  gsink  GND cparasitic c=20f   $ estimate, gate line over the sink array
-XCW2  IBIAS  GND cparasitic c=10f   $ estimate, cascode gate line
-XCW3  sref   GND cparasitic c=3f    $ estimate
-XCW4  sink0  GND cparasitic c=1f    $ estimate
-XCW5  sink1  GND cparasitic c=1f    $ estimate
-XCW6  sink2  GND cparasitic c=2f    $ estimate
-XCW7  sink3  GND cparasitic c=3f    $ estimate
-XCW8  sink4  GND cparasitic c=5f    $ estimate
-XCW9  sink5  GND cparasitic c=8f    $ estimate
-XCW10 steer0 GND cparasitic c=0.5f  $ estimate
-XCW11 steer1 GND cparasitic c=0.5f  $ estimate
-XCW12 steer2 GND cparasitic c=0.5f  $ estimate
-XCW13 steer3 GND cparasitic c=0.5f  $ estimate
-XCW14 steer4 GND cparasitic c=1f    $ estimate
-XCW15 steer5 GND cparasitic c=1f    $ estimate
-XCW16 SINKP  GND cparasitic c=3f    $ estimate, bus along the six switch pairs
-XCW17 SINKN  GND cparasitic c=3f    $ estimate, bus along the six switch pairs
+XCW1  gsink      GND cparasitic c=20f   $ estimate, gate line over the sink array
+XCW2  IBIAS      GND cparasitic c=10f   $ estimate, cascode gate line
+XCW3  sref       GND cparasitic c=3f    $ estimate
+XCW4  sink0      GND cparasitic c=1f    $ estimate
+XCW5  sink1      GND cparasitic c=1f    $ estimate
+XCW6  sink2      GND cparasitic c=2f    $ estimate
+XCW7  sink3      GND cparasitic c=3f    $ estimate
+XCW8  sink4      GND cparasitic c=5f    $ estimate
+XCW9  sink5      GND cparasitic c=8f    $ estimate
+XCW10 steer0     GND cparasitic c=0.5f  $ estimate
+XCW11 steer1     GND cparasitic c=0.5f  $ estimate
+XCW12 steer2     GND cparasitic c=0.5f  $ estimate
+XCW13 steer3     GND cparasitic c=0.5f  $ estimate
+XCW14 steer4     GND cparasitic c=1f    $ estimate
+XCW15 steer5     GND cparasitic c=1f    $ estimate
+XCW16 SINKP      GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
+XCW17 SINKN      GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
+XCW18 sink_half  GND cparasitic c=1f    $ estimate
+XCW19 steer_half GND cparasitic c=0.5f  $ estimate
 .ends trim_dac

@@ -49,3 +49,10 @@ def model_code(offsets):
     """The code at which the fitted offset is nearest zero, within the DAC's range."""
     offset32, slope = linear_model(offsets)
     return int(min(CODES - 1, max(0, round(32 - offset32 / slope))))
+
+
+def residual_codes(offset, offsets):
+    """Trimmed output offset in codes of the fitted model, positive where the output is."""
+    if not np.isfinite(offset):
+        raise TrimError(f"the trimmed offset {offset!r} is not a number")
+    return float(offset / abs(linear_model(offsets)[1]))

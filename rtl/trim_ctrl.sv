@@ -11,6 +11,7 @@ module trim_ctrl (
     input  logic       trim_start,
     input  logic       comp,
     output logic [5:0] dac,
+    output logic       half,
     output logic       swap,
     output logic       strobe,
     output logic       trim_done,
@@ -53,6 +54,10 @@ module trim_ctrl (
     // comp is taken at the end of the second, after the strobe half cycle.
     // start_sampled resets to 1, so a trim_start held high through the reset
     // starts no search until it has been seen low.
+    // The half cell sits on the other input during the first pass only, so its
+    // trials run half a code low and the mean of the passes centres on the
+    // null. half is a register of its own, because a gate of busy and swap
+    // would glitch when both fall together at the end of the search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sampled <= 1'b1;
@@ -61,6 +66,7 @@ module trim_ctrl (
             bit_index     <= MSB_BIT;
             first_code    <= MID_CODE;
             dac           <= MID_CODE;
+            half          <= 1'b1;
             swap          <= 1'b0;
             trim_done     <= 1'b0;
             code          <= MID_CODE;
@@ -73,6 +79,7 @@ module trim_ctrl (
                     strobe_cycle <= 1'b0;
                     bit_index    <= MSB_BIT;
                     dac          <= MID_CODE;
+                    half         <= 1'b0;
                     swap         <= 1'b0;
                     trim_done    <= 1'b0;
                 end
@@ -87,6 +94,7 @@ module trim_ctrl (
                         first_code <= decided;
                         bit_index  <= MSB_BIT;
                         dac        <= MID_CODE;
+                        half       <= 1'b1;
                         swap       <= 1'b1;
                     end else begin
                         busy      <= 1'b0;

@@ -10,21 +10,42 @@ module trim_ctrl_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam real LSB_VOLTS        = 0.4e-3;
-    localparam int  DONE_LIMIT       = 28;
-    localparam int  TIMEOUT          = 40;
-    localparam int  HOLD_CLOCKS      = 50;
-    localparam int  TRIALS           = 12;
-    localparam int  REPORT_LIMIT     = 25;
-    localparam int  MAX_CLOCKS       = 200000;
+    localparam real LSB_VOLTS          = 4.2e-3;
+    localparam int  DONE_LIMIT         = 28;
+    localparam int  TIMEOUT            = 40;
+    localparam int  HOLD_CLOCKS        = 50;
+    localparam int  TRIALS             = 12;
+    localparam int  REPORT_LIMIT       = 25;
+    localparam int  MAX_CLOCKS         = 400000;
 
-    // Comparator offsets swept, in LSB. Up to 2.5 LSB the code must be within
-    // one LSB of ideal over the whole range. At larger offsets this holds only
-    // where neither pass saturates, and only there is it checked.
-    localparam int  OFFSET_COUNT     = 9;
-    localparam real COMPARATOR_LIMIT = 2.5;
-    real comparator_offsets [OFFSET_COUNT] = '{0.0, 0.41, -0.41, 1.27, -1.27,
-                                               2.45, -2.45, 5.3, -5.3};
+    // Residual bounds in codes
+    localparam real CENTRED_LIMIT      = 0.5;
+    localparam real OFFSET_LIMIT       = 0.75;
+    localparam real NOISY_LIMIT        = 1.25;
+    localparam real IDEAL_LIMIT        = 1.0;
+    localparam real SLACK              = 1.0e-9;
+
+    // Decision noise in codes rms, an estimate from .noise of the output
+    // noise within the preamplifier's band.
+    localparam real DECISION_NOISE_LSB = 0.19;
+    localparam int  NOISE_SCALE        = 1000000;
+
+    // Coarse sweep of the null code, past both range ends
+    localparam real COARSE_FIRST       = -4.513;
+    localparam real COARSE_LAST        = 67.7;
+    localparam real COARSE_STEP        = 0.37;
+    localparam int  COARSE_COUNT       = 9;
+    real coarse_offsets [COARSE_COUNT] = '{0.0, 0.41, -0.41, 1.27, -1.27,
+                                           2.45, -2.45, 5.3, -5.3};
+
+    // Fine sweep in eighth-code steps, about mid-scale and at both ends
+    localparam int  WINDOW_COUNT       = 3;
+    localparam int  FINE_COUNT         = 11;
+    localparam real FINE_RANGE         = 2.0;
+    real window_first [WINDOW_COUNT]   = '{26.0, 0.0, 59.0};
+    int  window_steps [WINDOW_COUNT]   = '{96, 32, 32};
+    real fine_offsets [FINE_COUNT]     = '{0.0, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0,
+                                           1.5, -1.5, 2.0, -2.0};
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -35,6 +56,7 @@ module trim_ctrl_tb;
     logic       trim_start = 1'b0;
     logic       comp = 1'b0;
     logic [5:0] dac;
+    logic       half;
     logic       swap;
     logic       strobe;
     logic       trim_done;
@@ -46,6 +68,7 @@ module trim_ctrl_tb;
         .trim_start (trim_start),
         .comp       (comp),
         .dac        (dac),
+        .half       (half),
         .swap       (swap),
         .strobe     (strobe),
         .trim_done  (trim_done),
@@ -62,39 +85,69 @@ module trim_ctrl_tb;
     // Analog model
     // ------------------------------------------------------------------------
 
-    real offset_volts     = 0.0;
-    real comparator_volts = 0.0;
+    // null_code is the real-valued code at which the output is zero with the
+    // half cell on its final side. With half low the output sits half a code
+    // higher, so first-pass trials read half a code low.
+    real    null_code        = 31.5;
+    real    comparator_codes = 0.0;
+    real    comparator_volts = 0.0;
+    bit     decision_noise   = 1'b0;
+    integer noise_seed       = 1;
+    real    noise_volts      = 0.0;
 
-    function automatic real output_offset(input int dac_code);
-        return offset_volts - (dac_code - 31.5) * LSB_VOLTS;
+    logic   decisions [64];
+    int     decision_count   = 0;
+
+    function automatic real output_offset(input int dac_code, input logic half_state);
+        return LSB_VOLTS * (null_code - dac_code + (half_state ? 0.0 : 0.5));
     endfunction
 
-    function automatic logic comparator(input int dac_code, input logic swapped);
-        real sensed;
-        sensed = swapped ? -output_offset(dac_code) : output_offset(dac_code);
-        return (sensed + comparator_volts) > 0.0;
+    function automatic real sensed(input int dac_code, input logic half_state,
+                                   input logic swapped);
+        real offset;
+        offset = output_offset(dac_code, half_state);
+        return (swapped ? -offset : offset) + comparator_volts;
     endfunction
 
     // The comparator latch resets while strobe is low and decides on its
     // rising edge.
-    always @(posedge strobe) comp = comparator(dac, swap);
+    always @(posedge strobe) begin
+        noise_volts = 0.0;
+        if (decision_noise)
+            noise_volts = DECISION_NOISE_LSB * LSB_VOLTS *
+                          real'($dist_normal(noise_seed, 0, NOISE_SCALE)) / NOISE_SCALE;
+        comp = (sensed(dac, half, swap) + noise_volts) > 0.0;
+        if (decision_count < 64) decisions[decision_count] = comp;
+        decision_count++;
+    end
+
     always @(negedge strobe) comp = 1'b0;
 
     // ------------------------------------------------------------------------
     // Bookkeeping
     // ------------------------------------------------------------------------
 
-    int failures     = 0;
-    int held_failures = 0;
-    int searches     = 0;
-    int checked      = 0;
-    int max_cycles   = 0;
-    int worst_error  = 0;
-    real bias_sum    = 0.0;
-    int bias_count   = 0;
-    bit monitor_on   = 1'b0;
+    int  failures         = 0;
+    int  held_failures    = 0;
+    int  searches         = 0;
+    int  max_cycles       = 0;
+    bit  monitor_on       = 1'b0;
 
-    bit unknown_dac, unknown_swap, unknown_strobe, unknown_done, unknown_code;
+    int  reach_count      = 0;
+    int  range_end_count  = 0;
+    real worst_centred    = 0.0;
+    real worst_offset     = 0.0;
+    real worst_range_end  = 0.0;
+    real centred_sum      = 0.0;
+    int  centred_count    = 0;
+
+    int  noisy_count      = 0;
+    int  noisy_past       = 0;
+    int  noisy_end_count  = 0;
+    real worst_noisy      = 0.0;
+    real worst_noisy_end  = 0.0;
+
+    bit unknown_dac, unknown_half, unknown_swap, unknown_strobe, unknown_done, unknown_code;
 
     task automatic fail(input string message);
         failures++;
@@ -104,6 +157,7 @@ module trim_ctrl_tb;
 
     task automatic check_known();
         if ($isunknown(dac))       unknown_dac    = 1'b1;
+        if ($isunknown(half))      unknown_half   = 1'b1;
         if ($isunknown(swap))      unknown_swap   = 1'b1;
         if ($isunknown(strobe))    unknown_strobe = 1'b1;
         if ($isunknown(trim_done)) unknown_done   = 1'b1;
@@ -112,10 +166,10 @@ module trim_ctrl_tb;
 
     task automatic check_reset_values(input string where);
         check_known();
-        if (dac !== 6'd32 || code !== 6'd32 || swap !== 1'b0 ||
+        if (dac !== 6'd32 || code !== 6'd32 || half !== 1'b1 || swap !== 1'b0 ||
             strobe !== 1'b0 || trim_done !== 1'b0)
-            fail($sformatf("%s: dac %0d code %0d swap %b strobe %b done %b, reset values expected",
-                           where, dac, code, swap, strobe, trim_done));
+            fail($sformatf("%s: dac %0d code %0d half %b swap %b strobe %b done %b, reset values expected",
+                           where, dac, code, half, swap, strobe, trim_done));
     endtask
 
     always @(negedge clk) if (monitor_on) check_known();
@@ -124,24 +178,27 @@ module trim_ctrl_tb;
     // Strobe monitor
     // ------------------------------------------------------------------------
 
-    // Every strobe is logged with the trial it evaluated. The trial (dac and
-    // swap, or the start edge when the first trial repeats the old code) must
-    // have been applied exactly 15 ns earlier, the strobe must rise
-    // 5 ns before a clock rising edge, and it must be 10 ns wide.
-    realtime trial_time  = 0;
-    realtime clock_rise  = 0;
-    realtime strobe_rise = 0;
+    // Every strobe is logged with the trial it evaluated. The trial (dac, half
+    // and swap) must have been applied exactly 15 ns earlier, the strobe must
+    // rise 5 ns before a clock rising edge, and it must be 10 ns wide. half
+    // falls on the start edge, so the first trial is timed from there even
+    // when dac repeats the old code.
+    realtime trial_time   = 0;
+    realtime clock_rise   = 0;
+    realtime strobe_rise  = 0;
     int      strobe_count = 0;
     int      strobe_dac  [64];
+    logic    strobe_half [64];
     logic    strobe_swap [64];
 
-    always @(dac or swap) trial_time = $realtime;
+    always @(dac or half or swap) trial_time = $realtime;
     always @(posedge clk) clock_rise = $realtime;
 
     always @(posedge strobe) begin
         strobe_rise = $realtime;
         if (strobe_count < 64) begin
             strobe_dac[strobe_count]  = dac;
+            strobe_half[strobe_count] = half;
             strobe_swap[strobe_count] = swap;
         end
         strobe_count++;
@@ -163,32 +220,131 @@ module trim_ctrl_tb;
     // Reference search
     // ------------------------------------------------------------------------
 
+    // Without decision noise the reference asks the model. With it, the
+    // reference replays the decisions the comparator took, which fixes the
+    // trials and pass codes the controller must have produced.
     int trials [TRIALS];
 
-    task automatic reference(output int first, output int second);
+    task automatic reference(input bit replay, output int first, output int second);
         int result;
         int trial;
-        logic keep;
+        int index;
+        logic decision;
         for (int pass = 0; pass < 2; pass++) begin
             result = 0;
             for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+                index = pass * 6 + 5 - bit_index;
                 trial = result | (1 << bit_index);
-                trials[pass * 6 + 5 - bit_index] = trial;
-                keep = comparator(trial, pass[0]) ^ pass[0];
-                if (keep) result = trial;
+                trials[index] = trial;
+                if (replay)
+                    decision = decisions[index];
+                else
+                    decision = sensed(trial, pass[0], pass[0]) > 0.0;
+                if (decision ^ pass[0]) result = trial;
             end
             if (pass == 0) first = result;
             else second = result;
         end
     endtask
 
-    function automatic int ideal_code(input real offset_lsb);
-        real target;
-        target = offset_lsb + 31.5;
-        if (target < 0.0) return 0;
-        if (target > 63.0) return 63;
-        return int'(target);
+    // Pass codes of the noiseless model on an unbounded DAC. A code outside
+    // 0 to 63 means that pass is held at a range end.
+    function automatic int unbounded_first();
+        return int'($ceil(null_code + 0.5 + comparator_codes)) - 1;
     endfunction
+
+    function automatic int unbounded_second();
+        return int'($floor(null_code - comparator_codes));
+    endfunction
+
+    function automatic int beyond_range(input int pass_code);
+        if (pass_code < 0) return -pass_code;
+        if (pass_code > 63) return pass_code - 63;
+        return 0;
+    endfunction
+
+    function automatic int ideal_code();
+        if (null_code < 0.5) return 0;
+        if (null_code > 62.5) return 63;
+        return int'($floor(null_code + 0.5));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Residual checks
+    // ------------------------------------------------------------------------
+
+    // A pass held at a range end loses the codes it could not reach, and the
+    // mean half of them, so there the bound widens by half the held codes.
+    // Where both passes are held at the same end the code must be that end.
+    task automatic check_noiseless(input int result);
+        int first, second, held;
+        real residual, bound;
+
+        first    = unbounded_first();
+        second   = unbounded_second();
+        held     = beyond_range(first) + beyond_range(second);
+        residual = result - null_code;
+        bound    = (comparator_codes == 0.0) ? CENTRED_LIMIT : OFFSET_LIMIT;
+
+        if ((first < 0 && second < 0) || (first > 63 && second > 63)) begin
+            range_end_count++;
+            if (result != ((first < 0) ? 0 : 63))
+                fail($sformatf("x %0.3f, comparator %0.2f: code %0d, the end code expected",
+                               null_code, comparator_codes, result));
+            return;
+        end
+
+        if ($abs(residual) > bound + held / 2.0 + SLACK)
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, residual %0.3f, bound %0.3f",
+                           null_code, comparator_codes, result, residual, bound + held / 2.0));
+
+        if (held > 0) begin
+            range_end_count++;
+            if (null_code >= 0.0 && null_code <= 63.0 && $abs(comparator_codes) <= FINE_RANGE &&
+                $abs(residual) > worst_range_end)
+                worst_range_end = $abs(residual);
+            return;
+        end
+
+        // $abs of an int reads as unsigned in Icarus, so the difference is
+        // taken as a real.
+        reach_count++;
+        if ($abs(real'(result - ideal_code())) > IDEAL_LIMIT)
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, ideal %0d",
+                           null_code, comparator_codes, result, ideal_code()));
+        if (comparator_codes == 0.0) begin
+            if ($abs(residual) > worst_centred) worst_centred = $abs(residual);
+            centred_sum += residual;
+            centred_count++;
+        end else if ($abs(residual) > worst_offset) begin
+            worst_offset = $abs(residual);
+        end
+    endtask
+
+    // With decision noise a pass within a code of a range end may be held
+    // there by one unlucky decision, so those cases are checked only against
+    // the replayed search.
+    task automatic check_noisy(input int result);
+        int first, second;
+        real residual;
+
+        first    = unbounded_first();
+        second   = unbounded_second();
+        residual = $abs(result - null_code);
+
+        if (first < 1 || first > 62 || second < 1 || second > 62) begin
+            noisy_end_count++;
+            if (residual > worst_noisy_end) worst_noisy_end = residual;
+            return;
+        end
+
+        noisy_count++;
+        if (residual > worst_noisy) worst_noisy = residual;
+        if (residual > OFFSET_LIMIT + SLACK) noisy_past++;
+        if (residual > NOISY_LIMIT + SLACK)
+            fail($sformatf("x %0.3f, comparator %0.2f, with decision noise: code %0d, residual %0.3f",
+                           null_code, comparator_codes, result, residual));
+    endtask
 
     // ------------------------------------------------------------------------
     // One search
@@ -196,33 +352,30 @@ module trim_ctrl_tb;
 
     // hold_start keeps trim_start high until done and 50 clocks beyond, as a
     // tester may. poke_midway adds a low-high edge of trim_start mid-search.
-    task automatic run_search(input real offset_lsb, input real comparator_lsb,
+    task automatic run_search(input real x, input real comparator_lsb,
                               input bit hold_start, input bit poke_midway);
-        int first, second, expected, ideal, error;
+        int first, second, expected;
         int cycles;
         int hold;
         logic [5:0] result;
         bit finished;
-        real target;
 
-        offset_volts     = offset_lsb * LSB_VOLTS;
+        null_code        = x;
+        comparator_codes = comparator_lsb;
         comparator_volts = comparator_lsb * LSB_VOLTS;
-        reference(first, second);
-        expected = (first + second + 1) >> 1;
-        ideal    = ideal_code(offset_lsb);
-        target   = offset_lsb + 31.5;
         searches++;
 
         // Start edge
         @(negedge clk) trim_start = 1'b0;
         @(negedge clk) trim_start = 1'b1;
         @(posedge clk);
-        strobe_count = 0;
-        trial_time   = $realtime;
+        strobe_count   = 0;
+        decision_count = 0;
+        trial_time     = $realtime;
         #1;
-        if (trim_done !== 1'b0 || dac !== 6'd32 || swap !== 1'b0)
-            fail($sformatf("after the start edge: done %b dac %0d swap %b",
-                           trim_done, dac, swap));
+        if (trim_done !== 1'b0 || dac !== 6'd32 || half !== 1'b0 || swap !== 1'b0)
+            fail($sformatf("after the start edge: done %b dac %0d half %b swap %b",
+                           trim_done, dac, half, swap));
 
         // Search
         cycles   = 0;
@@ -238,44 +391,37 @@ module trim_ctrl_tb;
         end
 
         if (!finished) begin
-            fail($sformatf("offset %0.3f lsb: no done within %0d clocks", offset_lsb, TIMEOUT));
+            fail($sformatf("x %0.3f: no done within %0d clocks", x, TIMEOUT));
             return;
         end
         if (cycles > DONE_LIMIT)
-            fail($sformatf("offset %0.3f lsb: done after %0d clocks", offset_lsb, cycles));
+            fail($sformatf("x %0.3f: done after %0d clocks", x, cycles));
         if (cycles > max_cycles) max_cycles = cycles;
 
         // Result
-        result = code;
+        reference(decision_noise, first, second);
+        expected = (first + second + 1) >> 1;
+        result   = code;
         if (result !== expected[5:0])
-            fail($sformatf("offset %0.3f lsb, comparator %0.2f lsb: code %0d, passes %0d and %0d give %0d",
-                           offset_lsb, comparator_lsb, result, first, second, expected));
-        if (dac !== result || swap !== 1'b0)
-            fail($sformatf("after done: dac %0d code %0d swap %b", dac, result, swap));
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, passes %0d and %0d give %0d",
+                           x, comparator_lsb, result, first, second, expected));
+        if (dac !== result || half !== 1'b1 || swap !== 1'b0)
+            fail($sformatf("after done: dac %0d code %0d half %b swap %b",
+                           dac, result, half, swap));
 
-        if ((comparator_lsb <= COMPARATOR_LIMIT && comparator_lsb >= -COMPARATOR_LIMIT) ||
-            (target - $abs(comparator_lsb) > 0.0 && target + $abs(comparator_lsb) <= 64.0)) begin
-            checked++;
-            error = int'(result) - ideal;
-            if (error < 0) error = -error;
-            if (error > worst_error) worst_error = error;
-            if (error > 1)
-                fail($sformatf("offset %0.3f lsb, comparator %0.2f lsb: code %0d, ideal %0d",
-                               offset_lsb, comparator_lsb, result, ideal));
-        end
-        if (comparator_lsb == 0.0 && target > 0.5 && target < 62.5) begin
-            bias_sum += result - target;
-            bias_count++;
-        end
+        if (decision_noise) check_noisy(result);
+        else check_noiseless(result);
 
         // Trial sequence
         if (strobe_count != TRIALS)
-            fail($sformatf("offset %0.3f lsb: %0d strobes, 12 expected", offset_lsb, strobe_count));
+            fail($sformatf("x %0.3f: %0d strobes, 12 expected", x, strobe_count));
         else
             for (int k = 0; k < TRIALS; k++)
-                if (strobe_dac[k] != trials[k] || strobe_swap[k] !== (k >= 6))
-                    fail($sformatf("offset %0.3f lsb: strobe %0d saw dac %0d swap %b, trial %0d swap %b expected",
-                                   offset_lsb, k, strobe_dac[k], strobe_swap[k], trials[k], k >= 6));
+                if (strobe_dac[k] != trials[k] || strobe_half[k] !== (k >= 6) ||
+                    strobe_swap[k] !== (k >= 6))
+                    fail($sformatf("x %0.3f: strobe %0d saw dac %0d half %b swap %b, trial %0d half %b swap %b expected",
+                                   x, k, strobe_dac[k], strobe_half[k], strobe_swap[k],
+                                   trials[k], k >= 6, k >= 6));
 
         // Idle after done, with trim_start possibly still high
         hold = (hold_start || poke_midway) ? HOLD_CLOCKS : 2;
@@ -283,15 +429,15 @@ module trim_ctrl_tb;
             @(posedge clk);
             #1;
             if (trim_done !== 1'b1 || code !== result || dac !== result ||
-                swap !== 1'b0 || strobe !== 1'b0) begin
-                fail($sformatf("offset %0.3f lsb: result did not hold (done %b code %0d dac %0d)",
-                               offset_lsb, trim_done, code, dac));
+                half !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0) begin
+                fail($sformatf("x %0.3f: result did not hold (done %b code %0d dac %0d half %b)",
+                               x, trim_done, code, dac, half));
                 if (hold_start) held_failures++;
                 break;
             end
         end
         if (strobe_count != TRIALS) begin
-            fail($sformatf("offset %0.3f lsb: %0d strobes after the hold", offset_lsb, strobe_count));
+            fail($sformatf("x %0.3f: %0d strobes after the hold", x, strobe_count));
             if (hold_start) held_failures++;
         end
     endtask
@@ -302,7 +448,8 @@ module trim_ctrl_tb;
 
     task automatic reset_mid_search();
         int waited;
-        offset_volts     = 7.3 * LSB_VOLTS;
+        null_code        = 38.8;
+        comparator_codes = 0.0;
         comparator_volts = 0.0;
         @(negedge clk) trim_start = 1'b0;
         @(negedge clk) trim_start = 1'b1;
@@ -333,9 +480,16 @@ module trim_ctrl_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
+    task automatic fine_sweep();
+        for (int c = 0; c < FINE_COUNT; c++)
+            for (int w = 0; w < WINDOW_COUNT; w++)
+                for (int k = 0; k <= window_steps[w]; k++)
+                    run_search(window_first[w] + k / 8.0, fine_offsets[c], 1'b0, 1'b0);
+    endtask
+
     initial begin
         int index;
-        real offset_lsb;
+        real x;
 
         // Reset before any clock edge, with trim_start already high
         trim_start = 1'b1;
@@ -352,24 +506,30 @@ module trim_ctrl_tb;
         if (strobe_count != 0)
             fail("a search started after reset without a trim_start edge");
 
-        // Offset sweep over both range ends and beyond
+        // Coarse sweep over both range ends and beyond
         index = 0;
-        for (int c = 0; c < OFFSET_COUNT; c++) begin
-            for (offset_lsb = -36.013; offset_lsb < 36.2; offset_lsb += 0.37) begin
-                run_search(offset_lsb, comparator_offsets[c], index % 5 == 0, index % 7 == 3);
+        for (int c = 0; c < COARSE_COUNT; c++) begin
+            for (x = COARSE_FIRST; x < COARSE_LAST; x += COARSE_STEP) begin
+                run_search(x, coarse_offsets[c], index % 5 == 0, index % 7 == 3);
                 index++;
             end
         end
 
+        // Fine sweep, then again with decision noise
+        fine_sweep();
+        decision_noise = 1'b1;
+        fine_sweep();
+        decision_noise = 1'b0;
+
         // Far beyond both range ends
-        run_search(-100.0, 0.0, 1'b0, 1'b0);
-        run_search(100.0, 0.0, 1'b0, 1'b0);
-        run_search(-100.0, 2.0, 1'b1, 1'b0);
-        run_search(100.0, -2.0, 1'b1, 1'b0);
+        run_search(-68.5, 0.0, 1'b0, 1'b0);
+        run_search(131.5, 0.0, 1'b0, 1'b0);
+        run_search(-68.5, 2.0, 1'b1, 1'b0);
+        run_search(131.5, -2.0, 1'b1, 1'b0);
 
         // Reset mid-search, then one more search from the new edge
         reset_mid_search();
-        run_search(-11.77, 1.1, 1'b1, 1'b1);
+        run_search(19.73, 1.1, 1'b1, 1'b1);
 
         report();
     end
@@ -379,15 +539,29 @@ module trim_ctrl_tb;
     // ------------------------------------------------------------------------
 
     task automatic report();
+        real noisy_pct;
+        noisy_pct = (noisy_count > 0) ? 100.0 * noisy_past / noisy_count : 0.0;
+
         $display("searches %0d, longest %0d clocks", searches, max_cycles);
-        $display("checked against the ideal code %0d, worst error %0d lsb", checked, worst_error);
-        if (bias_count > 0)
-            $display("mean of code - (offset / lsb + 31.5) at zero comparator offset %0.3f lsb",
-                     bias_sum / bias_count);
+        $display("noiseless cases with both passes in range %0d, with a pass held at a range end %0d",
+                 reach_count, range_end_count);
+        $display("worst |code - x| without comparator offset %0.3f code", worst_centred);
+        $display("worst |code - x| with comparator offset %0.3f code", worst_offset);
+        if (centred_count > 0)
+            $display("mean of code - x without comparator offset %0.4f code over %0d cases",
+                     centred_sum / centred_count, centred_count);
+        $display("worst |code - x| for x from 0 to 63 with a pass held at a range end, comparator offsets up to %0.1f codes, %0.3f code",
+                 FINE_RANGE, worst_range_end);
+        $display("decision noise %0.2f code rms: %0d of %0d cases past 0.75 code (%0.2f %%), worst %0.3f code",
+                 DECISION_NOISE_LSB, noisy_past, noisy_count, noisy_pct, worst_noisy);
+        $display("noisy cases within a code of a range end %0d, checked against the replayed search, worst %0.3f code",
+                 noisy_end_count, worst_noisy_end);
+        $display("noisy_past_three_quarters_pct = %0.2f", noisy_pct);
         $display("failures = %0d", failures);
         $display("held_start_failures = %0d", held_failures);
-        $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_swap) +
-                 int'(unknown_strobe) + int'(unknown_done) + int'(unknown_code));
+        $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_half) +
+                 int'(unknown_swap) + int'(unknown_strobe) + int'(unknown_done) +
+                 int'(unknown_code));
         $finish(0);
     endtask
 

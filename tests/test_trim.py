@@ -55,3 +55,20 @@ def test_flat_or_short_model_fails():
         trim.model_code({32: 0.01})
     with pytest.raises(trim.TrimError):
         trim.model_code({16: 0.01, 32: 0.01, 48: 0.01})
+
+
+def test_residual_in_codes_keeps_its_sign():
+    # 2.5 mV a code, falling
+    offsets = {code: 0.020 - 0.0025 * (code - 32) for code in trim.MODEL_CODES}
+    assert trim.residual_codes(0.001, offsets) == pytest.approx(0.4)
+    assert trim.residual_codes(-0.001, offsets) == pytest.approx(-0.4)
+    rising = {code: -0.020 + 0.005 * (code - 32) for code in trim.MODEL_CODES}
+    assert trim.residual_codes(0.001, rising) == pytest.approx(0.2)
+
+
+def test_residual_of_a_garbled_offset_fails():
+    offsets = {code: 0.020 - 0.0025 * (code - 32) for code in trim.MODEL_CODES}
+    with pytest.raises(trim.TrimError):
+        trim.residual_codes(float("nan"), offsets)
+    with pytest.raises(trim.TrimError):
+        trim.residual_codes(0.001, {32: 0.01})

@@ -36,21 +36,23 @@ VSN sinkn 0 dc 1.09 ac 0
 HSP sensep 0 VSP 1
 HSN sensen 0 VSN 1
 
-* code bits, set from .control through VB0 to VB5
+* code bits and the half cell, set from .control through VB0 to VB5 and VBH
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
 VB4 b4 0 0
 VB5 b5 0 0
+VBH bh 0 1
 BD0 d0 0 v={vdd_logic}*v(b0)
 BD1 d1 0 v={vdd_logic}*v(b1)
 BD2 d2 0 v={vdd_logic}*v(b2)
 BD3 d3 0 v={vdd_logic}*v(b3)
 BD4 d4 0 v={vdd_logic}*v(b4)
 BD5 d5 0 v={vdd_logic}*v(b5)
+BDH dh 0 v={vdd_logic}*v(bh)
 
-XDUT sinkp sinkn d5 d4 d3 d2 d1 d0 ibias vcc vddl 0 trim_dac
+XDUT sinkp sinkn d5 d4 d3 d2 d1 d0 dh ibias vcc vddl 0 trim_dac
 
 * ---------------------------------------------------------------------------
 * Measurements
@@ -58,7 +60,7 @@ XDUT sinkp sinkn d5 d4 d3 d2 d1 d0 ibias vcc vddl 0 trim_dac
 
 .control
 set num_threads=1
-set codes = ( 0 1 16 31 32 48 62 63 )
+set codes = ( 0 1 16 31 32 33 48 62 63 )
 set printed = ( 0 1 31 32 62 63 )
 
 * transfer at three emitter voltages
@@ -68,6 +70,7 @@ foreach tag 078 109 135
   alter VSN dc = vsink
   let ip = vector(64)*0
   let in = vector(64)*0
+  let halflow = 0
   foreach code $codes
     let rest = $code
     let bit = 0
@@ -122,6 +125,26 @@ foreach tag 078 109 135
   echo dnl_31_32_v{$tag}_lsb = $&dnl
   echo inl_31_v{$tag}_lsb = $&inl31
   echo inl_32_v{$tag}_lsb = $&inl32
+
+* half cell step against one code, at code 32
+  alter VB0 dc = 0
+  alter VB1 dc = 0
+  alter VB2 dc = 0
+  alter VB3 dc = 0
+  alter VB4 dc = 0
+  alter VB5 dc = 1
+  alter VBH dc = 0
+  op
+  let const.halflow = i(VSN) - i(VSP)
+  alter VBH dc = 1
+  setplot const
+  let codestep = (diff[33] - diff[32])*1e6
+  let halfstep = (diff[32] - halflow)*1e6
+  let ratio = halfstep/codestep
+  echo code_step_v{$tag}_ua = $&codestep
+  echo half_step_v{$tag}_ua = $&halfstep
+  echo half_step_v{$tag}_code = $&ratio
+
   if vsink < 0.8
     let low63 = ip[63]
   end
@@ -178,6 +201,7 @@ echo noise_diff_c32_pa = $&density
 
 * the other side, all cells off and all on
 alter VB5 dc = 0
+alter VBH dc = 0
 ac dec 10 1e6 1e10
 let cap = -imag(i(VSP)[20])/(2*pi*frequency[20])*1e15
 echo csinkp_off_ff = $&cap

@@ -33,21 +33,23 @@ XPO  ibias pbias vcc vcc sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.
 VSP sinkp 0 1.09
 VSN sinkn 0 1.09
 
-* code bits, set from .control through VB0 to VB5
+* code bits and the half cell, set from .control through VB0 to VB5 and VBH
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
 VB4 b4 0 0
 VB5 b5 0 0
+VBH bh 0 1
 BD0 d0 0 v={vdd_logic}*v(b0)
 BD1 d1 0 v={vdd_logic}*v(b1)
 BD2 d2 0 v={vdd_logic}*v(b2)
 BD3 d3 0 v={vdd_logic}*v(b3)
 BD4 d4 0 v={vdd_logic}*v(b4)
 BD5 d5 0 v={vdd_logic}*v(b5)
+BDH dh 0 v={vdd_logic}*v(bh)
 
-XDUT sinkp sinkn d5 d4 d3 d2 d1 d0 ibias vcc vddl 0 trim_dac
+XDUT sinkp sinkn d5 d4 d3 d2 d1 d0 dh ibias vcc vddl 0 trim_dac
 
 * ---------------------------------------------------------------------------
 * Measurements
@@ -58,6 +60,7 @@ set num_threads=1
 
 * all 64 codes
 let diff = vector(64)*0
+let halflow = 0
 let code = 0
 while code < 64
   let rest = code
@@ -89,6 +92,17 @@ while code < 64
   let diff[code] = i(VSN) - i(VSP)
   let code = code + 1
 end
+
+* half cell moved to SINKN at code 32
+alter VB0 dc = 0
+alter VB1 dc = 0
+alter VB2 dc = 0
+alter VB3 dc = 0
+alter VB4 dc = 0
+alter VB5 dc = 1
+alter VBH dc = 0
+op
+let const.halflow = i(VSN) - i(VSP)
 setplot const
 
 * model line fitted at codes 16, 32 and 48, as in the trim search
@@ -108,12 +122,14 @@ let inlmax = vecmax(abs(inl))
 let dnlmax = vecmax(abs(step))
 let monotonic = vecmin(step) gt -1
 let lsbua = slope*1e6
+let halfstep = (diff[32] - halflow)/slope
 echo lsb_ua = $&lsbua
 echo dnl_31_32_lsb = $&dnl31
 echo inl_31_lsb = $&inl31
 echo inl_max_lsb = $&inlmax
 echo dnl_max_lsb = $&dnlmax
 echo monotonic = $&monotonic
+echo half_step_code = $&halfstep
 .endc
 
 .end

@@ -33,9 +33,15 @@ while read -r name value tolerance; do
     [ "$verdict" = ok ] || status=1
 done <<'TABLE'
 dac_reset          32         0.01
+half_reset         1.2        0.01
+half_fall          45.15e-9   0.1e-9
+half_pass1         0          0.001
 dac_first_change   65.16e-9   0.1e-9
 dac_pass1_end      63         0.01
+half_rise          165.15e-9  0.1e-9
+swap_rise          165.15e-9  0.1e-9
 swap_pass2         1.2        0.01
+half_pass2         1.2        0.01
 dac_pass2_end      1          0.01
 strobe_first       60.15e-9   0.1e-9
 strobe_last        280.15e-9  0.1e-9
@@ -43,6 +49,7 @@ strobe_high        0          0.001
 done_time          285.15e-9  0.1e-9
 code_final         32         0.01
 dac_final          32         0.01
+half_final         1.2        0.01
 swap_final         0          0.01
 done_final         1.2        0.01
 TABLE

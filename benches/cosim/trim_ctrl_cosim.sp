@@ -32,14 +32,14 @@ Ain  [clk rst_n trim_start comp] [clk_d rst_n_d trim_start_d comp_d] to_logic
 * d_cosim takes one input and one output vector, each in Verilog port
 * order with buses MSB first.
 Actrl [clk_d rst_n_d trim_start_d comp_d]
-+     [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d trim_done_d
++     [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d trim_done_d
 +      code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
 .model trim_ctrl d_cosim(simulation="ivlng" sim_args=["build/cosim/trim_ctrl.vvp"]
 +                        delay=50p)
 
-Aout [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d swap_d strobe_d trim_done_d
+Aout [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d trim_done_d
 +     code5_d code4_d code3_d code2_d code1_d code0_d]
-+    [dac5 dac4 dac3 dac2 dac1 dac0 swap strobe trim_done
++    [dac5 dac4 dac3 dac2 dac1 dac0 half swap strobe trim_done
 +     code5 code4 code3 code2 code1 code0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2}
 +                           t_rise=50p t_fall=50p)
@@ -52,14 +52,23 @@ Bcode code_value 0 v = (32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2)
 
 .control
 set num_threads=1
-save clk rst_n trim_start dac4 dac_value code_value swap strobe trim_done
+save clk rst_n trim_start dac4 dac_value code_value half swap strobe trim_done
 tran 10p 400n
 
-* Start edge at 45 ns, first decision at 65 ns, done 24 clocks after start
+* Start edge at 45 ns, first decision at 65 ns, second pass from 165 ns,
+* done 24 clocks after start
 meas tran dac_reset        find v(dac_value)  at=20n
-meas tran dac_first_change when v(dac4)=0.6 rise=1
+meas tran half_reset       find v(half)       at=20n
+meas tran half_fall        when v(half)=0.6   fall=1
+meas tran half_pass1       avg  v(half)       from=46n  to=164n
+meas tran dac_first_change when v(dac4)=0.6   rise=1
 meas tran dac_pass1_end    find v(dac_value)  at=160n
+* rst_n is low from the start and has no falling edge, so half takes its
+* reset value at the first clock edge and rises again with the second pass.
+meas tran half_rise        when v(half)=0.6   rise=2
+meas tran swap_rise        when v(swap)=0.6   rise=1
 meas tran swap_pass2       find v(swap)       at=200n
+meas tran half_pass2       min  v(half)       from=166n to=400n
 meas tran dac_pass2_end    find v(dac_value)  at=280n
 meas tran strobe_first     when v(strobe)=0.6 rise=1
 meas tran strobe_last      when v(strobe)=0.6 rise=12
@@ -67,6 +76,7 @@ meas tran strobe_high      avg  v(strobe)     from=300n to=400n
 meas tran done_time        when v(trim_done)=0.6 rise=1
 meas tran code_final       find v(code_value) at=395n
 meas tran dac_final        find v(dac_value)  at=395n
+meas tran half_final       find v(half)       at=395n
 meas tran swap_final       find v(swap)       at=395n
 meas tran done_final       find v(trim_done)  at=395n
 .endc

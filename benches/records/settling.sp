@@ -8,14 +8,16 @@
 
 IPH    VCC PDJ dc 0
 
-* code 32, then 48 at 20 ns, as the first trial of a search; the bit
-* drivers have 50 ps edges like the controller's bridges
+* code 32, then 48 at 20 ns, as the first trial of a search, with the
+* half cell on its final side; the bit drivers have 50 ps edges like the
+* controller's bridges
 VD5    D5 0 {vdd_logic}
 VD4    D4 0 pwl(0 0 20n 0 20.05n {vdd_logic})
 VD3    D3 0 0
 VD2    D2 0 0
 VD1    D1 0 0
 VD0    D0 0 0
+VDH    DH 0 {vdd_logic}
 RSWAP  SWAP 0 1k
 RSTRB  STROBE 0 1k
 CCOMP  COMP 0 5f
