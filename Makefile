@@ -2,38 +2,70 @@
 # Makefile    simulation, tests and generated files of Deserfront
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/deserfront.toml
-CORNER  ?= typ
+CONFIG      := signoff/deserfront.toml
+CORE_CONFIG := signoff/tia_core.toml
+CORNER      ?= typ
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+BASE_PYTHON ?= /usr/bin/python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
 
-.PHONY: sim test pytest signoff logic tables prbs bench clean
+# benches and post scripts call python3, which must be the project's own
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: sim test pytest signoff venv gds logic tables prbs bench clean
 
 # main job at typical: transimpedance, bandwidth and the eye
-sim:
+sim: venv gds
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 	signoff sim $(CONFIG) eye --corner $(CORNER)
 
-# measurement tests, then the whole sign-off
+# measurement tests, then the whole sign-off of both configurations
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv gds
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV) || { echo "make: $(BASE_PYTHON) cannot make a venv (Debian: apt-get install python3-venv)" >&2; exit 1; }
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Layout of the drawn core
+# ---------------------------------------------------------------------------
+
+gds: build/gds/tia_core.gds
+
+build/gds/tia_core.gds: layout/tia_core.py $(VENV)/ready
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/tia_core.py --out $@
+
+# ---------------------------------------------------------------------------
+# Working targets
+# ---------------------------------------------------------------------------
+
 # one bench at one corner, e.g. make bench BENCH=noise CORNER=slow_hot
-bench:
+bench: venv gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 logic:
 	bash benches/logic.sh
 
 # generated files
-tables:
+tables: venv
 	$(PYTHON) tools/npn_tables.py --out doc/devices --jobs 2
 
-prbs:
+prbs: venv
 	$(PYTHON) -m measure.prbs benches/prbs7_iph.spice
 
 clean:

@@ -24,10 +24,12 @@ XRBP   VCM OUTP GND  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN GND  rppd w=20u l=3.6u b=0
 XRCM   VCC VCM  GND  rppd w=40u l=6.8u b=0
 
-* RE || CE on rppd and cmim: 12 ohm for A4 = 2 with D = 2; 1.6 pF puts the
-* zero near 8 GHz, under the input pole, for 0.4 dB of peaking at slow_hot
+* RE || CE on rppd and cmim: 12 ohm for A4 = 2 with D = 2; 1.95 pF puts the
+* zero near 7 GHz, under the input pole, which takes slow_hot from 8.17 to
+* 8.45 GHz with the extracted core for 0.79 dB of peaking at slow_cold;
+* 2.3 pF peaked 1.16 dB there
 XRE    EDP EDN GND  rppd w=20u l=0.67u b=0
-XCE    EDP EDN  cap_cmim w=33u l=33u
+XCE    EDP EDN  cap_cmim w=36u l=36u
 
 * split tails, 6 mA each, undegenerated and wide for 0.25 V headroom at
 * slow_cold

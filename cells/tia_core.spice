@@ -8,23 +8,35 @@
 * Common-base stages
 * ---------------------------------------------------------------------------
 
-* Nx=4 at 1.5 mA: fT 218 GHz, re 7.1 ohm from the device tables, so the
-* input resistance stays near 28 ohm against the photodiode's 50 ohm
-XQCBP  CP VBCB IN GND  npn13G2 Nx=4
-XQCBN  CN VBCB EN GND  npn13G2 Nx=4
+* Nx=4 a side at 1.5 mA: fT 218 GHz, re 7.1 ohm from the device tables, so
+* the input resistance stays near 28 ohm against the photodiode's 50 ohm;
+* two Nx=2 instances a side for the common-centroid row
+XQCBP1 CP VBCB IN GND  npn13G2 Nx=2
+XQCBP2 CP VBCB IN GND  npn13G2 Nx=2
+XQCBN1 CN VBCB EN GND  npn13G2 Nx=2
+XQCBN2 CN VBCB EN GND  npn13G2 Nx=2
 
 * collector loads, 300 ohm for 0.45 V at 1.5 mA; 1.5 um keeps 1 mA/um and
 * 11 fF; 300 ohm leaves 4 dB of transimpedance margin for bandwidth at slow_hot
-XRCP   VCC CP GND  rsil w=1.5u l=63u b=0
-XRCN   VCC CN GND  rsil w=1.5u l=63u b=0
+* Two strips a side in series, each 30.85 um rather than half of 63 um,
+* because the second pair of contact heads adds 6 ohm.
+XRCP1  VCC CPM GND  rsil w=1.5u l=30.85u b=0
+XRCP2  CPM CP  GND  rsil w=1.5u l=30.85u b=0
+XRCN1  VCC CNM GND  rsil w=1.5u l=30.85u b=0
+XRCN2  CNM CN  GND  rsil w=1.5u l=30.85u b=0
 
-* emitter sinks, 1.5 mA each; lv device keeps the anode capacitance low and
-* its drain stays under 1.15 V at fast_cold, 0.2 V of rppd degeneration sets
-* the noise and matching
-XMSP   IN VBN SRP GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
-XMSN   EN VBN SRN GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
-XRSP   SRP GND GND  rppd w=4u l=2u b=0
-XRSN   SRN GND GND  rppd w=4u l=2u b=0
+* emitter sinks, 1.5 mA a side in two halves; lv device keeps the anode
+* capacitance low and its drain stays under 1.2 V at fast_cold, 0.2 V of
+* rppd degeneration sets the noise and matching; each half has its own
+* 2 um strip, and the two in parallel equal the 4 um one
+XMSP1  IN VBN SRP GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
+XMSP2  IN VBN SRP GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
+XMSN1  EN VBN SRN GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
+XMSN2  EN VBN SRN GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
+XRSP1  SRP GND GND  rppd w=2u l=2u b=0
+XRSP2  SRP GND GND  rppd w=2u l=2u b=0
+XRSN1  SRN GND GND  rppd w=2u l=2u b=0
+XRSN2  SRN GND GND  rppd w=2u l=2u b=0
 
 * dummy photodiode, 150 fF cmim and 50 ohm rsil back to VCC like the real one
 XCDUM  VCC DUMC  cap_cmim w=9.95u l=9.95u
@@ -49,44 +61,40 @@ XQGN4  AN CN GEN GND  npn13G2 Nx=1
 * loads, 120 ohm for 0.3 V at 2.5 mA, on rppd: against the rsil RE the gain
 * then falls where rsil rises, which halves the spread of the transimpedance
 * over corners, and the output pole stays put
-XRLP   VCC AP GND  rppd w=10u l=4.35u b=0
-XRLN   VCC AN GND  rppd w=10u l=4.35u b=0
+* Two strips a side in series, each 2.04 um rather than half of 4.35 um,
+* because the second pair of contact heads adds 7 ohm.
+XRLP1  VCC APM GND  rppd w=10u l=2.04u b=0
+XRLP2  APM AP  GND  rppd w=10u l=2.04u b=0
+XRLN1  VCC ANM GND  rppd w=10u l=2.04u b=0
+XRLN2  ANM AN  GND  rppd w=10u l=2.04u b=0
 
 * RE || CE between the split tails; both RE and the CB load are rsil, so the
 * zero at 1/(2 pi RE CE) follows the CB collector pole over process and
 * temperature; RE = 38 ohm gives A2 = 3.3 with D = 2.1, and 0.54 pF puts
 * the zero near 11 GHz, above the 6.3 GHz collector pole, where the response
 * with the CML zero is flattest
-XRE    GEP GEN GND  rsil w=2u l=10.2u b=0
-XCE    GEP GEN  cap_cmim w=19u l=19u
+* Each is drawn as two halves in parallel, one on either side of the axis.
+* An RE half is 1 um wide and 10.25 um long, 0.05 um more than the whole
+* strip, to make up for its own heads; a CE half is 9.47 um long, so that
+* the pair keeps 0.54 pF with its edges. The plates are swapped between the
+* halves, so that each emitter node carries one top and one bottom plate.
+XRE1   GEP GEN GND  rsil w=1u l=10.25u b=0
+XRE2   GEN GEP GND  rsil w=1u l=10.25u b=0
+XCE1   GEP GEN  cap_cmim w=19u l=9.47u
+XCE2   GEN GEP  cap_cmim w=19u l=9.47u
 
-* split tails, 2.5 mA each with 0.2 V degeneration; 0.15 V of series rsil
-* keeps the lv drain under 1.2 V at fast_cold
-XMTP   TP VBN TRP GND  sg13_lv_nmos w=66u l=0.5u ng=12 as=11.2p ad=11.2p ps=86u pd=86u
-XMTN   TN VBN TRN GND  sg13_lv_nmos w=66u l=0.5u ng=12 as=11.2p ad=11.2p ps=86u pd=86u
-XRTP   TRP GND GND  rppd w=6u l=1.8u b=0
-XRTN   TRN GND GND  rppd w=6u l=1.8u b=0
+* split tails, 2.5 mA each with 0.2 V degeneration, two halves a side;
+* 0.15 V of series rsil keeps the lv drain under 1.2 V at fast_cold; the
+* 3 um rppd strips in parallel equal the 6 um one
+XMTP1  TP VBN TRP GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
+XMTP2  TP VBN TRP GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
+XMTN1  TN VBN TRN GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
+XMTN2  TN VBN TRN GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
+XRTP1  TRP GND GND  rppd w=3u l=1.8u b=0
+XRTP2  TRP GND GND  rppd w=3u l=1.8u b=0
+XRTN1  TRN GND GND  rppd w=3u l=1.8u b=0
+XRTN2  TRN GND GND  rppd w=3u l=1.8u b=0
 XRHP   GEP TP GND  rsil w=4u l=34u b=0
 XRHN   GEN TN GND  rsil w=4u l=34u b=0
-
-* ---------------------------------------------------------------------------
-* Wire loads, estimated until the core is drawn
-* ---------------------------------------------------------------------------
-
-XCWIN  IN  GND  cparasitic c=8f
-XCWEN  EN  GND  cparasitic c=8f
-XCWCP  CP  GND  cparasitic c=10f
-XCWCN  CN  GND  cparasitic c=10f
-XCWGP  GEP GND  cparasitic c=6f
-XCWGN  GEN GND  cparasitic c=6f
-XCWSP  SRP GND  cparasitic c=3f
-XCWSN  SRN GND  cparasitic c=3f
-XCWTP  TP  GND  cparasitic c=3f
-XCWTN  TN  GND  cparasitic c=3f
-XCWRP  TRP GND  cparasitic c=2f
-XCWRN  TRN GND  cparasitic c=2f
-XCWDM  DUMC GND cparasitic c=2f
-XCWAP  AP  GND  cparasitic c=8f
-XCWAN  AN  GND  cparasitic c=8f
 
 .ends tia_core

@@ -108,6 +108,18 @@ committed bench.
    mc_source, reset and setseed do not draw a new sample. Fix: one run a
    seed.
 
+3.6 Half cell 2 to 3.5 % heavy as two units in series
+   Two unit devices stacked gave 0.510 to 0.517 of a unit over the four
+   corners, because the stacked pair does not act as one device of twice
+   the length in the kit's model. Fix: one device of the unit's width at
+   twice its length, 0.493 to 0.500 of a unit (trim_dac_dc unit deck).
+
+3.7 Half-cell cascode with 97 mV across it
+   A 0.3 by 0.5 um cascode at a quarter of the unit cascodes' current
+   density left too little gate drive, so at slow_hot with the emitters at
+   0.78 V it sat close to the edge of saturation. Fix: 0.3 by 1 um, the
+   density of cell 0, for 141 mV.
+
 4 Trim controller
 -----------------
 
@@ -135,6 +147,25 @@ committed bench.
    d_cosim opens sim_args from ngspice's working folder, and Icarus's error
    leaves ngspice waiting. Fix: the trim bench compiles the controller into
    its own run folder first and stops if that fails.
+
+4.7 Unsigned result of $abs on an int in Icarus 13
+   ``$abs(2 - 3)`` returned 4294967295, which raised 224 false failures of
+   the distance to the ideal code. Fix: the difference is taken as a real
+   before ``$abs``.
+
+4.8 Half-cell output settled only at the first clock edge in d_cosim
+   RST_N is low from time zero without a falling edge, so the registers take
+   their reset values at the first clock edge and ``half`` rose at 5.15 ns.
+   This happens only in simulation. Fix: the smoke deck measures the
+   second-pass rise of ``half``.
+
+4.9 Range-end bound of the centred search
+   With a comparator offset one pass can stop at a range end while the
+   other does not, so a null at 0.625 code with a comparator offset of
+   +2 codes gives passes of 3 and 0 and a code of 2, neither the end code
+   nor within 0.75 code. Fix: the testbench widens the bound by half the
+   codes that the held pass could not reach, and prints the worst such case
+   (1.375 code) on a line of its own.
 
 5 Comparator
 ------------
