@@ -26,8 +26,9 @@ module trim_ctrl_tb;
     localparam real SLACK              = 1.0e-9;
 
     // Decision noise in codes rms, an estimate from .noise of the output
-    // noise within the preamplifier's band.
-    localparam real DECISION_NOISE_LSB = 0.19;
+    // noise within the preamplifier's band, 0.83 mV against 4.2 mV a code
+    // at slow_hot, the worst corner.
+    localparam real DECISION_NOISE_LSB = 0.20;
     localparam int  NOISE_SCALE        = 1000000;
 
     // Coarse sweep of the null code, past both range ends
