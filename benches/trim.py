@@ -70,9 +70,11 @@ AOUT   [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 +      [D5 D4 D3 D2 D1 D0 DH SWAP STROBE DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd_logic}} out_undef={{vdd_logic/2}} t_rise=50p t_fall=50p)
 
+* A 50 ps step limit gave the same offsets and codes as 20 ps on two
+* slow_hot samples in a third less time; the edges still set the step.
 .control
 save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(comp) v(strobe) v(swap)
-tran 20p {stop} 0 20p
+tran 20p {stop} 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata search.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

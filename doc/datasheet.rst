@@ -92,12 +92,17 @@ IREF-derived drop on rsil, 1.1 times the collector load drop.
 
 Code c of the trim DAC sinks (2c - 63) times 1.25 uA differentially at the
 two common-base emitters, so one code is 2.5 uA at the input and the range
-is 79 uA either way. A higher code lowers OUTP - OUTN. The controller runs a
-successive-approximation search with the comparator's inputs straight, then
-again with them exchanged and its decisions inverted, and takes the rounded
-mean of the two codes, so that the comparator's own offset cancels. Each
-trial is applied on a rising CLK edge and judged on the falling edge of the
-next clock, 15 ns later.
+is 79 uA either way. A higher code lowers OUTP - OUTN. A half cell of
+0.625 uA sits on the same side as a set bit, except during the first pass
+of a search. The controller runs a successive-approximation search with the
+comparator's inputs straight and the half cell on the other side, so that
+its trials run half a code low, then again with the inputs exchanged, its
+decisions inverted and the half cell back on its final side. It takes the
+rounded mean of the two codes, so that the comparator's own offset cancels
+and the final code lies within three quarters of a code of the null (half
+a code when the comparator has no offset). Each trial is applied on a
+rising CLK edge and judged on the falling edge of the next clock, 15 ns
+later.
 
 The tester trims each part as follows.
 

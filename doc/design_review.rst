@@ -11,9 +11,12 @@ Design review
 The plan was reviewed before design work by reading it against the
 specification and the locked limits, by hand calculation from the kit's
 model cards, with no simulation. A second review of the plan added case C1.
+A third review read the first circuit as netlists and runs, with the plan
+for trim centring, the model, the layout and the logic, and added R9 to R16.
 The table below gives each failing case, its severity, the fix and the bench
-or recorded run that covers it. Recorded figures are from the schematic with
-estimated wire loads, and section 2 gives the command that made each.
+or recorded run that covers it. Section 2 gives the command that made each
+recorded figure, and says whether it is from the schematic with estimated
+wire loads or from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +104,70 @@ estimated wire loads, and section 2 gives the command that made each.
      - A search starts only on a low-to-high change of TRIM_START sampled by
        CLK, and TRIM_DONE and CODE hold until the next such change or reset.
      - logic bench, held-high case (logic_bench row)
+   * - R9
+     - Each search pass kept the highest code whose trial read positive, so
+       the trimmed residual was one-sided, +0.5 code on average and up to a
+       whole code. At slow_hot all ten samples ended positive.
+     - medium
+     - A 0.625 uA half cell sits on the other input during the first pass,
+       so its trials run half a code low, and on the final side from the
+       second pass on.
+     - logic bench fine-step cases (bound 0.5 code without comparator
+       offset, 0.75 code with it); trim bench residual_lsb before and after
+       (2.10)
+   * - R10
+     - On a new machine ``make test`` stopped for want of pytest, and
+       ``make sim`` worked only where numpy happened to be installed.
+     - low
+     - Both targets make the project's environment in build/venv from
+       requirements.txt when it is missing, and .ci/run uses the same target.
+     - ``make sim`` and ``make test`` in a fresh clone with an empty HOME
+       (2.13)
+   * - R11
+     - Running both passes half a code low gains nothing once the comparator
+       has an offset, and a bench demanding the nearest code would fail.
+     - medium
+     - Only the first pass is shifted, and the bench's bound is 0.75 code,
+       because a sign comparator cannot tell on which side of a half-code
+       point the null lies when the passes differ.
+     - the logic bench cases of R9
+   * - R12
+     - A model fitted through the photodiode and driven through it again
+       counts the photodiode pole twice.
+     - high
+     - The model takes the bare photocurrent.
+     - open: the model is not built yet (signoff/pending)
+   * - R13
+     - ABAB fingers and side-by-side pairs are not common-centroid, and a
+       0.05 K/um gradient moves a sink by about 0.6 code.
+     - low
+     - Sinks, tails and load strips in ABBA order, the CB pair split into
+       two instances a side in ABBA order, the gain pair ABBA BAAB.
+     - layout picture and LVS of the core (tia_core configuration); trim
+       bench offset_before_mv with the extracted core (2.10)
+   * - R14
+     - About 7.5 fF more on each CB collector takes slow_hot to 7.0 GHz, and
+       coupling between CP and CN counts twice.
+     - medium
+     - CP and CN wiring within the 10 fF estimate and at least 0.6 um apart.
+     - extracted wiring against the estimates (2.11); bandwidth and
+       core_bandwidth at slow_hot on the extracted core
+   * - R15
+     - The circuit fault gain_pair_ce patched the core's schematic, which the
+       extracted netlist no longer follows.
+     - low
+     - The fault now patches the layout script and the schematic alike, so
+       LVS still matches and the extracted core carries the wrong CE.
+     - the faults check of the sign-off run (spec:peaking)
+   * - R16
+     - The trim transient is noiseless, but the comparator decides on the
+       dark output's noise.
+     - medium
+     - The trim figures carry an estimate from .noise of that noise, and the
+       controller's bench draws a seeded decision noise of that size.
+     - the comparator noise run (2.7); logic bench cases with decision
+       noise, every case within 1.25 codes and the share past 0.75 code
+       printed
 
 2 Recorded runs
 ---------------
@@ -147,3 +214,102 @@ Each run below was made once with the command given, from the project root.
    ``signoff sim signoff/deserfront.toml dummy_ac --corner typ``
    (schematic). A ripple on VCC leaves the output differentially 23.9 dB
    under the ripple at 1 GHz and 8.4 dB under at 10 GHz.
+
+2.7 Decision noise of the comparator
+   ``signoff sim signoff/deserfront.toml comparator_noise --corner typ``,
+   ``--corner slow_hot`` and ``--corner fast_cold`` (extracted core, the
+   other blocks on their schematics). The run is .noise on the dark
+   receiver with the latch in reset, integrated from 1 MHz to 20 GHz at the
+   preamplifier output and divided by the preamplifier's gain from
+   OUTP - OUTN. It gives 0.84, 0.83 and 0.92 mV rms at the receiver output
+   (gains 12.0, 8.9 and 15.3). With the trim bench's 4.6, 4.2 and 4.9 mV a
+   code this is 0.18, 0.20 and 0.19 code. This is an estimate from .noise,
+   because the transient of the trim bench is noiseless. The controller's
+   bench draws a seeded decision noise of 0.20 code rms, the worst of the
+   three.
+
+2.8 Long runs of identical bits
+   ``signoff sim signoff/deserfront.toml long_run --corner typ`` (extracted
+   core). From the 50 uA mean the photocurrent steps to 100 uA for 2000
+   bits, then to zero for 2000 bits. Between 1 ns and 200 ns after each
+   step the output moves by +5.2 mV during the ones and by -12.8 mV during
+   the zeros, against a 155.8 mV swing, as the gain pair and CML devices
+   heat and cool. The PRBS7 eye, with at most seven equal bits, cannot show
+   this drift.
+
+2.9 Larger degeneration of the CB sinks
+   A working copy of the schematic, not kept, fed the CB sinks from a gate
+   line of their own with 0.3 V and 0.4 V of rppd degeneration in place of
+   0.2 V, and ran ``signoff sim signoff/deserfront.toml noise op --corner
+   slow_hot``, ``noise --corner typ`` and ``op --corner typ --samples 10``
+   (schematic with estimated wire loads). Input noise went from 1.637 to
+   1.593 and 1.563 uA at typ, and from 1.648 to 1.611 and 1.588 uA at
+   slow_hot. The sink's drain-source voltage at slow_hot and 2.625 V went
+   from 0.90 to 0.80 and 0.70 V, and the untrimmed offset at typ from 31.0
+   to 29.6 mV sigma over ten samples (0.4 V). A noise summary showed why
+   the gain is small: the two CB loads give 34 % of the output noise and
+   stay, and the sink's own share fell by only 14 %. The change needs a
+   bias line and a pin of its own on the core and costs 0.2 V of headroom
+   for 4.5 % of noise, so the sinks keep 0.2 V.
+
+2.11 Extracted wiring of the core
+   ``signoff run signoff/tia_core.toml`` writes the extraction, and the
+   wiring of each net is the sum of the extracted capacitances that touch
+   it, to ground and to other nets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Extracted, fF
+        - Schematic estimate, fF
+      * - CP
+        - 7.88
+        - 10
+      * - CN
+        - 8.70
+        - 10
+      * - IN
+        - 9.67
+        - 8
+      * - EN
+        - 10.74
+        - 8
+      * - GEP
+        - 24.99
+        - 6
+      * - GEN
+        - 24.78
+        - 6
+
+   CP and CN couple by 1.13 fF and come no closer than 0.675 um on Metal1.
+   IN and EN exceed their estimate, because the metal of the Nx=2 emitters
+   and the sink drains alone is about 5.7 fF of each. GEP and GEN carry the
+   plates' own parasitics of CE and 8.1 fF of coupling between their buses,
+   about 1.5 % of CE, which the RE || CE zero absorbs. The core is 72.3 by
+   78.1 um (5645 um2).
+
+2.12 Bandwidth at slow_hot
+   With the core drawn, ``signoff sim signoff/deserfront.toml ac --corner
+   slow_hot`` gave 8.16 GHz on the first extraction and 8.17 GHz once the
+   CP and CN buses were moved apart. Working copies of the schematic, not
+   kept, with 15 fF on each collector in place of 10 fF to stand in for the
+   extraction, then tried the zeros, the CB load and the CB current (ac,
+   noise and op benches at the four corners, through ``signoff sim``).
+   From 7.60 GHz there, a gain-pair CE of 0.80 pF gave 8.03 GHz with
+   0.99 dB of peaking, a CML CE of 1.95 pF 7.90 GHz with 0.56 dB, a CB load
+   of 270 ohm 8.15 GHz at 63.3 dBohm, and a CB current of 1.8 mA with a
+   CML CE of 1.95 pF 8.95 to 9.00 GHz at 0.96 dB of peaking, 62.6 dBohm,
+   1.90 uA of input noise and 61.0 mW. Every variant past 9.0 GHz peaked
+   1.02 to 1.42 dB. On the extracted core a CML CE of 1.95 pF gives 8.45 GHz
+   with 0.79 dB of peaking at slow_cold, and 2.3 pF gives 8.66 GHz with
+   1.16 dB. The design takes 1.95 pF. The 9 GHz variant is not taken,
+   because it gives up 15 % of input noise, which sets the sensitivity, and
+   1.5 dB of transimpedance for a stretch figure, so the stretch bandwidth
+   stays missed.
+
+2.13 A new machine
+   In a fresh clone, with HOME empty and no build folder, ``make sim``
+   made build/venv from requirements.txt, built the core's GDS and ran the
+   ac and eye benches at typ (5 min 36 s), and ``make pytest`` then passed
+   50 tests. ``make test`` is what .ci/run calls after the same target.

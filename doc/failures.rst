@@ -63,6 +63,22 @@ committed bench.
    only two sigma. Fix: the DAC unit went to 1.25 uA (2.5 uA a code, range
    79 uA), which costs one LSB of 4 mV at the output against the 8 mV limit.
 
+1.9 Larger zeros alone stop near 8.1 GHz at slow_hot
+   With 15 fF on each collector to stand in for extraction, a CML CE of
+   2.65 pF peaked 1.27 dB at slow_cold and fast_cold, and a gain-pair CE of
+   0.94 pF peaked 1.41 dB at slow_hot, because the CML zero on rppd does
+   not follow rsil and the gain-pair zero does. Above 10 GHz the slow_hot
+   response falls at about 47 dB a decade whatever the collector load, so a
+   lower load trades gain for bandwidth without moving those poles. Fix: the
+   CML CE went from 1.6 to 1.95 pF only, which keeps peaking under 0.8 dB
+   (section 2.12 of the design review).
+
+1.10 A base network scaled for a 250 ohm load overstressed the sink
+   Scaling the rsil of the CB base network with a 250 ohm collector load
+   brought the collector-base voltage back to 0.05 V but raised the anode
+   by 0.1 V, and put the thin-oxide sink drain at 1.22 V at fast_cold and
+   2.625 V. The 250 ohm load was not adopted.
+
 2 Benches and measurements
 --------------------------
 
@@ -196,3 +212,53 @@ committed bench.
 
 5.7 MOS share of the comparator offset 0.70 mV
    Fix: larger latch devices and longer follower sinks, for 0.48 mV.
+
+6 Layout
+--------
+
+6.1 pSD spacing in the gain row
+   At a 6.8 um pitch the pSD rings of neighbouring npn13G2 cells were 0.1 um
+   apart against the rule's 0.31 um. Fix: the cells abut at a 6.7 um pitch.
+
+6.2 Minimum area of lone via pads
+   Single 0.29 um pads on Metal2 to Metal4 were under 0.144 um2. Fix: pads
+   under 0.15 um2 grow to 0.39 um.
+
+6.3 Merged via cuts
+   Two via stacks of one net 0.09 um apart fused into one oversized cut.
+   Fix: the load tap between the gain devices and the outer CB devices moved
+   to 22.5 um either side of the axis.
+
+6.4 Metal1 spacing at the tail gate line and a resistor head
+   The tail gate line at 0.4 um came within 0.13 um of the source and drain
+   stripes, and an rppd head sat 0.17 um from the source bar. Fix: the gate
+   line is drawn at the gate bar's 0.26 um, and the head hangs 0.35 um below
+   the bar.
+
+6.5 LVS shorts of VBN to VCC and of the tail nodes to GND
+   The Metal2 sink gate line crossed the straps that tie the collector-load
+   dummies to VCC, and a tap's via stack put its Metal3 pad on the TP line.
+   Fix: the gate line moved to Metal3, and the tap moved.
+
+6.6 LVS open on IN
+   The IN bus lay below the end of the emitter strap. Fix: the IN and EN
+   buses run between the CB row and the sink drain bar.
+
+6.7 EXTB and Metal3 spacing
+   The dummy's rsil blocking layer came within 0.31 um of the CB pSD, and a
+   tap's via stack in the gain row fell between the GEP and GEN buses. Fix:
+   the EN bus and that resistor's head moved down, and the tap moved above
+   the buses.
+
+6.8 IN and EN first extracted at 11.8 and 12.8 fF
+   The emitter strap crossed the sink channel. Fix: the sink drains rise
+   over a gate contacted at its side, IN and EN run on Metal5 2.6 to 4 um
+   apart, and the sink gate line keeps away from EN, for 9.67 and 10.74 fF.
+   That is still over the 8 fF kept in the plan, because the metal of the
+   Nx=2 emitters and the sink drains alone is about 5.7 fF, and it stands
+   on the pending list.
+
+6.9 CP riser 0.55 um from a CN base stub
+   Under the 0.6 um kept between the collector nodes. Fix: the riser moved
+   0.5 um along its strip head, for 0.675 um.
+
