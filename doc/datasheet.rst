@@ -34,7 +34,7 @@ The macro has the following pins.
      - VCC
      - output
      - CML output into 100 ohm differential, common mode 0.88 V under VCC
-       (op bench at 2.625 V, typ, schematic); OUTP rises with light
+       (op bench at 2.625 V, typ, extracted core); OUTP rises with light
    * - IREF
      - VCC
      - input

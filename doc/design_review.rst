@@ -252,6 +252,61 @@ Each run below was made once with the command given, from the project root.
    bias line and a pin of its own on the core and costs 0.2 V of headroom
    for 4.5 % of noise, so the sinks keep 0.2 V.
 
+2.10 Trimmed residual before and after the half cell
+   ``signoff sim signoff/deserfront.toml trim --corner C`` at the four
+   corners, ten samples each, on commit 17e0ff5 before the half cell (core on
+   its schematic with estimated wire loads), and the trim bench of the
+   clean-clone sign-off run of commit 9613bff after it (extracted core).
+   Each figure is the sample's offset_after_signed_mv over its fitted LSB,
+   as residual_lsb now prints it, and positive where OUTP - OUTN is.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Search
+        - Samples 1 to 10, code
+        - Mean, code
+      * - typ
+        - before
+        - -0.39 +0.63 +0.06 +0.51 -0.06 -0.39 +0.61 -0.12 -0.34 +0.01
+        - +0.05
+      * -
+        - after
+        - +0.27 +0.00 +0.24 -0.39 +0.71 +0.37 +0.15 -0.30 +0.12 -0.26
+        - +0.09
+      * - slow_hot
+        - before
+        - +0.42 +0.47 +0.18 +0.72 +0.68 +0.13 +0.23 +0.48 +0.48 +0.50
+        - +0.43
+      * -
+        - after
+        - +0.61 +0.19 -0.13 +0.44 -0.12 +0.14 +0.08 -0.17 +0.00 -0.10
+        - +0.09
+      * - slow_cold
+        - before
+        - -0.22 +0.70 -0.08 +0.04 +0.77 +0.34 +0.10 +0.35 +0.40 +0.49
+        - +0.29
+      * -
+        - after
+        - -0.26 +0.23 +0.31 +0.51 -0.24 +0.03 -0.48 -0.08 +0.31 -0.17
+        - +0.01
+      * - fast_cold
+        - before
+        - +0.30 +0.92 -0.10 +0.32 +0.22 +0.44 +0.32 +0.39 -0.06 +0.42
+        - +0.32
+      * -
+        - after
+        - -0.25 -0.38 -0.36 -0.32 -0.14 -0.43 +0.20 -0.47 +0.23 -0.27
+        - -0.22
+
+   Before, the residual leant positive (+0.27 code over the 40 samples,
+   every slow_hot sample positive, +0.92 code at fast_cold sample 2). After,
+   the mean is -0.01 code and the largest 0.71 code, within the 0.75 code
+   that the search allows with a comparator offset. The samples' mismatch
+   draws differ between the two sets, because the core's devices were split
+   into separate instances for the layout.
+
 2.11 Extracted wiring of the core
    ``signoff run signoff/tia_core.toml`` writes the extraction, and the
    wiring of each net is the sum of the extracted capacitances that touch

@@ -100,6 +100,14 @@ committed bench.
    points at codes 16 and 48 were at codes 0 and 32. Fix: one alterparam a
    parameter.
 
+2.5 Whole CI run of 34 minutes with the extracted core
+   The first clean-clone run with the core drawn took 2034 s, over the
+   30 minutes aimed at. The trim bench took 27 minutes of it, 278 to 421 s
+   a sample with eight at once, while other runs shared the machine for
+   part of the time. Its 20 ps step limit held the search in small steps
+   between the edges. Fix: a 50 ps limit, which gave the same offsets and
+   codes on two slow_hot samples in two thirds of the time.
+
 3 Trim DAC
 ----------
 
