@@ -84,8 +84,10 @@ Over a run of 2000 equal bits at typ the output drifts by +5.2 mV during
 ones and -12.8 mV during zeros against a 155.8 mV swing, from the gain pair
 and CML self-heating, which the PRBS7 eye cannot show (long_run record).
 
-The whole of .ci/run took 1189 s of wall time on eight cores. The open
-items are listed in `signoff/pending`.
+The whole of .ci/run took 1189 s of wall time on eight cores. A second
+run, on the commit that added these figures to the documents and with the
+locked limits beside the clone, gave the same table and took 1356 s. The
+open items are listed in `signoff/pending`.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
 
