@@ -13,7 +13,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 # benches and post scripts call python3, which must be the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff venv gds logic tables prbs bench clean
+.PHONY: sim test pytest signoff venv gds model logic tables prbs bench clean
 
 # main job at typical: transimpedance, bandwidth and the eye
 sim: venv gds
@@ -26,7 +26,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv gds
+signoff: venv gds model
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
@@ -51,11 +51,21 @@ build/gds/tia_core.gds: layout/tia_core.py $(VENV)/ready
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/tia_core.py --out $@
 
 # ---------------------------------------------------------------------------
+# Verilog-A model
+# ---------------------------------------------------------------------------
+
+model: build/model/deserfront.osdi
+
+build/model/deserfront.osdi: model/deserfront.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ---------------------------------------------------------------------------
 # Working targets
 # ---------------------------------------------------------------------------
 
 # one bench at one corner, e.g. make bench BENCH=noise CORNER=slow_hot
-bench: venv gds
+bench: venv gds model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 logic:

@@ -31,15 +31,18 @@ fi
 failures=$(grep -E '^failures = [0-9]+$' "$log" | tail -n 1)
 unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$log" | tail -n 1)
 held=$(grep -E '^held_start_failures = [0-9]+$' "$log" | tail -n 1)
+fuse=$(grep -E '^fuse_failures = [0-9]+$' "$log" | tail -n 1)
 noisy=$(grep -E '^noisy_past_three_quarters_pct = [0-9]+(\.[0-9]+)?$' "$log" | tail -n 1)
-if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ] || [ -z "$noisy" ]; then
+if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ] || [ -z "$fuse" ] ||
+        [ -z "$noisy" ]; then
     echo "logic.sh: figures missing from $log" >&2
     exit 1
 fi
 
 grep '^FAIL' "$log" >&2
-grep -E '^(searches|noiseless|worst|mean|decision|noisy cases)' "$log"
+grep -E '^(searches|noiseless|worst|mean|decision|noisy cases|fuse cases)' "$log"
 echo "$noisy"
 echo "$failures"
 echo "$unknown"
 echo "$held"
+echo "$fuse"

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# prbs.py    PRBS7 sequence and the photocurrent PWL source
+# prbs.py    PRBS sequences and the photocurrent PWL source
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -21,6 +21,18 @@ def prbs7(count, state=0x7F):
     for _ in range(count):
         new = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def prbs15(count, state=0x7FFF):
+    """Bits of x^15 + x^14 + 1, starting from the given non-zero state."""
+    if not 0 < state < 1 << 15:
+        raise ValueError("a PRBS15 state is 15 bits and not zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
         bits.append(new)
     return bits
 

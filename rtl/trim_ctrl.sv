@@ -10,6 +10,8 @@ module trim_ctrl (
     input  logic       rst_n,
     input  logic       trim_start,
     input  logic       comp,
+    input  logic       fuse_sel,
+    input  logic [5:0] fuse_code,
     output logic [5:0] dac,
     output logic       half,
     output logic       swap,
@@ -28,6 +30,8 @@ module trim_ctrl (
     logic       strobe_cycle;
     logic [2:0] bit_index;
     logic [5:0] first_code;
+    logic [5:0] search_dac;
+    logic       search_half;
 
     // Decision logic
     logic       start_edge;
@@ -43,7 +47,7 @@ module trim_ctrl (
         start_edge = trim_start & ~start_sampled;
         bit_mask   = 6'd1 << bit_index;
         keep       = comp ^ swap;
-        decided    = keep ? dac : (dac & ~bit_mask);
+        decided    = keep ? search_dac : (search_dac & ~bit_mask);
         code_sum   = {1'b0, first_code} + {1'b0, decided} + 7'd1;
     end
 
@@ -56,8 +60,8 @@ module trim_ctrl (
     // starts no search until it has been seen low.
     // The half cell sits on the other input during the first pass only, so its
     // trials run half a code low and the mean of the passes centres on the
-    // null. half is a register of its own, because a gate of busy and swap
-    // would glitch when both fall together at the end of the search.
+    // null. search_half is a register of its own, because a gate of busy and
+    // swap would glitch when both fall together at the end of the search.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sampled <= 1'b1;
@@ -65,8 +69,8 @@ module trim_ctrl (
             strobe_cycle  <= 1'b0;
             bit_index     <= MSB_BIT;
             first_code    <= MID_CODE;
-            dac           <= MID_CODE;
-            half          <= 1'b1;
+            search_dac    <= MID_CODE;
+            search_half   <= 1'b1;
             swap          <= 1'b0;
             trim_done     <= 1'b0;
             code          <= MID_CODE;
@@ -78,8 +82,8 @@ module trim_ctrl (
                     busy         <= 1'b1;
                     strobe_cycle <= 1'b0;
                     bit_index    <= MSB_BIT;
-                    dac          <= MID_CODE;
-                    half         <= 1'b0;
+                    search_dac   <= MID_CODE;
+                    search_half  <= 1'b0;
                     swap         <= 1'b0;
                     trim_done    <= 1'b0;
                 end
@@ -88,25 +92,33 @@ module trim_ctrl (
 
                 if (strobe_cycle) begin
                     if (bit_index != LSB_BIT) begin
-                        bit_index <= bit_index - 3'd1;
-                        dac       <= decided | (bit_mask >> 1);
+                        bit_index  <= bit_index - 3'd1;
+                        search_dac <= decided | (bit_mask >> 1);
                     end else if (!swap) begin
-                        first_code <= decided;
-                        bit_index  <= MSB_BIT;
-                        dac        <= MID_CODE;
-                        half       <= 1'b1;
-                        swap       <= 1'b1;
+                        first_code  <= decided;
+                        bit_index   <= MSB_BIT;
+                        search_dac  <= MID_CODE;
+                        search_half <= 1'b1;
+                        swap        <= 1'b1;
                     end else begin
-                        busy      <= 1'b0;
-                        dac       <= mean_code;
-                        code      <= mean_code;
-                        swap      <= 1'b0;
-                        trim_done <= 1'b1;
+                        busy       <= 1'b0;
+                        search_dac <= mean_code;
+                        code       <= mean_code;
+                        swap       <= 1'b0;
+                        trim_done  <= 1'b1;
                     end
                 end
             end
         end
     end
+
+    // Fuse multiplexer
+    // In the field there is no tester clock, so the fused code must reach the
+    // DAC through gates alone, whatever the clock, the reset and the search
+    // are doing. The fused code was found with the half cell on its final
+    // side, so half is held there.
+    assign dac  = fuse_sel ? fuse_code : search_dac;
+    assign half = fuse_sel | search_half;
 
     // Comparator strobe
     // Launched on the falling edge so that it rises 15 ns after the trial

@@ -48,6 +48,15 @@ module trim_ctrl_tb;
     real fine_offsets [FINE_COUNT]     = '{0.0, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0,
                                            1.5, -1.5, 2.0, -2.0};
 
+    // Fused codes, each applied and then replaced by its complement
+    localparam int  FUSE_COUNT         = 8;
+    logic [5:0] fuse_codes [FUSE_COUNT] = '{6'd0, 6'd63, 6'd1, 6'd62, 6'd21, 6'd42,
+                                           6'd32, 6'd31};
+
+    // fuse_code stays at a code of its own while fuse_sel is low, so a leak
+    // of the fuse inputs into dac or half shows in every search.
+    localparam logic [5:0] FUSE_IDLE_CODE = 6'd45;
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
@@ -56,6 +65,8 @@ module trim_ctrl_tb;
     logic       rst_n;
     logic       trim_start = 1'b0;
     logic       comp = 1'b0;
+    logic       fuse_sel = 1'b0;
+    logic [5:0] fuse_code = FUSE_IDLE_CODE;
     logic [5:0] dac;
     logic       half;
     logic       swap;
@@ -68,6 +79,8 @@ module trim_ctrl_tb;
         .rst_n      (rst_n),
         .trim_start (trim_start),
         .comp       (comp),
+        .fuse_sel   (fuse_sel),
+        .fuse_code  (fuse_code),
         .dac        (dac),
         .half       (half),
         .swap       (swap),
@@ -77,10 +90,19 @@ module trim_ctrl_tb;
     );
 
     // Clock starts at 20 ns so the reset can be checked before any edge.
+    // clock_on stops it at its present level, as in the field.
+    bit clock_on    = 1'b1;
+    int clock_edges = 0;
+
     initial begin
         #20;
-        forever #5 clk = ~clk;
+        forever begin
+            #5;
+            if (clock_on) clk = ~clk;
+        end
     end
+
+    always @(clk) clock_edges++;
 
     // ------------------------------------------------------------------------
     // Analog model
@@ -130,6 +152,9 @@ module trim_ctrl_tb;
 
     int  failures         = 0;
     int  held_failures    = 0;
+    int  fuse_failures    = 0;
+    int  fuse_checks      = 0;
+    int  fuse_cases       = 0;
     int  searches         = 0;
     int  max_cycles       = 0;
     bit  monitor_on       = 1'b0;
@@ -184,13 +209,17 @@ module trim_ctrl_tb;
     // rise 5 ns before a clock rising edge, and it must be 10 ns wide. half
     // falls on the start edge, so the first trial is timed from there even
     // when dac repeats the old code.
-    realtime trial_time   = 0;
-    realtime clock_rise   = 0;
-    realtime strobe_rise  = 0;
-    int      strobe_count = 0;
+    // A fused code on dac also moves trial_time, so searches with fuse_sel
+    // pulses clear trial_timing_on and leave the 15 ns check to the others.
+    realtime trial_time      = 0;
+    realtime clock_rise      = 0;
+    realtime strobe_rise     = 0;
+    bit      trial_timing_on = 1'b1;
+    int      strobe_count    = 0;
     int      strobe_dac  [64];
     logic    strobe_half [64];
     logic    strobe_swap [64];
+    logic    strobe_fuse [64];
 
     always @(dac or half or swap) trial_time = $realtime;
     always @(posedge clk) clock_rise = $realtime;
@@ -201,9 +230,10 @@ module trim_ctrl_tb;
             strobe_dac[strobe_count]  = dac;
             strobe_half[strobe_count] = half;
             strobe_swap[strobe_count] = swap;
+            strobe_fuse[strobe_count] = fuse_sel;
         end
         strobe_count++;
-        if ($realtime - trial_time != 15.0)
+        if (trial_timing_on && $realtime - trial_time != 15.0)
             fail($sformatf("strobe rose %0.3f ns after the trial, 15 ns expected",
                            $realtime - trial_time));
         if ($realtime - clock_rise != 5.0)
@@ -478,6 +508,238 @@ module trim_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Fuse multiplexer
+    // ------------------------------------------------------------------------
+
+    task automatic fuse_fail(input string message);
+        fuse_failures++;
+        fail(message);
+    endtask
+
+    // With fuse_sel high, dac must be fuse_code and half must be 1.
+    task automatic check_fused(input string where);
+        fuse_checks++;
+        if (dac !== fuse_code || half !== 1'b1)
+            fuse_fail($sformatf("%s, fuse_sel high: dac %0d half %b, fuse_code %0d and half 1 expected",
+                                where, dac, half, fuse_code));
+    endtask
+
+    task automatic check_released(input string where, input logic [5:0] expected_dac,
+                                  input logic expected_half);
+        fuse_checks++;
+        if (dac !== expected_dac || half !== expected_half)
+            fuse_fail($sformatf("%s, fuse_sel low: dac %0d half %b, %0d and %b expected",
+                                where, dac, half, expected_dac, expected_half));
+    endtask
+
+    // Every code is applied with fuse_sel rising, then replaced by its
+    // complement while fuse_sel is high, and fuse_sel falls. Each check
+    // follows its change by 0.1 ns, and no clock edge may fall in between.
+    task automatic fuse_sweep(input string where, input logic [5:0] search_dac,
+                              input logic search_half);
+        int edges;
+        fuse_cases++;
+        edges = clock_edges;
+        for (int k = 0; k < FUSE_COUNT; k++) begin
+            fuse_code = fuse_codes[k];
+            #0.1 fuse_sel = 1'b1;
+            #0.1 check_fused(where);
+            fuse_code = ~fuse_codes[k];
+            #0.1 check_fused(where);
+            fuse_sel = 1'b0;
+            #0.1 check_released(where, search_dac, search_half);
+        end
+        fuse_code = FUSE_IDLE_CODE;
+        if (clock_edges != edges)
+            fuse_fail($sformatf("%s: a clock edge fell within the fuse sweep", where));
+    endtask
+
+    // fuse_sel stays high over several clocks with a new code each clock,
+    // checked after every edge.
+    task automatic fuse_held(input string where, input int clocks);
+        fuse_cases++;
+        fuse_code = fuse_codes[0];
+        fuse_sel  = 1'b1;
+        #0.1 check_fused(where);
+        for (int k = 1; k <= clocks; k++) begin
+            @(posedge clk);
+            #0.5 check_fused(where);
+            fuse_code = fuse_codes[k % FUSE_COUNT];
+            #0.1 check_fused(where);
+            @(negedge clk);
+            #0.5 check_fused(where);
+        end
+    endtask
+
+    task automatic start_edge_only();
+        @(negedge clk) trim_start = 1'b0;
+        @(negedge clk) trim_start = 1'b1;
+        @(posedge clk);
+        strobe_count   = 0;
+        decision_count = 0;
+        @(negedge clk) trim_start = 1'b0;
+    endtask
+
+    // Trial on dac once the decisions taken so far have been applied, from
+    // the replayed search
+    task automatic replayed_trial(output logic [5:0] trial, output logic trial_half);
+        int first, second;
+        reference(1'b1, first, second);
+        trial      = (decision_count < TRIALS) ? trials[decision_count] : (first + second + 1) >> 1;
+        trial_half = decision_count >= TRIALS / 2;
+    endtask
+
+    // The search keeps running under the fused code, and its comparator
+    // decisions are taken on whatever dac shows, so the result is checked
+    // against the replayed decisions.
+    task automatic fuse_during_search();
+        logic [5:0] trial;
+        logic       trial_half;
+        int first, second, expected, cycles;
+
+        null_code        = 40.3;
+        comparator_codes = 0.0;
+        comparator_volts = 0.0;
+        trial_timing_on  = 1'b0;
+        start_edge_only();
+
+        // Short pulses within a first-pass trial, then within a second-pass one
+        repeat (2) @(posedge clk);
+        #1;
+        replayed_trial(trial, trial_half);
+        check_released("during the first pass", trial, trial_half);
+        fuse_sweep("during the first pass", trial, trial_half);
+        repeat (11) @(posedge clk);
+        #1;
+        replayed_trial(trial, trial_half);
+        check_released("during the second pass", trial, trial_half);
+        fuse_sweep("during the second pass", trial, trial_half);
+
+        // Held across the rest of the second pass, released before the end
+        @(negedge clk);
+        fuse_held("during a search", 6);
+        @(posedge clk);
+        #2 fuse_sel = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1;
+        replayed_trial(trial, trial_half);
+        check_released("released during a search", trial, trial_half);
+        if (decision_count >= TRIALS)
+            fuse_fail($sformatf("fuse_sel released after the search, %0d decisions", decision_count));
+
+        // End of the search
+        cycles = 0;
+        while (trim_done !== 1'b1 && cycles < TIMEOUT) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+        reference(1'b1, first, second);
+        expected = (first + second + 1) >> 1;
+        if (trim_done !== 1'b1 || strobe_count != TRIALS)
+            fuse_fail($sformatf("search under fuse_sel: done %b after %0d strobes",
+                                trim_done, strobe_count));
+        else
+            for (int k = 0; k < TRIALS; k++)
+                if (!strobe_fuse[k] && (strobe_dac[k] != trials[k] || strobe_half[k] !== (k >= 6)))
+                    fuse_fail($sformatf("search under fuse_sel: strobe %0d saw dac %0d half %b, trial %0d half %b expected",
+                                        k, strobe_dac[k], strobe_half[k], trials[k], k >= 6));
+        if (code !== expected[5:0] || dac !== expected[5:0] || half !== 1'b1)
+            fuse_fail($sformatf("search under fuse_sel: code %0d dac %0d half %b, %0d from the replayed passes %0d and %0d expected",
+                                code, dac, half, expected, first, second));
+        trial_timing_on = 1'b1;
+    endtask
+
+    // After a search the result must return when fuse_sel falls, and the
+    // outputs that are not multiplexed must hold.
+    task automatic fuse_after_search();
+        logic [5:0] result;
+        run_search(23.4, 0.0, 1'b0, 1'b0);
+        result = code;
+
+        @(posedge clk);
+        #1 fuse_sweep("after a search", result, 1'b1);
+        @(negedge clk);
+        fuse_held("after a search", 10);
+        #1;
+        if (trim_done !== 1'b1 || code !== result || swap !== 1'b0 || strobe !== 1'b0)
+            fuse_fail($sformatf("after a search with fuse_sel high: done %b code %0d swap %b strobe %b",
+                                trim_done, code, swap, strobe));
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_released("after a search", result, 1'b1);
+    endtask
+
+    // The clock stops at the given level with the search idle, and fuse_sel
+    // is used long after the last edge.
+    task automatic fuse_clock_stopped(input logic level);
+        logic [5:0] held_dac;
+        logic       held_half;
+        string      where;
+        int         edges;
+
+        where = $sformatf("clock stopped %s", level ? "high" : "low");
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        #1 clock_on = 1'b0;
+        #100;
+        edges     = clock_edges;
+        held_dac  = dac;
+        held_half = half;
+        fuse_sweep(where, held_dac, held_half);
+
+        fuse_code = 6'd63;
+        fuse_sel  = 1'b1;
+        #200 check_fused(where);
+        fuse_code = 6'd0;
+        #200 check_fused(where);
+        fuse_sel = 1'b0;
+        #0.1 check_released(where, held_dac, held_half);
+        fuse_code = FUSE_IDLE_CODE;
+        if (clk !== level || clock_edges != edges)
+            fuse_fail($sformatf("%s: the clock did not stay stopped", where));
+
+        // Restart midway between two steps of the clock generator
+        #(7.5 - ($realtime - 5.0 * $floor($realtime / 5.0))) clock_on = 1'b1;
+    endtask
+
+    // rst_n is asserted and released while fuse_sel is high, with the clock
+    // running and in the middle of a search.
+    task automatic fuse_across_reset();
+        null_code        = 12.6;
+        comparator_codes = 0.0;
+        comparator_volts = 0.0;
+        trial_timing_on  = 1'b0;
+        start_edge_only();
+        repeat (5) @(posedge clk);
+
+        #1 fuse_code = 6'd63;
+        fuse_sel = 1'b1;
+        #0.1 check_fused("before reset");
+        rst_n = 1'b0;
+        #0.1 check_fused("reset asserted");
+        check_known();
+        fuse_code = 6'd0;
+        #0.1 check_fused("in reset");
+
+        @(negedge clk);
+        #1 fuse_sel = 1'b0;
+        #0.1 check_reset_values("in reset with fuse_sel low");
+        fuse_sweep("in reset", 6'd32, 1'b1);
+        fuse_held("in reset", 4);
+
+        @(negedge clk);
+        #1 rst_n = 1'b1;
+        #0.1 check_fused("reset released");
+        @(posedge clk);
+        #1 check_fused("after reset");
+        check_known();
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_reset_values("after reset with fuse_sel high");
+        trial_timing_on = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
@@ -492,10 +754,25 @@ module trim_ctrl_tb;
         int index;
         real x;
 
+        // Fused code at power-up, before any reset or clock edge
+        fuse_code = 6'd27;
+        fuse_sel  = 1'b1;
+        #0.5 check_fused("power-up");
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+
         // Reset before any clock edge, with trim_start already high
         trim_start = 1'b1;
-        #1 rst_n = 1'b0;
+        #0.5 rst_n = 1'b0;
         #1 check_reset_values("reset before the first clock edge");
+        fuse_code = 6'd63;
+        fuse_sel  = 1'b1;
+        #0.1 check_fused("reset before the first clock edge");
+        check_known();
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_reset_values("reset before the first clock edge, fuse_sel fallen");
+        fuse_sweep("reset before the first clock edge", 6'd32, 1'b1);
         monitor_on = 1'b1;
 
         @(posedge clk);
@@ -532,6 +809,15 @@ module trim_ctrl_tb;
         reset_mid_search();
         run_search(19.73, 1.1, 1'b1, 1'b1);
 
+        // Fuse multiplexer
+        fuse_after_search();
+        fuse_clock_stopped(1'b0);
+        fuse_clock_stopped(1'b1);
+        fuse_during_search();
+        fuse_across_reset();
+        fuse_clock_stopped(1'b0);
+        run_search(47.2, -0.6, 1'b0, 1'b0);
+
         report();
     end
 
@@ -557,9 +843,11 @@ module trim_ctrl_tb;
                  DECISION_NOISE_LSB, noisy_past, noisy_count, noisy_pct, worst_noisy);
         $display("noisy cases within a code of a range end %0d, checked against the replayed search, worst %0.3f code",
                  noisy_end_count, worst_noisy_end);
+        $display("fuse cases %0d, fuse checks %0d", fuse_cases, fuse_checks);
         $display("noisy_past_three_quarters_pct = %0.2f", noisy_pct);
         $display("failures = %0d", failures);
         $display("held_start_failures = %0d", held_failures);
+        $display("fuse_failures = %0d", fuse_failures);
         $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_half) +
                  int'(unknown_swap) + int'(unknown_strobe) + int'(unknown_done) +
                  int'(unknown_code));

@@ -36,6 +36,13 @@ dac_reset          32         0.01
 half_reset         1.2        0.01
 half_fall          45.15e-9   0.1e-9
 half_pass1         0          0.001
+half_fuse_rise     92.15e-9   0.1e-9
+dac_fuse_zero      0          0.01
+half_fused         1.2        0.01
+dac_fuse_code      38         0.01
+code_fused         32         0.01
+dac_released       60         0.01
+half_released      0          0.001
 dac_first_change   65.16e-9   0.1e-9
 dac_pass1_end      63         0.01
 half_rise          165.15e-9  0.1e-9

@@ -19,19 +19,33 @@ Vcomp  comp       0  dc {comp_level}
 * trim_start stays high to the end, as a tester that waits for trim_done
 * holds it, so exactly one search must run.
 
+* fuse_sel is pulsed between clock edges of the first pass, with fuse_code
+* at 0 and then at 38 (100110), which reads 25 with the bits reversed.
+Vfsel  fuse_sel   0  pwl(0 0 92n 0 92.05n {vddl} 118n {vddl} 118.05n 0)
+Vfc5   fuse_code5 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
+Vfc2   fuse_code2 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
+Vfc1   fuse_code1 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
+Vfc4   fuse_code4 0  dc 0
+Vfc3   fuse_code3 0  dc 0
+Vfc0   fuse_code0 0  dc 0
+
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
 
 * Thresholds are equal because a band between them yields unknown, and
 * Icarus treats 0 to x and x to 1 as two rising clock edges.
-Ain  [clk rst_n trim_start comp] [clk_d rst_n_d trim_start_d comp_d] to_logic
+Ain  [clk rst_n trim_start comp fuse_sel
++     fuse_code5 fuse_code4 fuse_code3 fuse_code2 fuse_code1 fuse_code0]
++    [clk_d rst_n_d trim_start_d comp_d fuse_sel_d
++     fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d] to_logic
 .model to_logic adc_bridge(in_low={vddl/2} in_high={vddl/2}
 +                          rise_delay=50p fall_delay=50p)
 
 * d_cosim takes one input and one output vector, each in Verilog port
 * order with buses MSB first.
-Actrl [clk_d rst_n_d trim_start_d comp_d]
+Actrl [clk_d rst_n_d trim_start_d comp_d fuse_sel_d
++      fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d]
 +     [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d trim_done_d
 +      code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
 .model trim_ctrl d_cosim(simulation="ivlng" sim_args=["build/cosim/trim_ctrl.vvp"]
@@ -52,20 +66,29 @@ Bcode code_value 0 v = (32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2)
 
 .control
 set num_threads=1
-save clk rst_n trim_start dac4 dac_value code_value half swap strobe trim_done
+save clk rst_n trim_start fuse_sel dac4 dac_value code_value half swap strobe trim_done
 tran 10p 400n
 
 * Start edge at 45 ns, first decision at 65 ns, second pass from 165 ns,
-* done 24 clocks after start
+* done 24 clocks after start. With comp high every trial is kept, so the
+* fused codes on dac leave the search alone.
 meas tran dac_reset        find v(dac_value)  at=20n
 meas tran half_reset       find v(half)       at=20n
 meas tran half_fall        when v(half)=0.6   fall=1
-meas tran half_pass1       avg  v(half)       from=46n  to=164n
+meas tran half_pass1       avg  v(half)       from=46n  to=91n
+meas tran half_fuse_rise   when v(half)=0.6   rise=2
+meas tran dac_fuse_zero    find v(dac_value)  at=97n
+meas tran half_fused       find v(half)       at=97n
+meas tran dac_fuse_code    find v(dac_value)  at=112n
+meas tran code_fused       find v(code_value) at=112n
+meas tran dac_released     find v(dac_value)  at=122n
+meas tran half_released    avg  v(half)       from=119n to=164n
 meas tran dac_first_change when v(dac4)=0.6   rise=1
 meas tran dac_pass1_end    find v(dac_value)  at=160n
 * rst_n is low from the start and has no falling edge, so half takes its
-* reset value at the first clock edge and rises again with the second pass.
-meas tran half_rise        when v(half)=0.6   rise=2
+* reset value at the first clock edge, and rises with fuse_sel and again
+* with the second pass.
+meas tran half_rise        when v(half)=0.6   rise=3
 meas tran swap_rise        when v(swap)=0.6   rise=1
 meas tran swap_pass2       find v(swap)       at=200n
 meas tran half_pass2       min  v(half)       from=166n to=400n

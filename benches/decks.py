@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# decks.py    deck pieces shared by the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/deserfront.osdi"
+
+COMMON = """* {what} at {corner}, sample {seed}
+.include {header}
+.include {netlist}
+.include {root}/cells/deserfront.spice
+.include {root}/benches/fixture.spice
+.param vdd_logic={vdd_logic}
+
+* dark, with a unit for ac
+IPH    VCC PDJ dc 0 ac 1
+"""
+
+# Code bits through 1 kohm from the parameters b5..b0, the half cell on its
+# final side and the comparator idle.
+STATIC = """
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+{sources}
+VDHS   DHS 0 {{vdd_logic}}
+RDH    DHS DH 1k noisy=0
+RSWAP  SWAP 0 1k noisy=0
+RSTRB  STROBE 0 1k noisy=0
+CCOMP  COMP 0 5f
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner():
+    """Corner settings that signoff gives a command bench."""
+    return dict(corner=os.environ["SIGNOFF_CORNER"], seed=os.environ.get("SIGNOFF_SEED") or "none",
+                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                vdd_logic=float(os.environ["SIGNOFF_VDD_LOGIC"]))
+
+
+def static_sources():
+    return STATIC.format(sources="\n".join(f"VD{bit}S  D{bit}S 0 {{b{bit}*vdd_logic}}\nRD{bit}   D{bit}S D{bit} 1k noisy=0"
+                                           for bit in range(5, -1, -1)))
+
+
+def set_code(code):
+    """Control lines that put the static bits at a code and reparse the circuit."""
+    return "\n".join(f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5, -1, -1)) + "\nreset"
+
+
+def run(deck, folder, name):
+    """Run a deck in batch mode; any error voids the run."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)|simulation\(s\) aborted|timestep too small", output):
+        raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
+    return done.stdout
+
+
+def printed(log, name):
+    """The one value that a deck printed as `name = value`."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number") from None
+
+
+def osdi():
+    """The compiled model; a missing one is an error, never a skip."""
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing; run make model")
+    return OSDI

@@ -1,0 +1,75 @@
+// ---------------------------------------------------------------------------
+// deserfront.va    behavioural model of the receiver front end
+// ---------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, VCC, VDDL, GND);
+
+    inout IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, VCC, VDDL, GND;
+    electrical IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, VCC, VDDL, GND;
+
+    // scaled photocurrent, and the response's state and its derivative
+    electrical signal, response, slope;
+
+    // signal path, fitted per corner
+    parameter real zt      = 1600    from (0:inf);    // ohm, at 100 MHz into 100 ohm
+    parameter real f0      = 8e9     from (0:inf);    // Hz, pole pair
+    parameter real q       = 0.6     from (0:inf);
+    parameter real in_rms  = 1.7e-6  from [0:inf);    // A, 1 MHz to 7 GHz
+    parameter real idark   = 0;                       // A
+
+    // offset against the trim code
+    parameter real offset0 = 0;                       // V, code 32, half cell final
+    parameter real lsb     = -4.2e-3;                 // V per code, signed
+
+    // ports
+    parameter real vin     = 0.82    from (0:inf);    // V, dark input
+    parameter real rin     = 20      from (0:inf);    // ohm
+    parameter real vcm_drop = 0.75;                   // V, VCC less output common mode
+    parameter real rout    = 50      from (0:inf);    // ohm, a side
+
+    // white over the band in which in_rms is stated
+    localparam real band = 7e9 - 1e6;
+
+    real w0, iin, code, half, threshold, offset, vdiff, vcm;
+
+    analog begin
+        w0 = 2 * `M_PI * f0;
+
+        // photocurrent into IN
+        I(IN, GND) <+ (V(IN, GND) - vin) / rin;
+        iin = (V(IN, GND) - vin) / rin;
+
+        // transimpedance and input noise, in volts at a 1 ohm node
+        I(signal) <+ V(signal) - zt * (iin - idark);
+        I(signal) <+ white_noise(zt * zt * in_rms * in_rms / band, "input");
+
+        // two poles: w0^-2 y'' + (Q w0)^-1 y' + y = x
+        I(response) <+ ddt(V(response)) / w0 - V(slope);
+        I(slope) <+ ddt(V(slope)) / w0 + V(slope) / q + V(response) - V(signal);
+
+        // trim code and half cell at half the logic supply
+        threshold = V(VDDL, GND) / 2;
+        code = 0;
+        if (V(D5, GND) > threshold) code = code + 32;
+        if (V(D4, GND) > threshold) code = code + 16;
+        if (V(D3, GND) > threshold) code = code + 8;
+        if (V(D2, GND) > threshold) code = code + 4;
+        if (V(D1, GND) > threshold) code = code + 2;
+        if (V(D0, GND) > threshold) code = code + 1;
+        half = 0;
+        if (V(DH, GND) > threshold) half = 1;
+
+        // DH low puts the half cell on the first pass's side, half a code low
+        offset = offset0 + lsb * (code - 32 - (1 - half) / 2);
+
+        // back-terminated outputs, open-circuit swing twice the loaded one
+        vdiff = V(response) + offset;
+        vcm = V(VCC, GND) - vcm_drop;
+        I(OUTP, GND) <+ (V(OUTP, GND) - vcm - vdiff) / rout;
+        I(OUTN, GND) <+ (V(OUTN, GND) - vcm + vdiff) / rout;
+    end
+
+endmodule
