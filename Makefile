@@ -23,7 +23,7 @@ sim: venv gds
 # measurement tests, then the whole sign-off of both configurations
 test: pytest signoff
 
-pytest: venv
+pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv gds model

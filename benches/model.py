@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import decks  # noqa: E402
-from measure import model, noise, prbs, trim  # noqa: E402
+from measure import model, noise, prbs, trim, wiring  # noqa: E402
 
 LIGHT = 100e-6
 EYE_BITS = 1 << 15
@@ -125,6 +125,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     osdi = decks.osdi()
 
+    # extracted wiring on the photodiode input and its dummy twin
+    loads = wiring.net_capacitance(Path(shared["netlist"]).read_text(), "tia_core", ["IN", "EN"])
+
     # transistors
     point = transistor_points(folder, shared)
     frequency, response = model.load_complex(folder / "zt_transistors.txt")
@@ -181,6 +184,9 @@ def main():
     print(f"eye_sigma0_mv = {eye['sigma0'] * 1e3:.4f}")
     print(f"q_factor = {eye['q']:.4f}")
     print(f"thermal_shelf_db = {shelf:.4f}")
+    print(f"in_wiring_ff = {loads['IN'] * 1e15:.3f}")
+    print(f"en_wiring_ff = {loads['EN'] * 1e15:.3f}")
+    print(f"input_wiring_ff = {max(loads.values()) * 1e15:.3f}")
     print(f"large_signal_db = {large_signal:.4f}")
     print(f"note: out_noise_mv is the model's rms output noise from .noise, 1 MHz to {NOISE_TOP / 1e9:g} GHz, "
           "an estimate that q_factor adds to the eye's own spread; the eye run itself is noiseless")
@@ -191,6 +197,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.BenchError, model.ModelError, noise.NoiseError, trim.TrimError, KeyError, OSError, ValueError) as error:
+    except (decks.BenchError, model.ModelError, noise.NoiseError, trim.TrimError, wiring.WiringError, KeyError, OSError,
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

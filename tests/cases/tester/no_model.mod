@@ -1,0 +1,4 @@
+* deserfront model card at typ that names another device type
+* corner = typ
+.model deserfront_model npn
++ offset0=-0.0304 lsb=-0.00456

@@ -1,0 +1,4 @@
+* deserfront model card at typ with an offset beyond the trim range
+* corner = typ
+.model deserfront_model deserfront
++ offset0=0.2 lsb=-0.00456

@@ -1,0 +1,4 @@
+* deserfront model card at typ for the tester tests, offset above zero
+* corner = typ
+.model deserfront_model deserfront
++ offset0=0.0304 lsb=-0.00456

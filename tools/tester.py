@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# tester.py    production trim procedure run on the model
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import decks  # noqa: E402
+from benches import trim as bench  # noqa: E402
+from measure import trim  # noqa: E402
+
+VERILOG_A = ROOT / "model/deserfront.va"
+MODEL_NAME = "deserfront_model"
+REQUIRED = ("offset0", "lsb")
+
+PERIOD = 10e-9
+DONE_LIMIT = 28
+HOLD_CLOCKS = 10
+OFFSET_LIMIT = 8e-3
+SEARCH_STOP = bench.START_EDGE + (DONE_LIMIT + HOLD_CLOCKS + 1) * PERIOD
+
+# Bits are read 1 ns after an edge of TRIM_DONE or TRIM_START, clear of the
+# 50 ps bridge ramps.
+READ_DELAY = 1e-9
+
+# fused run, clock stopped
+FUSED_RESET_END = 30e-9
+FUSED_STOP = 60e-9
+RESET_WINDOW = (15e-9, 25e-9)
+RELEASED_WINDOW = (45e-9, 55e-9)
+
+FUSE_NODES = "FUSE_SEL FC5 FC4 FC3 FC2 FC1 FC0"
+CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
+SIGNALS = ("vdiff", "clk", "rst_n", "start", "done") + CODE_BITS + ("vcc", "vddl")
+PROBES = " ".join(f"v({signal})" for signal in SIGNALS[1:])
+
+FUSE = """
+* fuse pins
+VFSEL  FUSE_SEL 0 {fuse_sel}
+{bits}
+"""
+
+FIELD = """
+* field power-up: no clock, no start, reset released late
+VCLK   CLK    0  0
+VRST   RST_N  0  pwl(0 0 {reset_end} 0 {release} {{vdd_logic}})
+VSTART START  0  0
+"""
+
+CONTROL = """
+.control
+set num_threads=1
+pre_osdi {osdi}
+save v(outp) v(outn) {probes}
+tran 20p {stop} 0 50p
+let vdiff = v(outp) - v(outn)
+wrdata {name}.txt vdiff {probes}
+.endc
+.end
+"""
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpf])?", re.IGNORECASE)
+
+
+class TesterError(Exception):
+    """The tester could not run: bad input, a missing file or a failed simulation."""
+
+
+class DeviceFail(Exception):
+    """The device failed a step of the procedure."""
+
+
+# ---------------------------------------------------------------------------
+# Model card
+# ---------------------------------------------------------------------------
+
+def model_parameters(source=VERILOG_A):
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise TesterError(f"cannot read the model source {source}: {error.strerror}") from None
+    names = set(re.findall(r"(?m)^\s*parameter\s+real\s+(\w+)", text))
+    if not names:
+        raise TesterError(f"{source} declares no parameters")
+    return names
+
+
+def read_card(path, corner):
+    """Parameters of the card's deserfront model, after checking its corner and syntax."""
+    path = Path(path)
+    if not path.is_file():
+        raise TesterError(f"model card {path} does not exist")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TesterError(f"cannot read model card {path}: {error}") from None
+
+    corners, models, current = [], [], None
+    for number, line in enumerate(lines, 1):
+        stripped = line.strip()
+        found = re.fullmatch(r"\*\s*corner\s*=\s*(\S+)", stripped)
+        if found:
+            corners.append(found.group(1))
+        elif not stripped or stripped.startswith("*"):
+            continue
+        elif stripped.lower().startswith(".model"):
+            current = [number, stripped[len(".model"):]]
+            models.append(current)
+        elif stripped.startswith("+") and current is not None:
+            current[1] += " " + stripped[1:]
+        else:
+            raise TesterError(f"model card {path} line {number} is neither a comment nor part of a .model card")
+
+    if len(corners) != 1:
+        raise TesterError(f"model card {path} has {len(corners)} '* corner =' lines, not one")
+    if corners[0] != corner:
+        raise TesterError(f"model card {path} is for corner {corners[0]}, not {corner}")
+    if len(models) != 1:
+        raise TesterError(f"model card {path} has {len(models)} .model cards, not one")
+
+    number, body = models[0]
+    words = re.sub(r"\s*=\s*", "=", body.replace("(", " ").replace(")", " ")).split()
+    if len(words) < 2 or words[1].lower() != "deserfront":
+        raise TesterError(f"model card {path} line {number} is not a deserfront .model card")
+    if words[0].lower() != MODEL_NAME:
+        raise TesterError(f"model card {path} names its model {words[0]}, not {MODEL_NAME}")
+
+    known = model_parameters()
+    parameters = {}
+    for word in words[2:]:
+        name, _, value = word.partition("=")
+        name = name.lower()
+        if name not in known:
+            raise TesterError(f"model card {path} sets {word!r}, which is no parameter of deserfront")
+        if not NUMBER.fullmatch(value):
+            raise TesterError(f"model card {path} sets {name} to {value!r}, which is not a number")
+        if name in parameters:
+            raise TesterError(f"model card {path} sets {name} twice")
+        parameters[name] = value
+    missing = [name for name in REQUIRED if name not in parameters]
+    if missing:
+        raise TesterError(f"model card {path} does not set {', '.join(missing)}")
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def fuse_sources(fuse_sel, code):
+    bits = "\n".join(f"VFC{bit}   FC{bit} 0 {'{vdd_logic}' if (code >> bit) & 1 else 0}" for bit in range(5, -1, -1))
+    return FUSE.format(fuse_sel="{vdd_logic}" if fuse_sel else 0, bits=bits)
+
+
+def search_deck(card, corner, vdd, vdd_logic, vvp, osdi):
+    return (f"* tester search run at {corner}\n"
+            + bench.MODEL.format(card=card, vdd=vdd, vdd_logic=vdd_logic, corner=corner, seed="none")
+            + bench.COMPARATOR + bench.tester() + fuse_sources(False, 0)
+            + bench.controller(fuse=FUSE_NODES, vvp=vvp)
+            + CONTROL.format(osdi=osdi, probes=PROBES, stop=SEARCH_STOP, name="search"))
+
+
+def fused_deck(card, corner, vdd, vdd_logic, vvp, osdi, code):
+    field = FIELD.format(reset_end=FUSED_RESET_END, release=FUSED_RESET_END + 50e-12)
+    return (f"* tester fused run at {corner}, code {code}\n"
+            + bench.MODEL.format(card=card, vdd=vdd, vdd_logic=vdd_logic, corner=corner, seed="none")
+            + bench.COMPARATOR + field + fuse_sources(True, code)
+            + bench.controller(fuse=FUSE_NODES, vvp=vvp)
+            + CONTROL.format(osdi=osdi, probes=PROBES, stop=FUSED_STOP, name="fused"))
+
+
+def load_run(folder, name, stop):
+    """Waveforms of a run by signal name; a short or garbled file is an error."""
+    path = Path(folder) / f"{name}.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise TesterError(f"cannot read the {name} run's waveforms {path}: {error}") from None
+    if data.shape[1] != 2 * len(SIGNALS) or len(data) < 2:
+        raise TesterError(f"the {name} run wrote {data.shape[1]} columns, not {2 * len(SIGNALS)}")
+    if not np.all(np.isfinite(data)) or data[-1, 0] < stop * 0.999:
+        raise TesterError(f"the {name} run ended early or wrote values that are not numbers")
+    wave = {signal: data[:, 2 * index + 1] for index, signal in enumerate(SIGNALS)}
+    wave["time"] = data[:, 0]
+    return wave
+
+
+def simulate(deck, folder, name, stop):
+    try:
+        decks.run(deck, folder, name)
+    except decks.BenchError as error:
+        raise TesterError(str(error)) from None
+    return load_run(folder, name, stop)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def level_at(wave, signal, moment):
+    return float(np.interp(moment, wave["time"], wave[signal]))
+
+
+def code_at(wave, moment, vdd_logic):
+    try:
+        return trim.code_from_bits([level_at(wave, bit, moment) for bit in CODE_BITS], vdd_logic)
+    except trim.TrimError as error:
+        raise DeviceFail(f"CODE is undecided at {moment * 1e9:.1f} ns: {error}") from None
+
+
+def codes_over(wave, vdd_logic):
+    """Code of every sample, each bit read against half the logic supply."""
+    code = np.zeros(len(wave["time"]), dtype=int)
+    for bit in CODE_BITS:
+        code = code * 2 + (wave[bit] > vdd_logic / 2)
+    return code
+
+
+def supplies(wave):
+    return float(np.mean(wave["vcc"])), float(np.mean(wave["vddl"]))
+
+
+def clock_period(wave, vdd_logic):
+    edges = crossings(wave["time"], wave["clk"], vdd_logic / 2)
+    if len(edges) < 2:
+        raise DeviceFail("CLK has fewer than two rising edges")
+    return float(np.mean(np.diff(edges)))
+
+
+def first_edge(wave, signal, vdd_logic, after=0.0):
+    edges = crossings(wave["time"], wave[signal], vdd_logic / 2)
+    edges = edges[edges > after]
+    return float(edges[0]) if len(edges) else None
+
+
+def reset_state(wave, vdd_logic):
+    """RST_N release, and the code and TRIM_DONE just before TRIM_START rises, which must be 32 and 0."""
+    release = first_edge(wave, "rst_n", vdd_logic)
+    start = first_edge(wave, "start", vdd_logic)
+    if release is None or start is None or not start > release + READ_DELAY:
+        raise DeviceFail("RST_N and TRIM_START do not rise in that order")
+    moment = start - READ_DELAY
+    code, done = code_at(wave, moment, vdd_logic), int(level_at(wave, "done", moment) > vdd_logic / 2)
+    if code != 32 or done:
+        raise DeviceFail(f"after reset CODE is {code} and TRIM_DONE {done}, not 32 and 0")
+    return release, code, done
+
+
+def sampling_edge(wave, vdd_logic):
+    """TRIM_START's rise and the clock edge that samples it."""
+    start = first_edge(wave, "start", vdd_logic)
+    if start is None:
+        raise DeviceFail("TRIM_START never rose")
+    sampled = first_edge(wave, "clk", vdd_logic, after=start)
+    if sampled is None:
+        raise DeviceFail("no clock edge samples TRIM_START")
+    return start, sampled
+
+
+def done_rise(wave, sampled, vdd_logic, limit=DONE_LIMIT):
+    """TRIM_DONE's rise and the clock edges from the sampling edge to it."""
+    clocks = crossings(wave["time"], wave["clk"], vdd_logic / 2)
+    if np.sum(clocks > sampled) < limit:
+        raise TesterError(f"the search run ends before {limit} clocks have passed")
+    done = first_edge(wave, "done", vdd_logic, after=sampled)
+    if done is None:
+        raise DeviceFail(f"TRIM_DONE did not rise within {limit} clocks of TRIM_START")
+    count = int(np.sum((clocks > sampled) & (clocks <= done)))
+    if count > limit:
+        raise DeviceFail(f"TRIM_DONE rose after {count} clocks, more than {limit}")
+    return done, count
+
+
+def read_code(wave, done, vdd_logic):
+    return code_at(wave, done + READ_DELAY, vdd_logic)
+
+
+def check_hold(wave, done, code, vdd_logic, clocks=HOLD_CLOCKS, period=PERIOD):
+    """CODE and TRIM_DONE must hold from the read until some clocks after TRIM_DONE rose."""
+    read = done + READ_DELAY
+    until = done + clocks * period
+    if wave["time"][-1] < until:
+        raise TesterError(f"the search run ends before TRIM_DONE has been high {clocks} clocks")
+    inside = (wave["time"] >= read) & (wave["time"] <= until)
+    time = wave["time"][inside]
+    codes = codes_over(wave, vdd_logic)[inside]
+    changed = np.flatnonzero(codes != code)
+    if len(changed):
+        moment = time[changed[0]]
+        raise DeviceFail(f"CODE changed from {code} to {codes[changed[0]]} "
+                         f"{(moment - done) / period:.1f} clocks after TRIM_DONE rose")
+    dropped = np.flatnonzero(wave["done"][inside] < vdd_logic / 2)
+    if len(dropped):
+        raise DeviceFail(f"TRIM_DONE fell {(time[dropped[0]] - done) / period:.1f} clocks after it rose")
+
+
+def fused_offsets(wave):
+    """Output offset with RST_N low and after its release, the clock stopped."""
+    return (trim.window_mean(wave["time"], wave["vdiff"], *RESET_WINDOW),
+            trim.window_mean(wave["time"], wave["vdiff"], *RELEASED_WINDOW))
+
+
+def worst(offsets):
+    return max(offsets, key=abs)
+
+
+# ---------------------------------------------------------------------------
+# Procedure
+# ---------------------------------------------------------------------------
+
+def step(name, figure, passed=True):
+    print(f"{name:<18}{figure:<62}{'pass' if passed else 'FAIL'}", flush=True)
+
+
+def check(name, figure, passed, reason):
+    step(name, figure, passed)
+    if not passed:
+        raise DeviceFail(reason)
+
+
+def measured(name, figure, *arguments):
+    """A figure of a step; a device failure on the way is logged as that step's."""
+    try:
+        return figure(*arguments)
+    except DeviceFail as fail:
+        step(name, str(fail), False)
+        raise
+
+
+def compile_rtl(rtl, folder):
+    vvp = folder / "trim_ctrl.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(rtl)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        first = (compiled.stderr.strip().splitlines() or ["no message"])[0]
+        raise TesterError(f"iverilog could not compile {rtl}: {first}")
+    return vvp
+
+
+def procedure(arguments, osdi, folder):
+    card = arguments.model.resolve()
+    vdd_logic = arguments.vdd_logic
+    vvp = compile_rtl(arguments.rtl.resolve(), folder)
+    common = dict(card=card, corner=arguments.corner, vdd=arguments.vdd, vdd_logic=vdd_logic, vvp=vvp, osdi=osdi)
+    print(f"{'device':<18}model {card.name} at {arguments.corner}", flush=True)
+    wave = simulate(search_deck(**common), folder, "search", SEARCH_STOP)
+
+    # supplies, reset and clock
+    vcc, vddl = supplies(wave)
+    check("supplies", f"VCC {vcc:.3f} V, VDDL {vddl:.3f} V",
+          abs(vcc - arguments.vdd) < 1e-3 and abs(vddl - vdd_logic) < 1e-3, "the supplies are not at their settings")
+    release, code, done = measured("reset", reset_state, wave, vdd_logic)
+    step("reset", f"RST_N high at {release * 1e9:.1f} ns, CODE {code}, TRIM_DONE {done}")
+    period = measured("clock", clock_period, wave, vdd_logic)
+    check("clock", f"CLK period {period * 1e9:.2f} ns ({1e-6 / period:.1f} MHz)",
+          abs(period - PERIOD) < 0.01 * PERIOD, f"the clock period is {period * 1e9:.2f} ns")
+
+    # search
+    start, sampled = measured("trim start", sampling_edge, wave, vdd_logic)
+    step("trim start", f"TRIM_START high at {start * 1e9:.1f} ns, sampled at {sampled * 1e9:.1f} ns")
+    done, count = measured("wait TRIM_DONE", done_rise, wave, sampled, vdd_logic)
+    step("wait TRIM_DONE", f"TRIM_DONE high after {count} clocks (limit {DONE_LIMIT})")
+    code = measured("read CODE", read_code, wave, done, vdd_logic)
+    step("read CODE", f"CODE[5:0] {code:06b} ({code})")
+    measured("hold CODE", check_hold, wave, done, code, vdd_logic)
+    step("hold CODE", f"CODE {code} and TRIM_DONE held {HOLD_CLOCKS} clocks")
+
+    # fuse with the clock stopped, then read the trimmed output
+    step("fuse", f"CLK stopped, FUSE_CODE {code:06b}, FUSE_SEL high, RST_N low")
+    low, high = fused_offsets(simulate(fused_deck(code=code, **common), folder, "fused", FUSED_STOP))
+    trimmed = worst((low, high))
+    limit = f"{OFFSET_LIMIT * 1e3:.0f} mV"
+    check("trimmed offset", f"{low * 1e3:+.3f} mV with RST_N low, {high * 1e3:+.3f} mV high (limit {limit})",
+          abs(trimmed) <= OFFSET_LIMIT, f"the trimmed offset {trimmed * 1e3:+.3f} mV exceeds {limit}")
+    return code, trimmed
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="Production offset trim of Deserfront on its Verilog-A model.")
+    parser.add_argument("--model", required=True, type=Path, help="model card with a '* corner =' line")
+    parser.add_argument("--corner", required=True, help="corner that the card must name")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl/trim_ctrl.sv", help="trim controller RTL")
+    parser.add_argument("--vdd", type=float, default=2.5, help="analog supply, V")
+    parser.add_argument("--vdd-logic", type=float, default=1.2, help="logic supply, V")
+    parser.add_argument("--out", type=Path, help="run folder (default: a temporary folder)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    try:
+        read_card(arguments.model, arguments.corner)
+        osdi = decks.osdi()
+        if not arguments.rtl.is_file():
+            raise TesterError(f"RTL {arguments.rtl} does not exist")
+        if not (arguments.vdd > 0 and arguments.vdd_logic > 0):
+            raise TesterError("the supplies must be above zero")
+    except (TesterError, decks.BenchError) as error:
+        print(f"tester: {error}", file=sys.stderr)
+        return 2
+
+    # A run that fails keeps its folder, with its decks and logs.
+    temporary = arguments.out is None
+    folder = Path(tempfile.mkdtemp(prefix="tester_")) if temporary else arguments.out.resolve()
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        code, trimmed = procedure(arguments, osdi, folder)
+    except DeviceFail as fail:
+        print(f"FAIL  {fail}", flush=True)
+        print(f"tester: {fail} (run folder {folder})", file=sys.stderr)
+        return 1
+    except (TesterError, decks.BenchError, trim.TrimError, OSError) as error:
+        print(f"tester: {error}", file=sys.stderr)
+        return 2
+    print(f"PASS  code {code}, trimmed offset {trimmed * 1e3:+.3f} mV")
+    if temporary:
+        shutil.rmtree(folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
