@@ -13,7 +13,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 # benches and post scripts call python3, which must be the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff venv gds model logic tables prbs bench clean
+.PHONY: sim test pytest signoff venv gds model logic tables prbs docs bench clean
 
 # main job at typical: transimpedance, bandwidth and the eye
 sim: venv gds
@@ -74,6 +74,12 @@ logic:
 # generated files
 tables: venv
 	$(PYTHON) tools/npn_tables.py --out doc/devices --jobs 2
+
+# datasheet tables, model cards and curves from the last sign-off run,
+# e.g. make docs RUN="the sign-off run of commit abc1234"
+docs: venv
+	$(PYTHON) tools/results.py --label "$(RUN)"
+	$(PYTHON) tools/plots.py
 
 prbs: venv
 	$(PYTHON) -m measure.prbs benches/prbs7_iph.spice

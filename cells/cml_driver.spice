@@ -24,12 +24,13 @@ XRBP   VCM OUTP GND  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN GND  rppd w=20u l=3.6u b=0
 XRCM   VCC VCM  GND  rppd w=40u l=6.8u b=0
 
-* RE || CE on rppd and cmim: 12 ohm for A4 = 2 with D = 2; 1.95 pF puts the
-* zero near 7 GHz, under the input pole, which takes slow_hot from 8.17 to
-* 8.45 GHz with the extracted core for 0.79 dB of peaking at slow_cold;
-* 2.3 pF peaked 1.16 dB there
+* RE || CE on rppd and cmim, 12 ohm for A4 = 2 with D = 2. CE is held to
+* 1.5 pF, a zero near 9 GHz, because wcs passives pull both zeros of the
+* path down while fast HBTs keep the poles they cancel. 1.95 pF gave
+* 8.45 GHz at slow_hot but peaked 1.80 dB with ff MOS, bcs HBTs and wcs
+* passives at -40 C.
 XRE    EDP EDN GND  rppd w=20u l=0.67u b=0
-XCE    EDP EDN  cap_cmim w=36u l=36u
+XCE    EDP EDN  cap_cmim w=31.57u l=31.57u
 
 * split tails, 6 mA each, undegenerated and wide for 0.25 V headroom at
 * slow_cold

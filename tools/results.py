@@ -1,0 +1,135 @@
+# ---------------------------------------------------------------------------
+# results.py    datasheet tables and model cards from a sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
+PARAMETERS = (("zt", "ohm", 1, "{:.1f}"), ("f0", "GHz", 1e-9, "{:.3f}"), ("q", "", 1, "{:.3f}"),
+              ("in_rms", "uA", 1e6, "{:.3f}"), ("offset0", "mV", 1e3, "{:+.2f}"), ("lsb", "mV", 1e3, "{:+.3f}"),
+              ("vin", "V", 1, "{:.3f}"), ("rin", "ohm", 1, "{:.1f}"), ("vcm_drop", "V", 1, "{:.3f}"))
+SOURCES = {"logic": "controller RTL in Icarus", "flow": "routed controller, OpenROAD"}
+
+
+def rows(config):
+    """Names of the rows of a configuration and its included files, by their about text."""
+    names, bench = {}, {}
+    pending = [config]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for row in data.get("spec", []):
+            names[row["about"]] = row["name"]
+            bench[row["name"]] = row["figure"].split(".")[0]
+    return names, bench
+
+
+def table(path):
+    """Rows of a spec/table.md, as dicts by column."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise SystemExit(f"results: {path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    found = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise SystemExit(f"results: unread line in {path}: {line}")
+        found.append(dict(zip(header, cells)))
+    return found
+
+
+def drawn(config):
+    """Whether a configuration simulates the core from its layout."""
+    data = tomllib.loads(config.read_text())
+    return any(cell.get("name") == "tia_core" and "layout" in cell for cell in data.get("cell", []))
+
+
+def source(name, bench, extracted):
+    if bench in SOURCES:
+        return SOURCES[bench]
+    core = "core extracted, other blocks schematic" if extracted else "all schematic"
+    if bench == "model":
+        return f"model against the transistors, {core}"
+    if name == "trim_code_vs_model":
+        return f"transistors and model, {core}"
+    return f"transistors, {core}"
+
+
+def status(text):
+    """Signoff's verdict of a row, without the netlist it names."""
+    verdict = text.split()[0] if text else ""
+    if verdict not in ("met", "missed", "measured"):
+        raise SystemExit(f"results: unread status '{text}'")
+    return verdict + (" (stretch)" if "stretch" in text else "")
+
+
+def performance(runs, label):
+    lines = ["The table below gives every row of the specification, and the project's own rows, with",
+             f"its worst value over the corners and samples, from {label}. Source names what was",
+             "simulated: the transistors with the core's extraction and the other blocks on their",
+             "schematics, the model, the RTL or the routed controller.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    lines += [f"   * - {heading}" if index == 0 else f"     - {heading}" for index, heading in
+              enumerate(("Row", "Limit", "Worst", "Unit", "Where", "Source", "Status"))]
+    for config in ("tia_core", "deserfront"):
+        names, benches = rows(ROOT / f"signoff/{config}.toml")
+        folder = runs / config / "spec"
+        extracted = drawn(ROOT / f"signoff/{config}.toml")
+        for row in table(folder / "table.md"):
+            name = names.get(row["Row"])
+            if name is None:
+                raise SystemExit(f"results: no row of {config} is about '{row['Row']}'")
+            cells = [f"{name}: {row['Row']}", row["Limit"], row["Worst"], row["Unit"], row["Where"],
+                     source(name, benches[name], extracted), status(row["Status"])]
+            lines += [f"   * - {cell}" if index == 0 else f"     - {cell}" for index, cell in enumerate(cells)]
+    return lines
+
+
+def card_values(path):
+    text = path.read_text()
+    if f"* corner = {path.parent.name}" not in text:
+        raise SystemExit(f"results: {path} does not name its corner {path.parent.name}")
+    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", text)}
+
+
+def parameters(runs, label):
+    cards = {corner: card_values(runs / "deserfront/spec/model" / corner / "deserfront.mod") for corner in CORNERS}
+    lines = [f"The model cards hold the following values, fitted in {label}.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for name, unit, scale, form in PARAMETERS:
+        lines += [f"   * - {name}", f"     - {unit}"]
+        lines += [f"     - {form.format(cards[corner][name] * scale)}" for corner in CORNERS]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet tables and model cards from a sign-off run")
+    parser.add_argument("--runs", default="build/signoff", type=Path)
+    parser.add_argument("--label", required=True, help="the run, as the documents name it")
+    parser.add_argument("--doc", default="doc", type=Path)
+    parser.add_argument("--cards", default="model/cards", type=Path)
+    args = parser.parse_args(argv)
+    banner = [".. " + "-" * 75, ".. {name}    {what}, generated by tools/results.py", ".. " + "-" * 75, ""]
+
+    text = "\n".join(banner).format(name="results.rst", what="performance table") + "\n"
+    (args.doc / "results.rst").write_text(text + "\n".join(performance(args.runs, args.label)) + "\n")
+    text = "\n".join(banner).format(name="model_parameters.rst", what="model parameters") + "\n"
+    (args.doc / "model_parameters.rst").write_text(text + "\n".join(parameters(args.runs, args.label)) + "\n")
+
+    args.cards.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        shutil.copyfile(args.runs / "deserfront/spec/model" / corner / "deserfront.mod", args.cards / f"{corner}.mod")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
