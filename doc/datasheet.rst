@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. datasheet.rst    pins, operation and trim procedure of the macro
+.. datasheet.rst    datasheet of the Deserfront receiver front end
 .. ---------------------------------------------------------------------------
 
 Deserfront receiver front end
@@ -8,11 +8,30 @@ Deserfront receiver front end
 1 Description
 -------------
 
-Deserfront is a DC-coupled pseudo-differential transimpedance front end for
-a 10 Gb/s NRZ optical receiver in IHP SG13G2. It takes a photodiode anode at
-IN and drives a CML output into 100 ohm differential. A six-bit offset trim
-is found by an on-chip search with the photodiode dark and presented on pins
-for fusing. The measured figures are in the README's table of results.
+Deserfront is a hard macro in IHP SG13G2: a DC-coupled pseudo-differential
+transimpedance front end for a 10 Gb/s NRZ optical receiver. The photodiode
+anode drives the emitter of a common-base npn13G2 stage, and an identical
+stage sees an on-chip dummy of 150 fF and 50 ohm, so both inputs carry the
+same network. A degenerated gain pair, emitter followers and a
+back-terminated CML stage deliver the difference into 100 ohm differential.
+A six-bit current-steering DAC nulls the dark output offset. Its code is
+found on the tester by an on-chip two-pass successive-approximation search
+and is then fused and applied through FUSE_CODE and FUSE_SEL.
+
+The block diagram below shows the signal path and the trim loop.
+
+::
+
+     VCC -- PD cathode                                          VCC
+             |                                                   | 50 ohm rppd
+         [photodiode] - IN -> [CB p] --+                         |
+                                       +-> [gain pair] -> [EF] -> [CML] -> OUTP/OUTN -> 100 ohm
+    [150 fF + 50 ohm dummy] -> [CB n] -+    RE || CE       [EF]    RE || CE
+                                 ^                                 |
+                 [trim DAC, 6 bit + half cell] <- D[5:0], DH - [trim_ctrl] <- [comparator, cross switch]
+                                 ^                      ^   ^
+                                 |              CLK 100 MHz  FUSE_CODE[5:0], FUSE_SEL
+      IREF 100 uA -> [bias] -----+-- bias lines to every block
 
 2 Pins
 ------
@@ -33,8 +52,8 @@ The macro has the following pins.
    * - OUTP, OUTN
      - VCC
      - output
-     - CML output into 100 ohm differential, common mode 0.88 V under VCC
-       (op bench at 2.625 V, typ, extracted core); OUTP rises with light
+     - CML output into 100 ohm differential, common mode 0.84 V under VCC
+       at typ; OUTP rises with light
    * - IREF
      - VCC
      - input
@@ -42,11 +61,11 @@ The macro has the following pins.
    * - VCC
      -
      - supply
-     - 2.5 V, 2.375 to 2.625 V
+     - 2.5 V analog supply
    * - VDDL
      -
      - supply
-     - 1.2 V, 1.08 to 1.32 V, for the trim logic and the comparator latch
+     - 1.2 V supply of the trim logic and the comparator latch
    * - GND
      -
      - ground
@@ -71,30 +90,93 @@ The macro has the following pins.
      - VDDL
      - output
      - trim code for fusing
+   * - FUSE_CODE[5:0]
+     - VDDL
+     - input
+     - fused trim code
+   * - FUSE_SEL
+     - VDDL
+     - input
+     - high: the DAC takes FUSE_CODE, with no clock needed
 
-FUSE_CODE[5:0] and FUSE_SEL, which will apply a fused code, are not built
-yet.
+3 Operating conditions
+----------------------
 
-3 Operation
+Every figure of section 4 holds over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - VCC
+     - 2.375 V
+     - 2.5 V
+     - 2.625 V
+   * - VDDL
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 95 C
+   * - IREF
+     -
+     - 100 uA
+     -
+   * - Photocurrent
+     - 0
+     -
+     - 100 uA
+   * - CLK, during trim only
+     -
+     - 100 MHz
+     -
+
+The photodiode is the specification's bench model: 0.4 A/W, 150 fF and
+50 ohm, cathode at VCC. The load is 100 ohm differential with 50 fF a side.
+The four sign-off corners are typ (tt, 2.5 V, 27 C), slow_hot (ss with wcs
+passives and HBT, 2.375 V, 95 C), slow_cold (the same at -40 C) and
+fast_cold (ff with bcs, 2.625 V, -40 C).
+
+4 Performance
+-------------
+
+.. include:: results.rst
+
+5 Operation
 -----------
 
 The photocurrent enters the emitter of a common-base npn13G2 stage biased
-at 1.5 mA. The second common-base stage sees an on-chip dummy of 150 fF and
-50 ohm, so both inputs carry the same network to VCC. The collector
-difference drives a gain pair whose RE || CE zero sits above the collector
-pole and follows it with rsil. Emitter followers drive a CML stage with its
-own RE || CE zero on rppd and MIM, back-terminated by 50 ohm a side. Every
-bias current is a copy of IREF, and the common-base base voltage is an
-IREF-derived drop on rsil, 1.1 times the collector load drop.
+at 1.5 mA. The collector difference drives a gain pair whose RE || CE zero
+(rsil and MIM) sits on the collector pole and follows it with rsil over
+process and temperature. Emitter followers drive a CML stage whose own
+RE || CE zero (rppd and MIM) cancels the photodiode pole, back-terminated by
+50 ohm a side. Every bias current is a copy of IREF, and the common-base
+base voltage is an IREF-derived drop on rsil, 1.1 times the collector load
+drop.
 
-4 Offset trim
+The response is linear up to the full 100 uA. HBT self-heating makes the
+transimpedance at 1 MHz 0.5 to 0.9 dB lower than at 100 MHz, with a time
+constant of about 5 ns, so long runs of equal bits drift by a few mV
+(section 4, thermal shelf).
+
+6 Offset trim
 -------------
 
+6.1 Search
+~~~~~~~~~~
+
 Code c of the trim DAC sinks (2c - 63) times 1.25 uA differentially at the
-two common-base emitters, so one code is 2.5 uA at the input and the range
-is 79 uA either way. A higher code lowers OUTP - OUTN. A half cell of
-0.625 uA sits on the same side as a set bit, except during the first pass
-of a search. The controller runs a successive-approximation search with the
+two common-base emitters, so one code is 2.5 uA at the input, 4.1 to
+4.9 mV at the output (model cards), and the range is 79 uA either way. A higher code
+lowers OUTP - OUTN. A half cell of 0.625 uA (DH) sits on its final side
+except during the first pass of a search.
+
+The controller runs a successive-approximation search with the
 comparator's inputs straight and the half cell on the other side, so that
 its trials run half a code low, then again with the inputs exchanged, its
 decisions inverted and the half cell back on its final side. It takes the
@@ -102,16 +184,161 @@ rounded mean of the two codes, so that the comparator's own offset cancels
 and the final code lies within three quarters of a code of the null (half
 a code when the comparator has no offset). Each trial is applied on a
 rising CLK edge and judged on the falling edge of the next clock, 15 ns
-later.
+later. TRIM_DONE rises 24 clocks after the edge that samples TRIM_START.
+
+With FUSE_SEL high the DAC takes FUSE_CODE through a multiplexer and the
+half cell stays on its final side, whatever CLK, RST_N and the search are
+doing, so a fused part needs no clock.
+
+6.2 Procedure
+~~~~~~~~~~~~~
 
 The tester trims each part as follows.
 
-1. Apply VCC, VDDL and the 100 uA IREF, and keep the photodiode dark.
+1. Apply VCC, VDDL and the 100 uA IREF, keep the photodiode dark, and hold
+   FUSE_SEL low.
 2. Hold RST_N low, then release it. CODE reads 32 and the DAC runs at 32.
 3. Run CLK at 100 MHz.
 4. Raise TRIM_START, launched from CLK. It may stay high until TRIM_DONE.
 5. Wait for TRIM_DONE, at most 28 clocks after the edge that sampled
-   TRIM_START high.
-6. Read CODE[5:0] and fuse it. The DAC holds the code, so the trimmed
-   offset can be measured at OUTP and OUTN.
-7. Lower TRIM_START before any further search.
+   TRIM_START high. A part whose TRIM_DONE stays low is rejected.
+6. Read CODE[5:0], and check that it holds for some clocks. A part whose
+   code moves after TRIM_DONE is rejected.
+7. Stop CLK, drive FUSE_CODE with the code read, and raise FUSE_SEL.
+8. Measure the dark offset OUTP - OUTN, with RST_N low and high. A part
+   over 8 mV is rejected.
+9. Fuse the code, with FUSE_SEL tied high in the application.
+
+``tools/tester.py --model CARD --corner CORNER`` runs these steps on the
+model of section 7 with the controller's RTL in ngspice (d_cosim) and an
+ideal comparator, and logs each step as a production tester would. It
+stops with an error for a missing, garbled or wrong-corner model card, a
+TRIM_DONE that never rises, a code that moves after TRIM_DONE, or a failed
+simulation. A run on the typ card gave the following log.
+
+.. code-block:: text
+
+   device            model typ.mod at typ
+   supplies          VCC 2.500 V, VDDL 1.200 V                                     pass
+   reset             RST_N high at 22.0 ns, CODE 32, TRIM_DONE 0                   pass
+   clock             CLK period 10.00 ns (100.0 MHz)                               pass
+   trim start        TRIM_START high at 41.0 ns, sampled at 45.0 ns                pass
+   wait TRIM_DONE    TRIM_DONE high after 24 clocks (limit 28)                     pass
+   read CODE         CODE[5:0] 011111 (31)                                         pass
+   hold CODE         CODE 31 and TRIM_DONE held 10 clocks                          pass
+   fuse              CLK stopped, FUSE_CODE 011111, FUSE_SEL high, RST_N low       pass
+   trimmed offset    +1.187 mV with RST_N low, +1.187 mV high (limit 8 mV)         pass
+   PASS  code 31, trimmed offset +1.187 mV
+
+7 Behavioural model
+-------------------
+
+7.1 Equations
+~~~~~~~~~~~~~
+
+model/deserfront.va is the macro's Verilog-A model for link simulation,
+compiled by ``make model`` with OpenVAF into build/model/deserfront.osdi
+(ngspice: ``pre_osdi`` in .control). Its module is ``deserfront`` with the
+pins IN, OUTP, OUTN, D5 to D0, DH, VCC, VDDL and GND. It obeys the
+following equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - input
+     - IN sits at vin behind rin; i_in is the current into IN
+   * - signal
+     - v(OUTP) - v(OUTN) = zt H(s) (i_in - idark + i_n) + v_off into 100 ohm
+   * - response
+     - H(s) = 1 / (1 + s/(q w0) + s^2/w0^2), w0 = 2 pi f0
+   * - offset
+     - v_off = offset0 + lsb (c - 32 - (1 - h)/2), with c from D5 to D0 and
+       h from DH, each read against VDDL/2
+   * - noise
+     - white input current i_n of in_rms / sqrt(7 GHz - 1 MHz) per root Hz
+   * - output
+     - VCC - vcm_drop common mode, rout (50 ohm) a side
+
+The fitted response already holds the photodiode's 150 fF and 50 ohm and
+the CML zero that cancels them. Drive the model's IN with the bare
+photocurrent, from VCC into IN, and never through a photodiode model, which
+would count that pole twice. The model is linear, so it carries neither
+the thermal shelf nor the compression of the CML stage, and it draws no
+supply current.
+
+7.2 Parameters
+~~~~~~~~~~~~~~
+
+Every parameter is fitted per corner by the model bench from the
+transistors with the extracted core: zt from the ac run at 100 MHz, f0 and
+q to |Zt| from 100 MHz to 1.5 times the bandwidth, in_rms from .noise over
+1 MHz to 7 GHz, offset0 and lsb from operating points at codes 16, 32 and
+48, and vin, rin and vcm_drop from operating points dark and at 100 uA.
+The cards are model/cards/CORNER.mod, copied from the sign-off run of
+section 4 by ``make docs``.
+
+.. include:: model_parameters.rst
+
+offset0 and the offset figures of section 4 belong to the nominal circuit;
+a part's own offset is trimmed away by the search. The model against the
+transistors is drawn in section 10.
+
+8 Trim controller
+-----------------
+
+rtl/trim_ctrl.sv is synthesised and routed through the kit's stock
+OpenROAD flow by ``flow/flow.sh``, with a 10 ns clock, the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate,
+in the flow bench of the sign-off run of section 4.
+The comparator's decision is timed from the falling clock edge with 2 ns of
+input delay. The comparator unit bench decides in at most 1.07 ns at
+slow_cold (1.08 V, -40 C) for 0.5 mV of input. The routed controller is
+the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack, slow corner (comp to code[4])
+     - 0.516 ns
+   * - worst hold slack, fast corner (code[1])
+     - 0.117 ns
+   * - router violations
+     - 0
+   * - cells, without fill
+     - 237, of which 28 flip-flops
+   * - cell area
+     - 3297 um2, 39 % of the core
+   * - die
+     - 128.5 by 128.5 um
+
+9 Layout
+--------
+
+The core (the two common-base stages, the dummy and the gain pair) is
+drawn by layout/tia_core.py and extracted, capacitance only. It is 72.3 by
+78.1 um, passes the kit's KLayout DRC with no violation and LVS with 44
+devices and 8 ports. Its gain pair is one ABBA BAAB row, its common-base
+pair two instances a side in ABBA order, and its sinks, tails and load
+strips ABBA with end dummies. The extracted wiring is 7.9 and 8.7 fF on
+the collector nodes CP and CN and 9.7 and 10.7 fF on IN and EN.
+
+.. image:: img/tia_core_layout.png
+
+10 Curves
+---------
+
+The curves are drawn from the sign-off run of section 4 by ``make docs``.
+
+.. image:: img/transimpedance.png
+
+.. image:: img/eye_worst.png
+
+.. image:: img/input_noise.png
+
+.. image:: img/trim_residuals.png
+
+.. image:: img/model.png

@@ -136,7 +136,9 @@ wire loads or from the extracted core.
        counts the photodiode pole twice.
      - high
      - The model takes the bare photocurrent.
-     - open: the model is not built yet (signoff/pending)
+     - model bench bw_error_pct at every corner, the transistors driven
+       through the photodiode and the model by the bare photocurrent of the
+       same source (2.14)
    * - R13
      - ABAB fingers and side-by-side pairs are not common-centroid, and a
        0.05 K/um gradient moves a sink by about 0.6 code.
@@ -361,10 +363,158 @@ Each run below was made once with the command given, from the project root.
    1.16 dB. The design takes 1.95 pF. The 9 GHz variant is not taken,
    because it gives up 15 % of input noise, which sets the sensitivity, and
    1.5 dB of transimpedance for a stretch figure, so the stretch bandwidth
-   stays missed.
+   stays missed. The crossed corners of section 2.16 later took the CML CE
+   to 1.5 pF.
 
 2.13 A new machine
    In a fresh clone, with HOME empty and no build folder, ``make sim``
    made build/venv from requirements.txt, built the core's GDS and ran the
    ac and eye benches at typ (5 min 36 s), and ``make pytest`` then passed
    50 tests. ``make test`` is what .ci/run calls after the same target.
+
+2.14 Model against the transistors
+   The model bench (``signoff sim signoff/deserfront.toml model --corner
+   C``, extracted core) fits the model at each corner and runs its ac, its
+   .noise and a 2^15-bit PRBS15 eye, with the transistors driven through
+   the photodiode model and the model by the bare photocurrent of the same
+   source. In the clean-clone .ci/run of commit 706f929 the model's
+   bandwidth lies within 0.05 to 1.61 % of the transistors' (slow_hot the
+   largest), the fitted Q is 0.75 to 0.78 and f0 7.53 to 12.60 GHz. The
+   eye's Q factor is 21.9 to 25.9, set by the rms output noise from .noise
+   (an estimate, 3.1 to 3.7 mV from 1 MHz to 50 GHz) rather than by the
+   eye's own spread (under 1 mV). The model leaves out the thermal shelf (0.53 to 0.88 dB)
+   and the transistors' DC swing at 100 uA, which lies 0.67 to 1.57 dB over
+   the 1 MHz small-signal gain, both printed by the bench beside the
+   model's figures. The same run's trim bench ran the search on each
+   sample's model as well: 38 of the 40 samples end on the transistors'
+   code and two one code away.
+
+2.15 Comparator decision time
+   The flow times the comparator's decision with 2 ns of input delay after
+   the falling clock edge. The comparator unit bench
+   (benches/blocks/comparator_func.sp, copies with the corner's model
+   sections, schematic) decides in at most 0.55 ns at typ, 0.91 ns at
+   slow_hot and 1.07 ns at slow_cold (1.08 V, -40 C), for inputs of 0.5 mV
+   and more. Smaller inputs take longer, and the search then takes the
+   decision that the latch holds at the sampling edge, as with any
+   comparator near its threshold.
+
+2.16 Crossed corners
+   The locked corners move every device group together. The shortest
+   bench of each block was run once, outside CI, at seven crossings that
+   the specification's ranges allow, with the configuration
+   benches/records/crossed_corners.toml (ac, noise and op through
+   ``signoff sim``, extracted core) and copies of the trim DAC and
+   comparator unit decks with the crossing's model sections (schematic).
+   The crossings and the ac figures with the CML CE at 1.95 pF, as first
+   run, are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - MOS, HBT, passives, temperature, VCC / VDDL
+        - Zt, dBohm
+        - Bandwidth, GHz
+        - Peaking, dB
+        - Noise, uA
+      * - slow_cold_split
+        - ss, wcs, wcs, -40 C, 2.625 / 1.08 V
+        - 65.05
+        - 10.77
+        - 0.88
+        - 1.62
+      * - fast_hot_low
+        - ff, bcs, bcs, 95 C, 2.375 / 1.08 V
+        - 63.26
+        - 10.72
+        - 0.35
+        - 1.76
+      * - slow_hot_fast_rc
+        - ss, wcs, bcs, 95 C, 2.375 / 1.08 V
+        - 61.36
+        - 8.54
+        - 0.05
+        - 1.74
+      * - slow_cold_fast_rc
+        - ss, wcs, bcs, -40 C, 2.375 / 1.08 V
+        - 61.60
+        - 10.73
+        - 0.10
+        - 1.64
+      * - fast_cold_slow_rc
+        - ff, bcs, wcs, -40 C, 2.625 / 1.32 V
+        - 67.13
+        - 13.69
+        - 1.80
+        - 1.66
+      * - fast_hot_slow_rc
+        - ff, bcs, wcs, 95 C, 2.625 / 1.32 V
+        - 66.49
+        - 10.70
+        - 1.53
+        - 1.84
+      * - slow_mos_fast_hbt_hot
+        - ss, bcs, bcs, 95 C, 2.625 / 1.32 V
+        - 63.45
+        - 10.86
+        - 0.38
+        - 1.76
+
+   Every operating point converged, and the largest VCE at 2.625 V was
+   1.41 V. At 2.375 V and slow_cold_fast_rc the lit-side CML device reaches
+   1.495 V, because its tail keeps only 0.29 V and carries 5.2 mA instead
+   of 6 mA; the vce_max row is judged at 2.625 V, where that crossing gives
+   1.41 V, and the locked slow_cold at its own 2.375 V already gives
+   1.46 V. The trim DAC stayed monotonic at every crossing (smallest step
+   0.97 LSB) and the comparator made no wrong decision in 13 strobes at
+   each, deciding within 0.96 ns, also with its inputs at the chain's own
+   common mode.
+
+   Peaking missed at the two crossings of fast HBTs with wcs passives
+   (failures, section 1.11). Split runs at ff, bcs HBTs, -40 C and 2.625 V
+   gave 1.17 dB with typ passives, 1.36 dB with wcs resistors alone, 1.58 dB
+   with wcs MIM alone and 1.80 dB with both. A sweep of the CML RE and CE on
+   a working copy (ac at the four locked corners and the three crossings
+   that bound bandwidth and peaking) gave the following, with CE in pF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CML CE
+        - slow_hot, GHz
+        - slow_hot_fast_rc, GHz
+        - fast_cold_slow_rc peaking, dB
+        - fast_hot_slow_rc peaking, dB
+      * - 1.95
+        - 8.45
+        - 8.54
+        - 1.80
+        - 1.53
+      * - 1.6
+        - 8.13
+        - 8.17
+        - 1.24
+        - 1.16
+      * - 1.5
+        - 8.02
+        - 8.06
+        - 1.08
+        - 1.06
+      * - 1.4
+        - 7.91
+        - 7.94
+        - 0.92
+        - 0.96
+      * - 1.2
+        - 7.65
+        - 7.69
+        - 0.63
+        - 0.78
+
+   A shorter RE gained nothing over a smaller CE, and a longer one gained
+   about 0.2 GHz at equal peaking for 0.3 to 0.8 dB of transimpedance. The
+   design takes 1.5 pF. With it every crossing holds 61.36 dBohm or more,
+   8.06 GHz or more, 1.08 dB of peaking or less and 1.75 uA of noise or
+   less, and at slow_hot the eye is 154.2 mV and 0.954 UI and the noise
+   1.665 uA.

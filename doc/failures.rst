@@ -79,6 +79,16 @@ committed bench.
    by 0.1 V, and put the thin-oxide sink drain at 1.22 V at fast_cold and
    2.625 V. The 250 ohm load was not adopted.
 
+1.11 Peaking of 1.80 dB with fast HBTs and wcs passives
+   The record run at crossed corners (design review, section 2.16) found
+   1.80 dB of peaking with ff MOS, bcs HBTs and wcs resistors and MIM at
+   -40 C and 2.625 V, and 1.53 dB at 95 C, against the limit of 1.5 dB. Both
+   RE || CE zeros fall with wcs passives, while the poles that they cancel,
+   the collector pole under fast HBTs and the photodiode's fixed pole, stay
+   put. The locked corners never pair the two, so their worst was 0.79 dB.
+   Fix: the CML CE went from 1.95 to 1.5 pF, which gives 1.08 and 1.06 dB
+   there, at the cost of slow_hot going from 8.45 to 8.02 GHz.
+
 2 Benches and measurements
 --------------------------
 
@@ -270,3 +280,52 @@ committed bench.
    Under the 0.6 um kept between the collector nodes. Fix: the riser moved
    0.5 um along its strip head, for 0.675 um.
 
+
+7 Model, controller and tester
+------------------------------
+
+7.1 Model eye of five minutes a corner
+   The 2^15-bit PRBS15 photocurrent as one PWL card took 5 min 35 s at
+   typ, because ngspice searches a PWL card from its start at every time
+   step. Fix: the model bench writes the current to a file, which an XSPICE
+   file source reads through a unit transconductance, and the whole bench
+   takes 47 s at typ. The eye's figures moved by under 1 %.
+
+7.2 Model noise spectrum short of 50 GHz
+   The first run stopped with the spectrum at 47.3 GHz, because a sweep of
+   40 points a decade from 1 MHz has no point at 50 GHz. Fix: the model's
+   .noise sweeps to 100 GHz and is integrated to 50 GHz.
+
+7.3 No noise plot named noise1
+   In a deck that runs operating points and ac before .noise, ngspice
+   numbers its plots across the analyses, so ``setplot noise1`` found
+   nothing. Fix: ``setplot previous`` right after the noise analysis.
+
+7.4 Comparator of the model search rejected
+   An adc_bridge on ``%vd(OUTP OUTN)`` stopped ngspice with "an array
+   connection was expected". Fix: the bridge takes the pair in brackets.
+
+7.5 A CML RE drawn long passed the fit
+   A CML CE of four times its area, tried as the model fault, moved the
+   bandwidth to 11.7 GHz at typ, but the two poles followed it within
+   1.7 %, so bw_error_pct could not catch it. RE drawn ten times long puts
+   the zero at 0.7 GHz under a shelf that two poles cannot follow (16 % at
+   typ), which became the fault cml_re_long.
+
+7.6 Final report of the flow stopped with STA-0562
+   OpenROAD 26Q2 has no ``report_worst_slack -corner``, because corners are
+   now scenes. Fix: flow/corner_slack.tcl reports each scene with
+   ``report_checks -scenes``, and measure/flow.py takes the worst over both.
+
+7.7 A d_cosim deck with too few inputs ran on
+   ngspice only warns ("mismatched XSPICE/co-simulator input counts: 4/11")
+   when a deck lists fewer inputs than the controller has, so a deck from
+   before the fuse pins would have run with FUSE_SEL undriven. Fix: every
+   deck lists all eleven inputs, with the fuse inputs grounded in the
+   searches.
+
+7.8 Test of an inverted eye
+   The first test of q_factor asked for a negative Q from an inverted
+   output, but the search over two UI of delay found a Q of 0.03 a UI late,
+   where the PRBS correlates weakly with itself. Fix: the test holds an
+   inverted eye under 0.5 against 10 for the upright one.
