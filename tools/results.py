@@ -56,7 +56,9 @@ def source(name, bench, extracted):
     if bench in SOURCES:
         return SOURCES[bench]
     core = "core extracted, other blocks schematic" if extracted else "all schematic"
-    if bench == "model":
+    if name == "input_wiring":
+        return "extraction of the core"
+    if name.startswith("model_"):
         return f"model against the transistors, {core}"
     if name == "trim_code_vs_model":
         return f"transistors and model, {core}"
