@@ -371,13 +371,15 @@ Each run below was made once with the command given, from the project root.
    made build/venv from requirements.txt, built the core's GDS and ran the
    ac and eye benches at typ (5 min 36 s), and ``make pytest`` then passed
    50 tests. ``make test`` is what .ci/run calls after the same target.
+   Again in a fresh clone of commit 5311259, with HOME empty, ``make sim``
+   passed in 4 min 24 s.
 
 2.14 Model against the transistors
    The model bench (``signoff sim signoff/deserfront.toml model --corner
    C``, extracted core) fits the model at each corner and runs its ac, its
    .noise and a 2^15-bit PRBS15 eye, with the transistors driven through
    the photodiode model and the model by the bare photocurrent of the same
-   source. In the clean-clone .ci/run of commit 706f929 the model's
+   source. In the clean-clone .ci/run of commit 5311259 the model's
    bandwidth lies within 0.05 to 1.61 % of the transistors' (slow_hot the
    largest), the fitted Q is 0.75 to 0.78 and f0 7.53 to 12.60 GHz. The
    eye's Q factor is 21.9 to 25.9, set by the rms output noise from .noise

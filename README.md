@@ -28,7 +28,7 @@ and a cross switch, so that the comparator's own offset cancels.
 ## Results
 
 Every figure below comes from one whole sign-off, `.ci/run` on a clean
-clone of commit 706f929, which ran `signoff run signoff/tia_core.toml` (SIGNOFF PASS) and
+clone of commit 5311259, which ran `signoff run signoff/tia_core.toml` (SIGNOFF PASS) and
 `signoff run signoff/deserfront.toml` (SIGNOFF OPEN). The core (the
 common-base pair, the dummy and the gain pair) is drawn, and every
 transistor row is simulated with its extraction (capacitance only) and the
@@ -101,7 +101,8 @@ where fast HBTs meet wcs MIM and resistors, so the CML CE went from 1.95
 to 1.5 pF, which gives 1.08 dB there and costs the bandwidth at slow_hot
 0.42 GHz. No block stopped working at any crossing.
 
-The whole of .ci/run took 1520 s of wall time on eight cores. The open
+The whole of .ci/run took 1496 s of wall time on eight cores (1520 s on
+the commit before, 706f929, which gave the same figures). The open
 items are listed in `signoff/pending`.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
@@ -137,8 +138,8 @@ The trim bench runs the controller's RTL in Icarus through ngspice's
 d_cosim, with 50 ps bridges that drive the DAC's and the comparator's own
 CMOS drivers. In the sign-off run above, with eight samples running at
 once on eight cores, one trim sample (operating points at three codes, a
-400 ns search, then the same search on the sample's model) took 175 to 269
-(median 201) s.
+400 ns search, then the same search on the sample's model) took 155 to 298
+(median 214) s.
 
 Every HBT is sized from the npn13G2 tables in `doc/devices`, made by
 `python3 tools/npn_tables.py`. The design review and its recorded runs are
