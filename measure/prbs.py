@@ -13,28 +13,25 @@ PREROLL = 10e-9
 PERIODS = 2
 
 
-def prbs7(count, state=0x7F):
-    """Bits of x^7 + x^6 + 1, starting from the given non-zero state."""
-    if not 0 < state < 128:
-        raise ValueError("a PRBS7 state is 7 bits and not zero")
+def sequence(count, width, state):
+    """Bits of x^width + x^(width-1) + 1, starting from the given non-zero state."""
+    if not 0 < state < 1 << width:
+        raise ValueError(f"a PRBS{width} state is {width} bits and not zero")
+    mask = (1 << width) - 1
     bits = []
     for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (width - 1)) ^ (state >> (width - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits.append(new)
     return bits
+
+
+def prbs7(count, state=0x7F):
+    return sequence(count, 7, state)
 
 
 def prbs15(count, state=0x7FFF):
-    """Bits of x^15 + x^14 + 1, starting from the given non-zero state."""
-    if not 0 < state < 1 << 15:
-        raise ValueError("a PRBS15 state is 15 bits and not zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | new) & 0x7FFF
-        bits.append(new)
-    return bits
+    return sequence(count, 15, state)
 
 
 def pwl_points(bits, ui=UI, edge=EDGE, high=HIGH, dark=DARK, preroll=PREROLL):
