@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import re
 import shutil
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import tester  # noqa: E402
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 PARAMETERS = (("zt", "ohm", 1, "{:.1f}"), ("f0", "GHz", 1e-9, "{:.3f}"), ("q", "", 1, "{:.3f}"),
               ("in_rms", "uA", 1e6, "{:.3f}"), ("offset0", "mV", 1e3, "{:+.2f}"), ("lsb", "mV", 1e3, "{:+.3f}"),
@@ -96,10 +97,12 @@ def performance(runs, label):
 
 
 def card_values(path):
-    text = path.read_text()
-    if f"* corner = {path.parent.name}" not in text:
-        raise SystemExit(f"results: {path} does not name its corner {path.parent.name}")
-    return {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", text)}
+    """Parameters of a run's model card, read as the tester reads it."""
+    corner = path.parent.name
+    try:
+        return {name: float(value) for name, value in tester.read_card(path, corner).items()}
+    except tester.TesterError as error:
+        raise SystemExit(f"results: {error}") from None
 
 
 def parameters(runs, label):
