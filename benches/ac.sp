@@ -13,7 +13,7 @@
 .include static_code.spice
 
 * unit photocurrent, dark operating point
-IPH    VCC PDJ dc 0 ac 1
+IPH    PDK PDJ dc 0 ac 1
 
 .control
 ac dec 40 1meg 50g

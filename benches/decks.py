@@ -18,7 +18,7 @@ COMMON = """* {what} at {corner}, sample {seed}
 .param vdd_logic={vdd_logic}
 
 * dark, with a unit for ac
-IPH    VCC PDJ dc 0 ac 1
+IPH    PDK PDJ dc 0 ac 1
 """
 
 # Code bits through 1 kohm from the parameters b5..b0, the half cell on its

@@ -8,12 +8,17 @@ RVCC   VCCS VCC 0.1 noisy=0
 VDDL   VDDLS 0 {vdd_logic}
 RVDDL  VDDLS VDDL 0.5 noisy=0
 
-* photodiode: 0.4 A/W, 150 fF junction, 50 ohm series, cathode at VCC;
-* each bench adds its photocurrent IPH from VCC into PDJ. The model is
+* photodiode: 0.4 A/W, 150 fF junction, 50 ohm series; each bench adds
+* its photocurrent IPH from the cathode PDK into PDJ. The model is
 * noiseless, and so are the tester's reference and the receiver's load,
 * so that .noise sees the macro alone
-CPD    PDJ VCC 150f
+CPD    PDJ PDK 150f
 RPD    PDJ IN 50 noisy=0
+
+* cathode bias, a board supply of its own at the analog supply's value,
+* through 1 ohm of board impedance; the supply bench puts its ripple here
+VPDS   VPDB 0 {vdd}
+RVPD   VPDB PDK 1 noisy=0
 
 * tester reference, 100 uA with 1 Mohm and 2 pF of source impedance
 IREFS  0 IREF 100u

@@ -7,7 +7,7 @@
 .include fixture.spice
 .include static_code.spice
 
-IPH    VCC PDJ dc 0 ac 1
+IPH    PDK PDJ dc 0 ac 1
 
 .control
 ac lin 1 100meg 100meg

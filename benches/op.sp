@@ -7,7 +7,7 @@
 .include fixture.spice
 .include static_code.spice
 
-IPH    VCC PDJ dc 0
+IPH    PDK PDJ dc 0
 
 .control
 let vce_max = 0

@@ -7,7 +7,7 @@
 .include fixture.spice
 .include static_code.spice
 
-IPH    VCC PDJ dc 50u
+IPH    PDK PDJ dc 50u
 
 .control
 tran 10p 20n 0 50p

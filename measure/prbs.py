@@ -48,7 +48,7 @@ def pwl_points(bits, ui=UI, edge=EDGE, high=HIGH, dark=DARK, preroll=PREROLL):
     return points
 
 
-def source_card(points, name="IPH", plus="VCC", minus="PDJ"):
+def source_card(points, name="IPH", plus="PDK", minus="PDJ"):
     lines = [f"{name} {plus} {minus} pwl("]
     lines += [f"+ {time * 1e12:.3f}p {current * 1e6:.3f}u" for time, current in points]
     lines.append("+ )")

@@ -8,7 +8,7 @@
 .include ../static_code.spice
 
 * dark, latch held in reset, so the preamplifier runs as a linear stage
-IPH    VCC PDJ dc 0 ac 1
+IPH    PDK PDJ dc 0 ac 1
 
 .control
 

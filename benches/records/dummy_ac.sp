@@ -11,7 +11,7 @@
 * other, so a ripple on VCC reaches both emitters alike and leaves the
 * output as common mode. The differential part over the common part is
 * the mismatch of the two input networks.
-IPH    VCC PDJ dc 0
+IPH    PDK PDJ dc 0
 
 .control
 alter @VCC[acmag] = 1

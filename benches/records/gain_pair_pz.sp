@@ -7,7 +7,7 @@
 .include ../fixture.spice
 .include ../static_code.spice
 
-IPH    VCC PDJ dc 0 ac 1
+IPH    PDK PDJ dc 0 ac 1
 
 * The CB collector pole is read from the first stage alone, the zero and
 * its companion pole from the gain pair's own response, whose asymptotes

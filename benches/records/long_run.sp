@@ -9,7 +9,7 @@
 
 * the 50 uA mean of a balanced pattern, then 2000 ones and 2000 zeros,
 * with the eye bench's 25 ps edges
-IPH    VCC PDJ pwl(0 50u 20n 50u 20.025n 100u 220n 100u 220.025n 0 420n 0)
+IPH    PDK PDJ pwl(0 50u 20n 50u 20.025n 100u 220n 100u 220.025n 0 420n 0)
 
 .save v(outp) v(outn)
 

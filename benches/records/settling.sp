@@ -6,7 +6,7 @@
 .include ../../cells/deserfront.spice
 .include ../fixture.spice
 
-IPH    VCC PDJ dc 0
+IPH    PDK PDJ dc 0
 
 * code 32, then 48 at 20 ns, as the first trial of a search, with the
 * half cell on its final side; the bit drivers have 50 ps edges like the
