@@ -16,7 +16,8 @@ CPD    PDJ PDK 150f
 RPD    PDJ IN 50 noisy=0
 
 * cathode bias, a board supply of its own at the analog supply's value,
-* through 1 ohm of board impedance; the supply bench puts its ripple here
+* through 1 ohm of board impedance; the board ties VPD to the cathode, and
+* the supply bench puts its ripple here
 VPDS   VPDB 0 {vdd}
 RVPD   VPDB PDK 1 noisy=0
 
@@ -31,4 +32,4 @@ CLP    OUTP 0 50f
 CLN    OUTN 0 50f
 
 * the macro
-XDUT   IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP VCC VDDL 0  deserfront
+XDUT   IN PDK OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP VCC VDDL 0  deserfront

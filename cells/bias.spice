@@ -56,9 +56,11 @@ XMPH   VBNH VBP VCC VCC  sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u p
 XMHD   VBNH VBNH GND GND  sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMHX   VBCB VBNH GND GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
 XRX    VCC VBCB GND  rsil w=1u l=141u b=0
-* 4 pF to VCC puts the base network's pole near 36 MHz; both CB bases share
-* the node, so its noise reaches the output only as common mode
-XCX    VCC VBCB  cap_cmim w=51.6u l=51.6u
+* 4 pF puts the base network's pole near 36 MHz; both CB bases share the
+* node, so its noise reaches the output only as common mode. It returns to
+* GND, because a base that follows VCC ripple drives the two unequal input
+* networks unequally.
+XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 
 * wire loads, estimated
 XCWBN  VBN  GND  cparasitic c=20f

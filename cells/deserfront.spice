@@ -2,11 +2,11 @@
 * deserfront.spice    receiver front end top level
 * ---------------------------------------------------------------------------
 
-.subckt deserfront IN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP
+.subckt deserfront IN VPD OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP
 + VCC VDDL GND
 
 * signal path
-XCORE  IN EN AP AN VBCB VBN VCC GND  tia_core
+XCORE  IN EN AP AN VBCB VBN VPD VCC GND  tia_core
 XEF    AP AN FP FN VBN VCC GND  followers
 XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
 

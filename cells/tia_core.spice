@@ -2,7 +2,7 @@
 * tia_core.spice    common-base input pair and degenerated gain pair
 * ---------------------------------------------------------------------------
 
-.subckt tia_core IN EN AP AN VBCB VBN VCC GND
+.subckt tia_core IN EN AP AN VBCB VBN VPD VCC GND
 
 * ---------------------------------------------------------------------------
 * Common-base stages
@@ -38,8 +38,9 @@ XRSP2  SRP GND GND  rppd w=2u l=2u b=0
 XRSN1  SRN GND GND  rppd w=2u l=2u b=0
 XRSN2  SRN GND GND  rppd w=2u l=2u b=0
 
-* dummy photodiode, 150 fF cmim and 50 ohm rsil back to VCC like the real one
-XCDUM  VCC DUMC  cap_cmim w=9.95u l=9.95u
+* dummy photodiode, 150 fF cmim and 50 ohm rsil; the top plate returns to
+* VPD, the cathode's own bias, so that supply ripple reaches both inputs alike
+XCDUM  VPD DUMC  cap_cmim w=9.95u l=9.95u
 XRDUM  DUMC EN GND  rsil w=2u l=13.15u b=0
 
 * ---------------------------------------------------------------------------

@@ -168,13 +168,17 @@ Y_RE = 17.0
 CE_GAP = 2.5
 
 X_EDGE = 36.0
+X_EN_PIN = 28.0
+X_IN_STUB = 22.5
 X_GND = 28.4
 X_RH = 33.5
 X_RISER_IN, X_RISER_OUT = 31.3, 34.2
 X_RDUM = 9.7
 Y_CDUM = -49.5
+X_VPD, Y_VPD = -36.82, -13.0
 
 BUS = 0.3
+INPUT_BUS = 0.2
 LOAD_BUS = 0.6
 STRAP = 0.6
 
@@ -323,7 +327,7 @@ def build(gdstk, cells, name):
         d.via(x, drain_bar, "m1", "m2", count=2)
         emitter_y = Y_IN if side == "P" else Y_EN
         d.via(x, emitter_y, "m2", "m5")
-        bus.add("IN" if side == "P" else "EN", "m5", emitter_y, x)
+        bus.add("IN" if side == "P" else "EN", "m5", emitter_y, x, width=INPUT_BUS)
     base = q.pin("m1", 0)
     d.rect("m1", -X_GND - 1.5, base[1], base[2], base[3])
     d.label("VBCB", "m1", -X_GND - 1.3, (base[1] + base[3]) / 2)
@@ -378,6 +382,7 @@ def build(gdstk, cells, name):
             d.via(x, high, "m1", "m2")
     d.wire("m2", -2.5 * RC_PITCH, high, 2.5 * RC_PITCH, high, BUS)
     d.via(0.0, high, "m2", "tm1")
+    rc_top = high
     # the CP riser keeps 1 um from the CN base stub of the gain device beside it
     for net, shift, bus_y in (("CP", 0.5, Y_CP), ("CN", 0.0, Y_CN)):
         x = rc[net][0][0] + shift
@@ -422,14 +427,20 @@ def build(gdstk, cells, name):
     d.via(0.0, Y_VCC, "m3", "tm1")
     d.label("VCC", "m3", -X_GND, Y_VCC)
 
-    # dummy photodiode on the axis, its cap fed from the VCC strap
+    # VCC strap down the axis to the heads of the collector loads
+    d.wire("tm1", 0.0, Y_VCC, 0.0, rc_top, 1.64)
+
+    # dummy photodiode on the axis; its top plate returns to the VPD pin, which
+    # rises at the left edge next to IN so that the board runs both together
     half = layer_box(c["cmim_pd"], "mim")[2] / 2
     Device(d, c["cmim_pd"], -half, Y_CDUM)
     cap_mid = Y_CDUM + half
-    d.wire("tm1", 0.0, Y_VCC, 0.0, cap_mid, 1.64)
+    d.wire("tm1", 0.0, cap_mid, X_VPD, cap_mid, 1.64)
+    d.wire("tm1", X_VPD, cap_mid, X_VPD, Y_VPD, 1.64)
+    d.label("VPD", "tm1", X_VPD, Y_VPD)
     rdum = strip(d, c["rsil_pd"], X_RDUM, Y_EN)
     d.via(X_RDUM, Y_EN, "m1", "m5")
-    bus.add("EN", "m5", Y_EN, X_RDUM)
+    bus.add("EN", "m5", Y_EN, X_RDUM, width=INPUT_BUS)
     low = rdum.center("m1", 0)
     d.via(X_RDUM, low[1], "m1", "m4")
     band = half + 0.3
@@ -489,8 +500,8 @@ def build(gdstk, cells, name):
     d.label("GND", "m1", -X_GND, rail_top - 0.8)
 
     # pins at the edges
-    bus.add("IN", "m5", Y_IN, -X_EDGE)
-    bus.add("EN", "m5", Y_EN, X_EDGE)
+    bus.add("IN", "m5", Y_IN, -X_EDGE, X_IN_STUB, width=INPUT_BUS)
+    bus.add("EN", "m5", Y_EN, X_EN_PIN, width=INPUT_BUS)
     bus.draw()
     for (net, layer, y), xs in bus.taps.items():
         if net in ("IN", "EN", "AP", "AN", "CP", "CN", "GEP", "GEN", "SRP", "SRN"):
