@@ -13,7 +13,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 # benches and post scripts call python3, which must be the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff venv gds model logic tables prbs docs bench clean
+.PHONY: sim test pytest signoff venv gds model logic tables prbs docs records bench clean
 
 # main job at typical: transimpedance, bandwidth and the eye
 sim: venv gds
@@ -75,11 +75,26 @@ logic:
 tables: venv
 	$(PYTHON) tools/npn_tables.py --out doc/devices --jobs 2
 
+# The guard on RUN stops make while it reads this file, before venv is
+# built. The recipe's own test covers docs reached as a prerequisite.
+DOCS_RUN_MISSING := make docs: RUN must name the sign-off run, e.g. make docs RUN="the sign-off run of commit abc1234"
+ifneq ($(filter docs,$(MAKECMDGOALS)),)
+ifeq ($(strip $(RUN)),)
+$(error $(DOCS_RUN_MISSING))
+endif
+endif
+
 # datasheet tables, model cards and curves from the last sign-off run,
 # e.g. make docs RUN="the sign-off run of commit abc1234"
 docs: venv
+	@test -n "$(strip $(RUN))" || { echo '$(DOCS_RUN_MISSING)' >&2; exit 1; }
 	$(PYTHON) tools/results.py --label "$(RUN)"
 	$(PYTHON) tools/plots.py
+
+# recorded runs of the benches that no row uses, one corner a run, two at once
+records: venv gds model
+	$(PYTHON) tools/records.py run --all --jobs 2
+	$(PYTHON) tools/records.py render
 
 prbs: venv
 	$(PYTHON) -m measure.prbs benches/prbs7_iph.spice

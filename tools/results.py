@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import csv
 import shutil
 import sys
 import tomllib
@@ -16,28 +17,43 @@ PARAMETERS = (("zt", "ohm", 1, "{:.1f}"), ("f0", "GHz", 1e-9, "{:.3f}"), ("q", "
               ("in_rms", "uA", 1e6, "{:.3f}"), ("offset0", "mV", 1e3, "{:+.2f}"), ("lsb", "mV", 1e3, "{:+.3f}"),
               ("vin", "V", 1, "{:.3f}"), ("rin", "ohm", 1, "{:.1f}"), ("vcm_drop", "V", 1, "{:.3f}"))
 SOURCES = {"logic": "controller RTL in Icarus", "flow": "routed controller, OpenROAD"}
+CONFIGS = ("tia_core", "deserfront")
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+
+# The flow bench runs once with no_corners, so signoff files its rows under
+# typ. The figures are the worst of the kit's two Liberty corners.
+FLOW_CORNERS = "slow and fast Liberty corners"
 
 
-def rows(config):
-    """Names of the rows of a configuration and its included files, by their about text."""
-    names, bench = {}, {}
-    pending = [config]
+def files(config):
+    """A configuration and the files it includes, parsed."""
+    found, pending = [], [config]
     while pending:
         data = tomllib.loads(pending.pop().read_text())
         if "include" in data:
             pending.append(ROOT / data["include"])
-        for row in data.get("spec", []):
-            names[row["about"]] = row["name"]
-            bench[row["name"]] = row["figure"].split(".")[0]
-    return names, bench
+        found.append(data)
+    return found
+
+
+def rows(config):
+    """Rows of a configuration and its included files, by name, and their names by about text."""
+    specs = {row["name"]: row for data in files(config) for row in data.get("spec", [])}
+    return {row["about"]: name for name, row in specs.items()}, specs
 
 
 def table(path):
     """Rows of a spec/table.md, as dicts by column."""
+    if not path.is_file():
+        raise SystemExit(f"results: {path} does not exist")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3:
         raise SystemExit(f"results: {path} holds no table")
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if missing := [column for column in COLUMNS if column not in header]:
+        raise SystemExit(f"results: {path} has no column {', '.join(missing)}")
+    if set(lines[1].replace("|", "").replace(" ", "")) != {"-"}:
+        raise SystemExit(f"results: {path} has no rule under its header")
     found = []
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
@@ -47,10 +63,29 @@ def table(path):
     return found
 
 
+def values(path):
+    """Every value of a spec/values.csv with where it was met, by row."""
+    if not path.is_file():
+        raise SystemExit(f"results: {path} does not exist")
+    found = {}
+    with open(path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                found.setdefault(line["row"], []).append((float(line["value"]), line["where"]))
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"results: unread line in {path}: {line}") from None
+    return found
+
+
 def drawn(config):
-    """Whether a configuration simulates the core from its layout."""
-    data = tomllib.loads(config.read_text())
-    return any(cell.get("name") == "tia_core" and "layout" in cell for cell in data.get("cell", []))
+    """Whether a configuration simulates the core from its layout, given for the cell or the library."""
+    for data in files(config):
+        library = data.get("library", {})
+        if "layout" in library and "tia_core" in library.get("cells", []):
+            return True
+        if any(cell.get("name") == "tia_core" and "layout" in cell for cell in data.get("cell", [])):
+            return True
+    return False
 
 
 def source(name, bench, extracted):
@@ -74,24 +109,56 @@ def status(text):
     return verdict + (" (stretch)" if "stretch" in text else "")
 
 
-def performance(runs, label):
+def spread(row, found, path):
+    """Least to greatest value of a row without a limit, and where each was met."""
+    if not found:
+        raise SystemExit(f"results: {path} holds no value of {row['Row']}")
+    least, greatest = min(found), max(found)
+    if (f"{least[0]:.5g}", f"{greatest[0]:.5g}") != (row["Least"], row["Greatest"]):
+        raise SystemExit(f"results: {path} and table.md differ on the range of {row['Row']}")
+    if least[0] == greatest[0]:
+        return row["Least"], least[1]
+    sign = "+" if least[0] < 0 < greatest[0] else ""
+    return f"{row['Least']} to {sign}{row['Greatest']}", f"{least[1]} to {greatest[1]}"
+
+
+def entries(config, folder):
+    """Cells of the performance table for each row of one configuration's run."""
+    names, specs = rows(config)
+    extracted = drawn(config)
+    found = table(folder / "table.md")
+    measured = None
+    cells = []
+    for row in found:
+        name = names.get(row["Row"])
+        if name is None:
+            raise SystemExit(f"results: no row of {config.stem} is about '{row['Row']}'")
+        spec = specs[name]
+        bench = spec["figure"].split(".")[0]
+        worst, where = row["Worst"], row["Where"]
+        if "min" not in spec and "max" not in spec:
+            measured = values(folder / "values.csv") if measured is None else measured
+            worst, where = spread(row, measured.get(name, []), folder / "values.csv")
+        if bench == "flow":
+            where = FLOW_CORNERS
+        cells.append([f"{name}: {row['Row']}", row["Limit"], worst, row["Unit"], where,
+                      source(name, bench, extracted), status(row["Status"])])
+    if missing := [name for about, name in names.items() if about not in {row["Row"] for row in found}]:
+        raise SystemExit(f"results: {folder / 'table.md'} lacks the rows {', '.join(missing)}")
+    return cells
+
+
+def performance(runs, label, configs=CONFIGS):
     lines = ["The table below gives every row of the specification, and the project's own rows, with",
-             f"its worst value over the corners and samples, from {label}. Source names what was",
-             "simulated: the transistors with the core's extraction and the other blocks on their",
+             f"its worst value over the corners and samples, from {label}. A row without a limit gives",
+             "the range of its values from least to greatest, and where each was met. Source names what",
+             "was simulated: the transistors with the core's extraction and the other blocks on their",
              "schematics, the model, the RTL or the routed controller.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     lines += [f"   * - {heading}" if index == 0 else f"     - {heading}" for index, heading in
               enumerate(("Row", "Limit", "Worst", "Unit", "Where", "Source", "Status"))]
-    for config in ("tia_core", "deserfront"):
-        names, benches = rows(ROOT / f"signoff/{config}.toml")
-        folder = runs / config / "spec"
-        extracted = drawn(ROOT / f"signoff/{config}.toml")
-        for row in table(folder / "table.md"):
-            name = names.get(row["Row"])
-            if name is None:
-                raise SystemExit(f"results: no row of {config} is about '{row['Row']}'")
-            cells = [f"{name}: {row['Row']}", row["Limit"], row["Worst"], row["Unit"], row["Where"],
-                     source(name, benches[name], extracted), status(row["Status"])]
+    for config in configs:
+        for cells in entries(ROOT / f"signoff/{config}.toml", runs / config / "spec"):
             lines += [f"   * - {cell}" if index == 0 else f"     - {cell}" for index, cell in enumerate(cells)]
     return lines
 
@@ -123,6 +190,8 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc", type=Path)
     parser.add_argument("--cards", default="model/cards", type=Path)
     args = parser.parse_args(argv)
+    if not args.label.strip():
+        parser.error("--label must name the sign-off run")
     banner = [".. " + "-" * 75, ".. {name}    {what}, generated by tools/results.py", ".. " + "-" * 75, ""]
 
     text = "\n".join(banner).format(name="results.rst", what="performance table") + "\n"
