@@ -126,7 +126,7 @@ def main():
     osdi = decks.osdi()
 
     # extracted wiring on the photodiode input and its dummy twin
-    loads = wiring.net_capacitance(Path(shared["netlist"]).read_text(), "tia_core", ["IN", "EN"])
+    loads = wiring.net_capacitance(Path(shared["netlist"]).read_text(), "tia_core", ["IN", "EN", "cp", "cn"])
 
     # transistors
     point = transistor_points(folder, shared)
@@ -141,7 +141,7 @@ def main():
     if not rin > 0:
         raise model.ModelError(f"the input moves {rin:.3g} V/A with light, so it has no input resistance")
     swing = point["vdiff_light"] - point["offsets"][32]
-    large_signal = 20 * np.log10(swing / (LIGHT * model.transimpedance(frequency, response, at=frequency[0])))
+    large_signal = 20 * np.log10(swing / (LIGHT * zt))
 
     # fit
     f0, q = model.fit_poles(frequency, np.abs(response), zt, bw_transistors)
@@ -186,11 +186,13 @@ def main():
     print(f"thermal_shelf_db = {shelf:.4f}")
     print(f"in_wiring_ff = {loads['IN'] * 1e15:.3f}")
     print(f"en_wiring_ff = {loads['EN'] * 1e15:.3f}")
-    print(f"input_wiring_ff = {max(loads.values()) * 1e15:.3f}")
+    print(f"input_wiring_ff = {max(loads['IN'], loads['EN']) * 1e15:.3f}")
+    print(f"cp_wiring_ff = {loads['cp'] * 1e15:.3f}")
+    print(f"cn_wiring_ff = {loads['cn'] * 1e15:.3f}")
     print(f"large_signal_db = {large_signal:.4f}")
     print(f"note: out_noise_mv is the model's rms output noise from .noise, 1 MHz to {NOISE_TOP / 1e9:g} GHz, "
           "an estimate that q_factor adds to the eye's own spread; the eye run itself is noiseless")
-    print("note: the model is linear, so thermal_shelf_db (1 MHz against 100 MHz) and large_signal_db (DC swing at 100 uA against the 1 MHz gain) are the transistors' and stay out of it")
+    print("note: the model is linear, so thermal_shelf_db (1 MHz against 100 MHz) and large_signal_db (DC swing at 100 uA against the 100 MHz transimpedance) are the transistors' and stay out of it")
     return 0
 
 

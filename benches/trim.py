@@ -19,6 +19,7 @@ SETTLED = (370e-9, 395e-9)
 BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
+HELD_TEMPERATURES = (-40, 95)
 
 TESTER = """
 * tester: clock, reset and a start edge that stays high
@@ -114,6 +115,21 @@ def tester():
     return TESTER.format(**timing)
 
 
+def held_name(temperature):
+    """held_m40, held_p95: the name that the held deck prints at a temperature."""
+    return f"held_{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}"
+
+
+def held_deck(shared, code, temperatures):
+    """DC points of the fused code at each temperature, on the same sample."""
+    points = [decks.set_code(code)]
+    for temperature in temperatures:
+        name = held_name(temperature)
+        points.append(f"dc temp {temperature} {temperature} 1\nlet {name} = v(outp) - v(outn)\nprint {name}")
+    return (decks.COMMON.format(what="held code", **shared) + decks.static_sources()
+            + ".control\n" + "\n".join(points) + "\n.endc\n.end\n")
+
+
 def search_result(folder, name, vdd_logic):
     """Output, TRIM_DONE and code at the end of a search run."""
     data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
@@ -149,6 +165,13 @@ def main():
         raise trim.TrimError(f"the offset at code 32 is {offsets[32] * 1e3:.2f} mV in the operating point and "
                              f"{before * 1e3:.2f} mV in the search run, so the two runs are not the same sample")
 
+    # the code held over temperature, as a fused part is
+    own_temperature = float(os.environ["SIGNOFF_TEMP"])
+    temperatures = tuple(dict.fromkeys((*HELD_TEMPERATURES, own_temperature)))
+    log = decks.run(held_deck(shared, code, temperatures), folder, "held")
+    held = {temperature: decks.printed(log, held_name(temperature)) for temperature in HELD_TEMPERATURES}
+    own = decks.printed(log, held_name(own_temperature))
+
     # the same search on the model of this sample
     card = folder / "deserfront.mod"
     card.write_text(CARD.format(offset0=offset0, lsb=lsb, **shared))
@@ -168,6 +191,10 @@ def main():
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_offset_after_mv = {abs(model_vdiff[-1]) * 1e3:.4f}")
     print(f"trim_done = {int(done)}")
+    for temperature, offset in held.items():
+        print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
+    print(f"offset_held_own_mv = {own * 1e3:.4f}")
+    print(f"offset_held_mv = {max(abs(offset) for offset in held.values()) * 1e3:.4f}")
     if not done:
         raise trim.TrimError("TRIM_DONE never rose on the transistors")
     if not model_done:

@@ -24,6 +24,13 @@ meas tran zeros_200ns find vdiff at=419.9n
 let ones_drift_mv = (ones_200ns - ones_1ns) * 1000
 let zeros_drift_mv = (zeros_200ns - zeros_1ns) * 1000
 let swing_mv = (ones_1ns - zeros_1ns) * 1000
-print ones_drift_mv zeros_drift_mv swing_mv
+
+* thermal time constant of the drift after the step to ones, taken as one
+* exponential from the 1 ns value: 63 % of the rest is reached tau + 1 ns
+* after the step
+let level_63 = ones_1ns + 0.632 * (ones_200ns - ones_1ns)
+meas tran t_63 when vdiff=level_63 cross=1 from=21n to=219n
+let thermal_tau_ns = (t_63 - 21.025n) * 1e9
+print ones_drift_mv zeros_drift_mv swing_mv thermal_tau_ns
 .endc
 .end
