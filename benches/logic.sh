@@ -40,7 +40,7 @@ if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ] || [ -z "$fuse" ] |
 fi
 
 grep '^FAIL' "$log" >&2
-grep -E '^(searches|noiseless|worst|mean|decision|noisy cases|fuse cases)' "$log"
+grep -E '^(searches|noiseless|worst|mean|decision|noisy cases|phase cases|fuse cases)' "$log"
 echo "$noisy"
 echo "$failures"
 echo "$unknown"

@@ -14,8 +14,8 @@ from benches import decks  # noqa: E402
 from measure import trim  # noqa: E402
 
 ROOT = decks.ROOT
-STOP = 400e-9
-SETTLED = (370e-9, 395e-9)
+STOP = 430e-9
+SETTLED = (400e-9, 425e-9)
 BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9

@@ -19,11 +19,17 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-set tester_inputs [get_ports {rst_n trim_start fuse_sel fuse_code[*]}]
+set fuse_inputs [get_ports {fuse_sel fuse_code[*]}]
 
-# The tester launches its inputs on the rising edge, and 2 ns covers its skew and the board.
-set_input_delay {*}$outside -max 2.0 $tester_inputs
-set_input_delay {*}$outside -min 0.2 $tester_inputs
+# The tester and the trim bench release RST_N 7 ns and raise TRIM_START 6 ns after a rising edge.
+set_input_delay {*}$outside -max 7.0 [get_ports rst_n]
+set_input_delay {*}$outside -min 7.0 [get_ports rst_n]
+set_input_delay {*}$outside -max 6.0 [get_ports trim_start]
+set_input_delay {*}$outside -min 6.0 [get_ports trim_start]
+
+# The fuse pins move only with the clock stopped, and 2 ns keeps the multiplexer short.
+set_input_delay {*}$outside -max 2.0 $fuse_inputs
+set_input_delay {*}$outside -min 0.2 $fuse_inputs
 
 # The comparator decides within 2 ns of the strobe, which rises on the falling edge.
 set_input_delay {*}$outside -clock_fall -max 2.0 [get_ports comp]

@@ -11,10 +11,18 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 RUN_FOLDER = Path("ihp-sg13g2/trim_ctrl/base")
 SLACK_REPORT = "6_corner_slack.rpt"
+INPUT_REPORT = "6_tester_inputs.rpt"
 ROUTE_LOG = "5_2_route.log"
+TESTER_PORTS = ("trim_start", "rst_n")
+PATH_TYPES = {"max": "setup", "min": "hold"}
 
 HEADER = re.compile(r"^corner (\S+) (\S+)$")
 GROUP_ROW = re.compile(r"^(\S+)\s+(\S+)$")
+STARTPOINT = re.compile(r"^Startpoint: (\S+) \(input port")
+PATH_TYPE = re.compile(r"^Path Type: (\S+)$")
+CORNER = re.compile(r"^Corner: (\S+)$")
+PIN_ROW = re.compile(r"^(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+[\^v]\s+(\S+) \(in\)$")
+SLACK_ROW = re.compile(r"^(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 
@@ -70,6 +78,59 @@ def worst_slack(slacks, check, corners=CORNERS):
     return worst
 
 
+def pin_timing(text):
+    """Setup and hold of each tester input against CLK at the pins, by (port, check, corner).
+
+    A path in corner_slack.tcl's full report runs from the input pin to its
+    first register, with the clock expanded from the CLK pin. A max path
+    could arrive at the data pin later by its slack, so the setup is the
+    capture edge at the CLK pin less that latest arrival. A min path could
+    arrive earlier by its slack, so the hold is that earliest arrival less
+    the capture edge at the CLK pin.
+    """
+    timing = {}
+    for number, block in enumerate(re.split(r"(?m)^(?=Startpoint: )", text)):
+        lines = [line.strip() for line in block.splitlines() if line.strip()]
+        if not lines:
+            continue
+        start = STARTPOINT.match(lines[0])
+        if not start:
+            raise FlowError(f"path {number}: no input port at its start")
+        port = start.group(1)
+        kind = corner = slack = None
+        pins = []
+        for line in lines:
+            if found := PATH_TYPE.match(line):
+                kind = found.group(1)
+            elif found := CORNER.match(line):
+                corner = found.group(1)
+            elif found := PIN_ROW.match(line):
+                pins.append((found.group(3), float(found.group(2))))
+            elif found := SLACK_ROW.match(line):
+                slack = float(found.group(1))
+        if kind not in PATH_TYPES or corner is None or slack is None:
+            raise FlowError(f"path {number} from {port}: path type, corner or slack missing")
+        clocks = [time for name, time in pins if name == "clk"]
+        data = [time for name, time in pins if name == port]
+        if len(data) != 1 or len(clocks) != 2:
+            raise FlowError(f"path {number} from {port}: the pin rows of {port} and clk are not one and two")
+        check = PATH_TYPES[kind]
+        key = (port, check, corner)
+        if key in timing:
+            raise FlowError(f"path {number}: {check} of {port} at corner {corner} given twice")
+        capture = clocks[-1]
+        timing[key] = capture - (data[0] + slack) if check == "setup" else (data[0] - slack) - capture
+    return timing
+
+
+def worst_pin_timing(timing, port, check, corners=CORNERS):
+    """Largest setup or hold of a port over the corners; each corner must have it."""
+    missing = [corner for corner in corners if (port, check, corner) not in timing]
+    if missing:
+        raise FlowError(f"no {check} of {port} at corner {', '.join(missing)}")
+    return max(timing[(port, check, corner)] for corner in corners)
+
+
 def route_violations(text):
     """Violation count of the detailed router's last iteration."""
     count = None
@@ -100,7 +161,15 @@ def figures(work):
         violations = route_violations(read_text(work / "logs" / RUN_FOLDER / ROUTE_LOG))
     except FlowError as error:
         raise FlowError(f"{ROUTE_LOG}: {error}") from None
-    return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations}
+    found = {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations}
+    try:
+        timing = pin_timing(read_text(work / "reports" / RUN_FOLDER / INPUT_REPORT))
+        for port in TESTER_PORTS:
+            for check in PATH_TYPES.values():
+                found[f"{port}_{check}_ns"] = worst_pin_timing(timing, port, check)
+    except FlowError as error:
+        raise FlowError(f"{INPUT_REPORT}: {error}") from None
+    return found
 
 
 def main(argv=None):
@@ -115,6 +184,9 @@ def main(argv=None):
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"route_violations = {found['route_violations']}")
+    for port in TESTER_PORTS:
+        for check in PATH_TYPES.values():
+            print(f"{port}_{check}_ns = {found[f'{port}_{check}_ns']:.4f}")
     return 0
 
 

@@ -24,8 +24,15 @@ module trim_ctrl (
     localparam logic [2:0] LSB_BIT  = 3'd0;
     localparam logic [2:0] MSB_BIT  = 3'd5;
 
+    // Synchronisers
+    logic       reset_meta;
+    logic       reset_n;
+    logic       start_meta;
+    logic       start_sync;
+    logic       start_last;
+    logic       start_pulse;
+
     // State
-    logic       start_sampled;
     logic       busy;
     logic       strobe_cycle;
     logic [2:0] bit_index;
@@ -34,7 +41,6 @@ module trim_ctrl (
     logic       search_half;
 
     // Decision logic
-    logic       start_edge;
     logic [5:0] bit_mask;
     logic       keep;
     logic [5:0] decided;
@@ -44,41 +50,61 @@ module trim_ctrl (
     // In the second pass the comparator inputs are exchanged, so comp = 0
     // means the output offset is still positive.
     always_comb begin
-        start_edge = trim_start & ~start_sampled;
-        bit_mask   = 6'd1 << bit_index;
-        keep       = comp ^ swap;
-        decided    = keep ? search_dac : (search_dac & ~bit_mask);
-        code_sum   = {1'b0, first_code} + {1'b0, decided} + 7'd1;
+        bit_mask = 6'd1 << bit_index;
+        keep     = comp ^ swap;
+        decided  = keep ? search_dac : (search_dac & ~bit_mask);
+        code_sum = {1'b0, first_code} + {1'b0, decided} + 7'd1;
     end
 
     assign mean_code = code_sum[6:1];
 
+    // Reset synchroniser
+    // rst_n clears the controller at once, with no clock, and its release
+    // reaches the registers two rising edges later, clear of any edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // Start synchroniser and edge detector
+    // trim_start comes from the tester at any phase of the clock, so only
+    // start_meta samples it and the search starts from the registered pulse.
+    // The chain keeps running through a reset, so a start held high through
+    // it has passed before the sequencer leaves reset, and one raised after
+    // RST_N is never lost.
+    always_ff @(posedge clk) begin
+        start_meta  <= trim_start;
+        start_sync  <= start_meta;
+        start_last  <= start_sync;
+        start_pulse <= start_sync & ~start_last;
+    end
+
     // Search sequencer
     // Each trial is held for two clocks. The first lets the DAC settle, and
     // comp is taken at the end of the second, after the strobe half cycle.
-    // start_sampled resets to 1, so a trim_start held high through the reset
-    // starts no search until it has been seen low.
     // The half cell sits on the other input during the first pass only, so its
     // trials run half a code low and the mean of the passes centres on the
     // null. search_half is a register of its own, because a gate of busy and
     // swap would glitch when both fall together at the end of the search.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_sampled <= 1'b1;
-            busy          <= 1'b0;
-            strobe_cycle  <= 1'b0;
-            bit_index     <= MSB_BIT;
-            first_code    <= MID_CODE;
-            search_dac    <= MID_CODE;
-            search_half   <= 1'b1;
-            swap          <= 1'b0;
-            trim_done     <= 1'b0;
-            code          <= MID_CODE;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            busy         <= 1'b0;
+            strobe_cycle <= 1'b0;
+            bit_index    <= MSB_BIT;
+            first_code   <= MID_CODE;
+            search_dac   <= MID_CODE;
+            search_half  <= 1'b1;
+            swap         <= 1'b0;
+            trim_done    <= 1'b0;
+            code         <= MID_CODE;
         end else begin
-            start_sampled <= trim_start;
-
             if (!busy) begin
-                if (start_edge) begin
+                if (start_pulse) begin
                     busy         <= 1'b1;
                     strobe_cycle <= 1'b0;
                     bit_index    <= MSB_BIT;
@@ -123,8 +149,8 @@ module trim_ctrl (
     // Comparator strobe
     // Launched on the falling edge so that it rises 15 ns after the trial
     // code and 5 ns before comp is sampled.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             strobe <= 1'b0;
         end else begin
             strobe <= busy & strobe_cycle;

@@ -11,7 +11,9 @@ module trim_ctrl_tb;
     // ------------------------------------------------------------------------
 
     localparam real LSB_VOLTS          = 4.2e-3;
-    localparam int  DONE_LIMIT         = 28;
+    localparam real PERIOD             = 10.0;
+    localparam int  DONE_LIMIT         = 30;
+    localparam int  START_LIMIT        = 8;
     localparam int  TIMEOUT            = 40;
     localparam int  HOLD_CLOCKS        = 50;
     localparam int  TRIALS             = 12;
@@ -56,6 +58,32 @@ module trim_ctrl_tb;
     // fuse_code stays at a code of its own while fuse_sel is low, so a leak
     // of the fuse inputs into dac or half shows in every search.
     localparam logic [5:0] FUSE_IDLE_CODE = 6'd45;
+
+    // Tester input phases
+    // The clock period is cut into one slot for each case. Case k moves each
+    // tester input in slot k times that move's stride, at a seeded point of
+    // the slot, so every move sweeps the whole period. The strides share no
+    // factor with the case count.
+    localparam int  PHASE_CASES        = 200;
+    localparam int  PHASE_SEED         = 2213;
+    localparam int  SLOT_PS            = 10000 / PHASE_CASES;
+    localparam real PHASE_NULL_FIRST   = 3.3;
+    localparam real PHASE_NULL_STEP    = 2.71;
+    localparam real PHASE_NULL_SPAN    = 57.0;
+    localparam real RETRIM_NULL_SHIFT  = 28.4;
+
+    localparam int  RELEASE_STRIDE     = 1;
+    localparam int  START_STRIDE       = 77;
+    localparam int  FALL_STRIDE        = 129;
+    localparam int  RETRIM_STRIDE      = 133;
+    localparam int  RETRIM_FALL_STRIDE = 89;
+
+    // A register whose data or reset release moves within this window of
+    // its clock edge takes either value at random. The window is wider than
+    // the slowest setup, hold, recovery and removal of the kit's flip-flops.
+    localparam real WINDOW_BEFORE      = 0.5;
+    localparam real WINDOW_AFTER       = 0.5;
+    localparam int  CAPTURE_SEED       = 4057;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -151,6 +179,10 @@ module trim_ctrl_tb;
     // ------------------------------------------------------------------------
 
     int  failures         = 0;
+    int  phase_failures   = 0;
+    int  side_failures    = 0;
+    int  busy_done        = 0;
+    int  late_searches    = 0;
     int  held_failures    = 0;
     int  fuse_failures    = 0;
     int  fuse_checks      = 0;
@@ -245,6 +277,22 @@ module trim_ctrl_tb;
         if (rst_n === 1'b1 && $realtime - strobe_rise != 10.0)
             fail($sformatf("strobe high for %0.3f ns, 10 ns expected",
                            $realtime - strobe_rise));
+    end
+
+    // The half cell leaves its final side for the first pass and returns
+    // with the cross switch, so at every strobe half equals swap unless a
+    // fused code holds it. A strobe also means a search is running, so
+    // trim_done must be low.
+    always @(posedge strobe) begin
+        if (!fuse_sel && half !== swap) begin
+            side_failures++;
+            fail($sformatf("strobe with half %b and swap %b, the half cell on the wrong side",
+                           half, swap));
+        end
+        if (trim_done !== 1'b0) begin
+            busy_done++;
+            fail($sformatf("strobe with trim_done %b, high during a search", trim_done));
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -381,52 +429,68 @@ module trim_ctrl_tb;
     // One search
     // ------------------------------------------------------------------------
 
-    // hold_start keeps trim_start high until done and 50 clocks beyond, as a
-    // tester may. poke_midway adds a low-high edge of trim_start mid-search.
-    task automatic run_search(input real x, input real comparator_lsb,
-                              input bit hold_start, input bit poke_midway);
-        int first, second, expected;
-        int cycles;
-        int hold;
-        logic [5:0] result;
-        bit finished;
-
+    task automatic set_case(input real x, input real comparator_lsb);
         null_code        = x;
         comparator_codes = comparator_lsb;
         comparator_volts = comparator_lsb * LSB_VOLTS;
         searches++;
+    endtask
 
-        // Start edge
+    // hold_start keeps trim_start high until done and 50 clocks beyond, as a
+    // tester may. poke_midway adds a low-high edge of trim_start mid-search.
+    task automatic run_search(input real x, input real comparator_lsb,
+                              input bit hold_start, input bit poke_midway);
+        set_case(x, comparator_lsb);
         @(negedge clk) trim_start = 1'b0;
         @(negedge clk) trim_start = 1'b1;
-        @(posedge clk);
+        judge_search(hold_start, poke_midway);
+    endtask
+
+    // Runs from a rising edge of trim_start to the end of the search and
+    // judges it. Clocks count the rising edges from the start edge, and
+    // trim_done ends the search only once it has been seen low, so a result
+    // left high from the last search cannot end this one.
+    task automatic judge_search(input bit hold_start, input bit poke_midway);
+        int first, second, expected;
+        int cycles;
+        int hold;
+        real x;
+        logic [5:0] result;
+        bit done_low;
+        bit finished;
+
+        x              = null_code;
         strobe_count   = 0;
         decision_count = 0;
-        trial_time     = $realtime;
-        #1;
-        if (trim_done !== 1'b0 || dac !== 6'd32 || half !== 1'b0 || swap !== 1'b0)
-            fail($sformatf("after the start edge: done %b dac %0d half %b swap %b",
-                           trim_done, dac, half, swap));
 
         // Search
         cycles   = 0;
+        done_low = 1'b0;
         finished = 1'b0;
         while (!finished && cycles < TIMEOUT) begin
-            @(negedge clk);
-            if (!hold_start && cycles == 0) trim_start = 1'b0;
-            if (poke_midway && cycles == 8) trim_start = 1'b0;
-            if (poke_midway && cycles == 10) trim_start = 1'b1;
             @(posedge clk);
             cycles++;
-            #1 finished = (trim_done === 1'b1);
+            #1;
+            if (trim_done === 1'b0) done_low = 1'b1;
+            finished = done_low && trim_done === 1'b1;
+            if (!finished) begin
+                @(negedge clk);
+                if (!hold_start && cycles == 1) trim_start = 1'b0;
+                if (poke_midway && cycles == 9) trim_start = 1'b0;
+                if (poke_midway && cycles == 11) trim_start = 1'b1;
+            end
         end
 
         if (!finished) begin
-            fail($sformatf("x %0.3f: no done within %0d clocks", x, TIMEOUT));
+            late_searches++;
+            fail($sformatf("x %0.3f: no done within %0d clocks of the start edge", x, TIMEOUT));
             return;
         end
-        if (cycles > DONE_LIMIT)
-            fail($sformatf("x %0.3f: done after %0d clocks", x, cycles));
+        if (cycles > DONE_LIMIT) begin
+            late_searches++;
+            fail($sformatf("x %0.3f: done %0d clocks after the start edge, %0d at most",
+                           x, cycles, DONE_LIMIT));
+        end
         if (cycles > max_cycles) max_cycles = cycles;
 
         // Result
@@ -435,7 +499,7 @@ module trim_ctrl_tb;
         result   = code;
         if (result !== expected[5:0])
             fail($sformatf("x %0.3f, comparator %0.2f: code %0d, passes %0d and %0d give %0d",
-                           x, comparator_lsb, result, first, second, expected));
+                           x, comparator_codes, result, first, second, expected));
         if (dac !== result || half !== 1'b1 || swap !== 1'b0)
             fail($sformatf("after done: dac %0d code %0d half %b swap %b",
                            dac, result, half, swap));
@@ -508,6 +572,126 @@ module trim_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Capture of the tester inputs
+    // ------------------------------------------------------------------------
+
+    // Icarus takes an input that moves at a clock edge cleanly, where a
+    // flip-flop may take either value. Each register that samples trim_start
+    // or the release of rst_n straight from the pin therefore takes one of
+    // the two at random whenever the pin moves within the window of its edge.
+    // A move planned just after an edge is announced before that edge.
+    integer  capture_seed    = CAPTURE_SEED;
+    realtime start_moved     = -1.0e9;
+    realtime release_moved   = -1.0e9;
+    int      start_hazards   = 0;
+    int      release_hazards = 0;
+
+    always @(trim_start) start_moved = $realtime;
+    always @(posedge rst_n) release_moved = $realtime;
+
+    function automatic bit near_edge(input realtime moved, input realtime rise);
+        return moved >= rise - WINDOW_BEFORE && moved <= rise + WINDOW_AFTER;
+    endfunction
+
+    function automatic bit coin();
+        return $random(capture_seed) & 1;
+    endfunction
+
+    // start_meta is the one register that samples trim_start, and reset_meta
+    // the one whose data moves at the release of rst_n. reset_n takes
+    // reset_meta, which is still low at that edge, so it keeps its value.
+    always @(posedge clk) begin : capture
+        realtime rise;
+        rise = $realtime;
+
+        // After the controller's own assignments for this edge
+        #0;
+        if (near_edge(start_moved, rise)) begin
+            start_hazards++;
+            if (coin()) dut.start_meta <= ~trim_start;
+        end
+        if (near_edge(release_moved, rise)) begin
+            release_hazards++;
+            dut.reset_meta <= coin();
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Tester input phases
+    // ------------------------------------------------------------------------
+
+    integer phase_seed = PHASE_SEED;
+
+    // A seeded point within one slot of the clock period, never on an edge
+    function automatic real slot_phase(input int slot);
+        return (slot * SLOT_PS + $dist_uniform(phase_seed, 1, SLOT_PS - 1)) / 1000.0;
+    endfunction
+
+    task automatic start_at(input real phase, input logic level);
+        @(negedge clk);
+        start_moved = $realtime + PERIOD / 2.0 + phase;
+        #(PERIOD / 2.0 + phase) trim_start = level;
+    endtask
+
+    task automatic release_at(input real phase);
+        @(negedge clk);
+        release_moved = $realtime + PERIOD / 2.0 + phase;
+        #(PERIOD / 2.0 + phase) rst_n = 1'b1;
+    endtask
+
+    function automatic real case_phase(input int k, input int stride);
+        return slot_phase((k * stride) % PHASE_CASES);
+    endfunction
+
+    function automatic real phase_null(input real x);
+        return x - PHASE_NULL_SPAN * $floor((x - PHASE_NULL_FIRST) / PHASE_NULL_SPAN);
+    endfunction
+
+    // TRIM_START rises at a phase, stays high through the search and falls
+    // at another phase, after which the result must hold.
+    task automatic phase_search(input int k, input real rise_phase, input real fall_phase);
+        logic [5:0] result;
+        start_at(rise_phase, 1'b1);
+        judge_search(1'b1, 1'b0);
+        result = code;
+
+        start_at(fall_phase, 1'b0);
+        repeat (4) @(posedge clk);
+        #1;
+        if (trim_done !== 1'b1 || code !== result || dac !== result || half !== 1'b1 ||
+            strobe_count != TRIALS)
+            fail($sformatf("phase case %0d: after trim_start fell done %b code %0d dac %0d half %b, %0d strobes",
+                           k, trim_done, code, dac, half, strobe_count));
+    endtask
+
+    // RST_N is released at a phase of a rising edge and TRIM_START rises
+    // within the second period after it, as the tester spaces them. A second
+    // search follows without a reset, as a retrim does.
+    task automatic phase_case(input int k);
+        int earlier;
+        earlier = failures;
+
+        // Reset
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b0;
+        #0.5 check_reset_values($sformatf("phase case %0d in reset", k));
+        repeat (2) @(posedge clk);
+        release_at(case_phase(k, RELEASE_STRIDE));
+
+        // Search after the reset
+        @(posedge clk);
+        set_case(phase_null(PHASE_NULL_FIRST + k * PHASE_NULL_STEP), 0.0);
+        phase_search(k, case_phase(k, START_STRIDE), case_phase(k, FALL_STRIDE));
+
+        // Retrim
+        set_case(phase_null(null_code + RETRIM_NULL_SHIFT), 0.0);
+        phase_search(k, case_phase(k, RETRIM_STRIDE), case_phase(k, RETRIM_FALL_STRIDE));
+
+        if (failures != earlier) phase_failures++;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Fuse multiplexer
     // ------------------------------------------------------------------------
 
@@ -571,10 +755,19 @@ module trim_ctrl_tb;
         end
     endtask
 
+    // Returns just after the clock edge that starts the search, which the
+    // half cell leaving its final side marks.
     task automatic start_edge_only();
+        int waited;
         @(negedge clk) trim_start = 1'b0;
         @(negedge clk) trim_start = 1'b1;
-        @(posedge clk);
+        waited = 0;
+        do begin
+            @(posedge clk);
+            #0.1 waited++;
+        end while (half !== 1'b0 && waited < START_LIMIT);
+        if (half !== 1'b0)
+            fail($sformatf("no search within %0d clocks of the start edge", START_LIMIT));
         strobe_count   = 0;
         decision_count = 0;
         @(negedge clk) trim_start = 1'b0;
@@ -809,6 +1002,9 @@ module trim_ctrl_tb;
         reset_mid_search();
         run_search(19.73, 1.1, 1'b1, 1'b1);
 
+        // Tester input phases
+        for (int k = 0; k < PHASE_CASES; k++) phase_case(k);
+
         // Fuse multiplexer
         fuse_after_search();
         fuse_clock_stopped(1'b0);
@@ -843,6 +1039,10 @@ module trim_ctrl_tb;
                  DECISION_NOISE_LSB, noisy_past, noisy_count, noisy_pct, worst_noisy);
         $display("noisy cases within a code of a range end %0d, checked against the replayed search, worst %0.3f code",
                  noisy_end_count, worst_noisy_end);
+        $display("phase cases %0d, trim_start within %0.1f ns of an edge %0d times, rst_n released within it %0d times",
+                 PHASE_CASES, WINDOW_BEFORE, start_hazards, release_hazards);
+        $display("phase cases failed %0d, strobes with the half cell on the wrong side %0d, strobes with trim_done high %0d, searches not done within %0d clocks %0d",
+                 phase_failures, side_failures, busy_done, DONE_LIMIT, late_searches);
         $display("fuse cases %0d, fuse checks %0d", fuse_cases, fuse_checks);
         $display("noisy_past_three_quarters_pct = %0.2f", noisy_pct);
         $display("failures = %0d", failures);

@@ -31,8 +31,8 @@ def osdi():
     return tester.decks.OSDI
 
 
-def run_tester(tmp_path, card, *options):
-    command = [sys.executable, str(ROOT / "tools/tester.py"), "--model", str(card), "--out", str(tmp_path / "run"),
+def run_tester(tmp_path, card, *options, out="run"):
+    command = [sys.executable, str(ROOT / "tools/tester.py"), "--model", str(card), "--out", str(tmp_path / out),
                *options]
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
@@ -72,8 +72,27 @@ def test_negative_offset_trims_to_code_25(tmp_path, osdi):
     for offset in printed_offsets(done.stdout):
         assert offset == pytest.approx(-OFFSET0 + LSB * (25 - 32), abs=0.05e-3)
         assert abs(offset) < HALF_CODE
-    assert "TRIM_DONE high after 24 clocks" in done.stdout
+    assert "TRIM_DONE high 28 clocks after TRIM_START" in done.stdout
+    assert "outputs known, CODE 32, TRIM_DONE 0" in done.stdout
     assert done.stdout.splitlines()[-1].startswith("PASS  code 25")
+
+
+def test_capitals_in_the_run_folder_pass(tmp_path, osdi):
+    # ngspice lower-cases the d_cosim line, so an absolute path here would
+    # name a folder that does not exist
+    done = run_tester(tmp_path, CASES / "typ_negative.mod", "--corner", "typ", out="Lot7/Wafer03")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert printed_code(done.stdout) == 25
+    deck = (tmp_path / "Lot7/Wafer03/search.sp").read_text()
+    assert 'sim_args=["trim_ctrl.vvp"]' in deck
+    assert str(tmp_path) not in deck
+
+
+def test_supplies_follow_the_corner(tmp_path, osdi):
+    done = run_tester(tmp_path, CASES / "wrong_corner.mod", "--corner", "slow_hot")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.search(r"(?m)^supplies\s+VCC 2\.375 V, VDDL 1\.080 V at slow_hot\s+pass$", done.stdout)
+    assert printed_code(done.stdout) == 25
 
 
 def test_positive_offset_trims_above_32(tmp_path, osdi):
@@ -99,7 +118,7 @@ def test_trim_done_that_never_rises_fails(tmp_path, osdi):
     rtl = patched_rtl(tmp_path, "done_never_rises.patch")
     done = run_tester(tmp_path, CASES / "typ_negative.mod", "--corner", "typ", "--rtl", str(rtl))
     assert done.returncode == 1
-    assert "TRIM_DONE did not rise within 28 clocks" in done.stderr
+    assert "TRIM_DONE did not rise within 30 clocks" in done.stderr
     assert len(done.stderr.splitlines()) == 1
     assert done.stdout.splitlines()[-1].startswith("FAIL")
     assert "trimmed offset" not in done.stdout
@@ -111,6 +130,15 @@ def test_code_that_changes_after_done_fails(tmp_path, osdi):
     assert done.returncode == 1
     assert "CODE changed from 25 to 26 4.0 clocks after TRIM_DONE" in done.stderr
     assert done.stdout.splitlines()[-1].startswith("FAIL")
+    assert "trimmed offset" not in done.stdout
+
+
+def test_reset_that_needs_a_clock_fails_the_fused_run(tmp_path, osdi):
+    rtl = patched_rtl(tmp_path, "reset_needs_clock.patch")
+    done = run_tester(tmp_path, CASES / "typ_negative.mod", "--corner", "typ", "--rtl", str(rtl))
+    assert done.returncode == 1
+    assert "CODE is 0 and TRIM_DONE 0 from 15 to 25 ns in the fused run, not 32 and 0" in done.stderr
+    assert printed_code(done.stdout) == 25
     assert "trimmed offset" not in done.stdout
 
 
@@ -163,6 +191,64 @@ def test_missing_osdi_asks_for_make_model(tmp_path, monkeypatch, capsys):
     assert "run make model" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("corner, vdd, vdd_logic", [
+    ("typ", 2.5, 1.2),
+    ("slow_hot", 2.375, 1.08),
+    ("slow_cold", 2.375, 1.08),
+    ("fast_cold", 2.625, 1.32),
+])
+def test_corner_supplies_from_the_limits(corner, vdd, vdd_logic):
+    assert tester.corner_supplies(corner) == (vdd, vdd_logic)
+
+
+def test_unknown_corner_is_rejected(tmp_path):
+    card = tmp_path / "card.mod"
+    card.write_text("* corner = slow\n.model deserfront_model deserfront offset0=0 lsb=-4m\n")
+    done = run_tester(tmp_path, card, "--corner", "slow")
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "corner slow is not one of typ, slow_hot, slow_cold, fast_cold" in done.stderr
+
+
+@pytest.mark.parametrize("text", [
+    "[[corner]]\nname = \"typ\"\nvdd = 2.5\n",
+    "[[corner]]\nname = \"typ\"\nvdd = \"high\"\nparams = { vdd_logic = 1.2 }\n",
+    "[[corner]]\nname = \"typ\"\nvdd = 0\nparams = { vdd_logic = 1.2 }\n",
+    "[[corner]\nname = \"typ\"\n",
+])
+def test_garbled_corner_fails(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(tester.TesterError):
+        tester.corner_supplies("typ", limits)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Circuit: x\n/tmp/lot7/run/trim_ctrl.vvp: Unable to open input file.\n", "Unable to open input file"),
+    ("Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0.\n", "mismatched"),
+    ("trim_ctrl.vvp:12: syntax error\n", "syntax error"),
+    ("Circuit: x\nInitial Transient Solution\nNo. of Data Rows : 2251\n", None),
+])
+def test_load_messages_are_found(log, message):
+    found = tester.load_message(log)
+    assert (found is None) if message is None else (message in found)
+
+
+def test_controller_that_does_not_load_is_an_error(tmp_path, monkeypatch, capsys, osdi):
+    # ngspice goes on with every controller output at 0 and exits cleanly
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho '/tmp/lot7/run/trim_ctrl.vvp: Unable to open input file.'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    code = tester.main(["--model", str(CASES / "typ_negative.mod"), "--corner", "typ", "--out", str(tmp_path / "run")])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert "the controller did not load in the search run" in captured.err
+    assert "Unable to open input file" in captured.err
+    assert "PASS" not in captured.out and "FAIL" not in captured.out
+
+
 def test_ngspice_failure_is_an_error(tmp_path, monkeypatch, capsys, osdi):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
@@ -206,7 +292,7 @@ def drawn_run(done_at, final=25, changed_at=None, done_falls=np.inf):
 
 
 def test_crossings_by_direction():
-    wave = drawn_run(285.1e-9)
+    wave = drawn_run(315.1e-9)
     rises = tester.crossings(TIME, wave["clk"], VDD_LOGIC / 2)
     falls = tester.crossings(TIME, wave["clk"], VDD_LOGIC / 2, rising=False)
     assert rises[:2] == pytest.approx([4.975e-9, 14.975e-9], abs=1e-12)
@@ -214,35 +300,37 @@ def test_crossings_by_direction():
 
 
 def test_done_counts_rising_clock_edges():
-    # 282 ns lies after the falling edge at 280 ns, so falling edges would count 24
-    wave = drawn_run(282e-9)
-    start, sampled = tester.sampling_edge(wave, VDD_LOGIC)
+    # 318 ns lies after the rising edge at 315 ns, which falling edges would not count
+    wave = drawn_run(318e-9)
+    start, phase = tester.start_phase(wave, VDD_LOGIC)
     assert start == pytest.approx(41e-9, abs=0.1e-9)
-    assert sampled == pytest.approx(45e-9, abs=0.1e-9)
-    done, count = tester.done_rise(wave, sampled, VDD_LOGIC)
-    assert done == pytest.approx(282e-9, abs=0.1e-9)
-    assert count == 23
+    assert phase == pytest.approx(6e-9, abs=0.1e-9)
+    done, count = tester.done_rise(wave, start, VDD_LOGIC)
+    assert done == pytest.approx(318e-9, abs=0.1e-9)
+    assert count == 28
 
 
 def test_late_or_missing_done_fails():
-    with pytest.raises(tester.DeviceFail, match="more than 28"):
-        tester.done_rise(drawn_run(45e-9 + 29 * 10e-9 + 1e-9), 45e-9, VDD_LOGIC)
+    # the 31st rising edge after 41 ns is at 345 ns
+    with pytest.raises(tester.DeviceFail, match="31 clocks after TRIM_START, more than 30"):
+        tester.done_rise(drawn_run(346e-9), 41e-9, VDD_LOGIC)
+    tester.done_rise(drawn_run(336e-9), 41e-9, VDD_LOGIC)
     with pytest.raises(tester.DeviceFail, match="did not rise"):
-        tester.done_rise(drawn_run(np.inf), 45e-9, VDD_LOGIC)
+        tester.done_rise(drawn_run(np.inf), 41e-9, VDD_LOGIC)
 
 
 def test_code_before_and_after_done():
-    wave = drawn_run(285.1e-9)
+    wave = drawn_run(315.1e-9)
     release, code, done = tester.reset_state(wave, VDD_LOGIC)
     assert (code, done) == (32, 0)
     assert release == pytest.approx(22e-9, abs=0.1e-9)
-    assert tester.read_code(wave, 285.1e-9, VDD_LOGIC) == 25
-    tester.check_hold(wave, 285.1e-9, 25, VDD_LOGIC)
+    assert tester.read_code(wave, 315.1e-9, VDD_LOGIC) == 25
+    tester.check_hold(wave, 315.1e-9, 25, VDD_LOGIC)
 
 
 def test_wrong_state_after_reset_fails():
-    wave = drawn_run(285.1e-9)
-    wave["code0"] = np.where(TIME < 285.1e-9, VDD_LOGIC, 0.0)
+    wave = drawn_run(315.1e-9)
+    wave["code0"] = np.where(TIME < 315.1e-9, VDD_LOGIC, 0.0)
     with pytest.raises(tester.DeviceFail, match="CODE is 33 and TRIM_DONE 0"):
         tester.reset_state(wave, VDD_LOGIC)
     with pytest.raises(tester.DeviceFail, match="CODE is 32 and TRIM_DONE 1"):
@@ -250,21 +338,50 @@ def test_wrong_state_after_reset_fails():
 
 
 def test_undecided_code_fails():
-    wave = drawn_run(285.1e-9)
+    wave = drawn_run(315.1e-9)
     wave["code3"] = np.full_like(TIME, VDD_LOGIC / 2)
     with pytest.raises(tester.DeviceFail, match="undecided"):
-        tester.read_code(wave, 285.1e-9, VDD_LOGIC)
+        tester.read_code(wave, 315.1e-9, VDD_LOGIC)
 
 
 def test_code_or_done_that_moves_fails():
     with pytest.raises(tester.DeviceFail, match="from 25 to 26 4.0 clocks"):
-        tester.check_hold(drawn_run(285.1e-9, changed_at=325.1e-9), 285.1e-9, 25, VDD_LOGIC)
+        tester.check_hold(drawn_run(315.1e-9, changed_at=355.1e-9), 315.1e-9, 25, VDD_LOGIC)
     with pytest.raises(tester.DeviceFail, match="TRIM_DONE fell"):
-        tester.check_hold(drawn_run(285.1e-9, done_falls=300e-9), 285.1e-9, 25, VDD_LOGIC)
+        tester.check_hold(drawn_run(315.1e-9, done_falls=330e-9), 315.1e-9, 25, VDD_LOGIC)
+
+
+def fused_run(unknown=None, code=32, done=0):
+    """Clock stopped, every controller output held, one of them at the bridges' unknown level."""
+    wave = {"time": TIME, "vdiff": np.zeros_like(TIME)}
+    for signal in tester.OUTPUTS:
+        wave[signal] = np.zeros_like(TIME)
+    for index, bit in enumerate(tester.CODE_BITS):
+        wave[bit] = np.full_like(TIME, VDD_LOGIC * ((code >> (5 - index)) & 1))
+    wave["done"] = np.full_like(TIME, VDD_LOGIC * done)
+    wave["dh"] = np.full_like(TIME, VDD_LOGIC)
+    if unknown:
+        wave[unknown] = np.full_like(TIME, VDD_LOGIC / 2)
+    return wave
+
+
+def test_fused_state_with_every_output_known():
+    tester.fused_state(fused_run(), VDD_LOGIC)
+
+
+@pytest.mark.parametrize("signal", ["swap", "strobe", "done", "code2", "d0"])
+def test_unknown_output_in_the_fused_run_fails(signal):
+    with pytest.raises(tester.DeviceFail, match=f"{signal.upper()} is unknown from 15 to 25 ns"):
+        tester.fused_state(fused_run(signal), VDD_LOGIC)
+
+
+def test_fused_run_out_of_reset_fails():
+    with pytest.raises(tester.DeviceFail, match="CODE is 25 and TRIM_DONE 1"):
+        tester.fused_state(fused_run(code=25, done=1), VDD_LOGIC)
 
 
 def test_fused_offsets_by_window():
-    wave = drawn_run(285.1e-9)
+    wave = drawn_run(315.1e-9)
     wave["vdiff"] = np.where(TIME < 35e-9, 2e-3, -5e-3)
     assert tester.fused_offsets(wave) == pytest.approx((2e-3, -5e-3))
 

@@ -4,11 +4,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,11 +22,12 @@ from benches import trim as bench  # noqa: E402
 from measure import trim  # noqa: E402
 
 VERILOG_A = ROOT / "model/deserfront.va"
+LIMITS = ROOT / "signoff/deserfront.limits.toml"
 MODEL_NAME = "deserfront_model"
 REQUIRED = ("offset0", "lsb")
 
 PERIOD = 10e-9
-DONE_LIMIT = 28
+DONE_LIMIT = 30
 HOLD_CLOCKS = 10
 OFFSET_LIMIT = 8e-3
 SEARCH_STOP = bench.START_EDGE + (DONE_LIMIT + HOLD_CLOCKS + 1) * PERIOD
@@ -34,15 +37,27 @@ SEARCH_STOP = bench.START_EDGE + (DONE_LIMIT + HOLD_CLOCKS + 1) * PERIOD
 READ_DELAY = 1e-9
 
 # fused run, clock stopped
+FUSED_RESET_START = 5e-9
 FUSED_RESET_END = 30e-9
 FUSED_STOP = 60e-9
 RESET_WINDOW = (15e-9, 25e-9)
 RELEASED_WINDOW = (45e-9, 55e-9)
 
+# A bridge drives an unknown bit at half the logic supply, so a level
+# between these fractions of the supply is unknown.
+KNOWN_LOW = 0.1
+KNOWN_HIGH = 0.9
+
 FUSE_NODES = "FUSE_SEL FC5 FC4 FC3 FC2 FC1 FC0"
 CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
-SIGNALS = ("vdiff", "clk", "rst_n", "start", "done") + CODE_BITS + ("vcc", "vddl")
+OUTPUTS = ("d5", "d4", "d3", "d2", "d1", "d0", "dh", "swap", "strobe", "done") + CODE_BITS
+SIGNALS = ("vdiff", "clk", "rst_n", "start") + OUTPUTS + ("vcc", "vddl")
 PROBES = " ".join(f"v({signal})" for signal in SIGNALS[1:])
+
+# vvp and d_cosim report a controller that did not load only in the log,
+# and the run goes on with every output at 0.
+LOAD_MESSAGE = re.compile(r"(?im)^.*(unable to open|mismatched xspice/co-simulator|syntax error).*$"
+                          r"|^instance: actrl\b.*$")
 
 FUSE = """
 * fuse pins
@@ -51,9 +66,10 @@ VFSEL  FUSE_SEL 0 {fuse_sel}
 """
 
 FIELD = """
-* field power-up: no clock, no start, reset released late
+* field power-up: no clock and no start. RST_N falls, which clears the
+* controller without a clock, and rises again later
 VCLK   CLK    0  0
-VRST   RST_N  0  pwl(0 0 {reset_end} 0 {release} {{vdd_logic}})
+VRST   RST_N  0  pwl(0 {{vdd_logic}} {reset_start} {{vdd_logic}} {fall} 0 {reset_end} 0 {release} {{vdd_logic}})
 VSTART START  0  0
 """
 
@@ -78,6 +94,30 @@ class TesterError(Exception):
 
 class DeviceFail(Exception):
     """The device failed a step of the procedure."""
+
+
+# ---------------------------------------------------------------------------
+# Corner
+# ---------------------------------------------------------------------------
+
+def corner_supplies(corner, limits=LIMITS):
+    """VCC and the logic supply of a corner, as the specification's limits file sets them."""
+    try:
+        with open(limits, "rb") as source:
+            corners = tomllib.load(source).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TesterError(f"cannot read the corners of {limits}: {error}") from None
+    names = [entry.get("name") for entry in corners]
+    if corner not in names:
+        raise TesterError(f"corner {corner} is not one of {', '.join(map(str, names))} in {limits}")
+    entry = corners[names.index(corner)]
+    try:
+        vdd, vdd_logic = float(entry["vdd"]), float(entry["params"]["vdd_logic"])
+    except (KeyError, TypeError, ValueError):
+        raise TesterError(f"corner {corner} of {limits} does not set vdd and params.vdd_logic") from None
+    if not (vdd > 0 and vdd_logic > 0):
+        raise TesterError(f"corner {corner} of {limits} sets a supply that is not above zero")
+    return vdd, vdd_logic
 
 
 # ---------------------------------------------------------------------------
@@ -171,7 +211,8 @@ def search_deck(card, corner, vdd, vdd_logic, vvp, osdi):
 
 
 def fused_deck(card, corner, vdd, vdd_logic, vvp, osdi, code):
-    field = FIELD.format(reset_end=FUSED_RESET_END, release=FUSED_RESET_END + 50e-12)
+    field = FIELD.format(reset_start=FUSED_RESET_START, fall=FUSED_RESET_START + 50e-12,
+                         reset_end=FUSED_RESET_END, release=FUSED_RESET_END + 50e-12)
     return (f"* tester fused run at {corner}, code {code}\n"
             + bench.MODEL.format(card=card, vdd=vdd, vdd_logic=vdd_logic, corner=corner, seed="none")
             + bench.COMPARATOR + field + fuse_sources(True, code)
@@ -195,11 +236,24 @@ def load_run(folder, name, stop):
     return wave
 
 
+def load_message(log):
+    """First line of a log in which vvp or d_cosim says the controller did not load, or None."""
+    found = LOAD_MESSAGE.search(log)
+    return found.group(0).strip() if found else None
+
+
 def simulate(deck, folder, name, stop):
     try:
         decks.run(deck, folder, name)
     except decks.BenchError as error:
         raise TesterError(str(error)) from None
+    log = Path(folder) / f"{name}.log"
+    try:
+        message = load_message(log.read_text())
+    except OSError as error:
+        raise TesterError(f"cannot read the {name} run's log {log}: {error.strerror}") from None
+    if message:
+        raise TesterError(f"the controller did not load in the {name} run: {message!r}; see {log}")
     return load_run(folder, name, stop)
 
 
@@ -265,28 +319,29 @@ def reset_state(wave, vdd_logic):
     return release, code, done
 
 
-def sampling_edge(wave, vdd_logic):
-    """TRIM_START's rise and the clock edge that samples it."""
+def start_phase(wave, vdd_logic):
+    """TRIM_START's rise and its delay after the last rising edge of CLK."""
     start = first_edge(wave, "start", vdd_logic)
     if start is None:
         raise DeviceFail("TRIM_START never rose")
-    sampled = first_edge(wave, "clk", vdd_logic, after=start)
-    if sampled is None:
-        raise DeviceFail("no clock edge samples TRIM_START")
-    return start, sampled
-
-
-def done_rise(wave, sampled, vdd_logic, limit=DONE_LIMIT):
-    """TRIM_DONE's rise and the clock edges from the sampling edge to it."""
     clocks = crossings(wave["time"], wave["clk"], vdd_logic / 2)
-    if np.sum(clocks > sampled) < limit:
+    before = clocks[clocks < start]
+    if not len(before):
+        raise DeviceFail("TRIM_START rose before the first rising edge of CLK")
+    return start, start - float(before[-1])
+
+
+def done_rise(wave, start, vdd_logic, limit=DONE_LIMIT):
+    """TRIM_DONE's rise and the rising clock edges from TRIM_START's rise to it."""
+    clocks = crossings(wave["time"], wave["clk"], vdd_logic / 2)
+    if np.sum(clocks > start) < limit:
         raise TesterError(f"the search run ends before {limit} clocks have passed")
-    done = first_edge(wave, "done", vdd_logic, after=sampled)
+    done = first_edge(wave, "done", vdd_logic, after=start)
     if done is None:
         raise DeviceFail(f"TRIM_DONE did not rise within {limit} clocks of TRIM_START")
-    count = int(np.sum((clocks > sampled) & (clocks <= done)))
+    count = int(np.sum((clocks > start) & (clocks <= done)))
     if count > limit:
-        raise DeviceFail(f"TRIM_DONE rose after {count} clocks, more than {limit}")
+        raise DeviceFail(f"TRIM_DONE rose {count} clocks after TRIM_START, more than {limit}")
     return done, count
 
 
@@ -311,6 +366,21 @@ def check_hold(wave, done, code, vdd_logic, clocks=HOLD_CLOCKS, period=PERIOD):
     dropped = np.flatnonzero(wave["done"][inside] < vdd_logic / 2)
     if len(dropped):
         raise DeviceFail(f"TRIM_DONE fell {(time[dropped[0]] - done) / period:.1f} clocks after it rose")
+
+
+def fused_state(wave, vdd_logic):
+    """Every controller output at a logic level in both windows of the fused run, CODE 32 and TRIM_DONE low."""
+    for window in (RESET_WINDOW, RELEASED_WINDOW):
+        inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
+        where = f"from {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns"
+        for signal in OUTPUTS:
+            level = wave[signal][inside] / vdd_logic
+            if np.any((level > KNOWN_LOW) & (level < KNOWN_HIGH)):
+                raise DeviceFail(f"{signal.upper()} is unknown {where} in the fused run")
+        moment = (window[0] + window[1]) / 2
+        code, done = code_at(wave, moment, vdd_logic), int(level_at(wave, "done", moment) > vdd_logic / 2)
+        if code != 32 or done:
+            raise DeviceFail(f"CODE is {code} and TRIM_DONE {done} {where} in the fused run, not 32 and 0")
 
 
 def fused_offsets(wave):
@@ -355,18 +425,22 @@ def compile_rtl(rtl, folder):
     return vvp
 
 
-def procedure(arguments, osdi, folder):
+def procedure(arguments, vdd, vdd_logic, osdi, folder):
     card = arguments.model.resolve()
-    vdd_logic = arguments.vdd_logic
     vvp = compile_rtl(arguments.rtl.resolve(), folder)
-    common = dict(card=card, corner=arguments.corner, vdd=arguments.vdd, vdd_logic=vdd_logic, vvp=vvp, osdi=osdi)
+
+    # ngspice lower-cases a .model line, so a path with capitals in d_cosim's
+    # arguments names no file. Every path in the decks is relative to the
+    # run folder, where ngspice runs.
+    common = dict(card=os.path.relpath(card, folder), corner=arguments.corner, vdd=vdd, vdd_logic=vdd_logic,
+                  vvp=vvp.name, osdi=os.path.relpath(osdi, folder))
     print(f"{'device':<18}model {card.name} at {arguments.corner}", flush=True)
     wave = simulate(search_deck(**common), folder, "search", SEARCH_STOP)
 
     # supplies, reset and clock
     vcc, vddl = supplies(wave)
-    check("supplies", f"VCC {vcc:.3f} V, VDDL {vddl:.3f} V",
-          abs(vcc - arguments.vdd) < 1e-3 and abs(vddl - vdd_logic) < 1e-3, "the supplies are not at their settings")
+    check("supplies", f"VCC {vcc:.3f} V, VDDL {vddl:.3f} V at {arguments.corner}",
+          abs(vcc - vdd) < 1e-3 and abs(vddl - vdd_logic) < 1e-3, "the supplies are not at the corner's")
     release, code, done = measured("reset", reset_state, wave, vdd_logic)
     step("reset", f"RST_N high at {release * 1e9:.1f} ns, CODE {code}, TRIM_DONE {done}")
     period = measured("clock", clock_period, wave, vdd_logic)
@@ -374,10 +448,10 @@ def procedure(arguments, osdi, folder):
           abs(period - PERIOD) < 0.01 * PERIOD, f"the clock period is {period * 1e9:.2f} ns")
 
     # search
-    start, sampled = measured("trim start", sampling_edge, wave, vdd_logic)
-    step("trim start", f"TRIM_START high at {start * 1e9:.1f} ns, sampled at {sampled * 1e9:.1f} ns")
-    done, count = measured("wait TRIM_DONE", done_rise, wave, sampled, vdd_logic)
-    step("wait TRIM_DONE", f"TRIM_DONE high after {count} clocks (limit {DONE_LIMIT})")
+    start, phase = measured("trim start", start_phase, wave, vdd_logic)
+    step("trim start", f"TRIM_START high at {start * 1e9:.1f} ns, {phase * 1e9:.1f} ns after a CLK edge")
+    done, count = measured("wait TRIM_DONE", done_rise, wave, start, vdd_logic)
+    step("wait TRIM_DONE", f"TRIM_DONE high {count} clocks after TRIM_START (limit {DONE_LIMIT})")
     code = measured("read CODE", read_code, wave, done, vdd_logic)
     step("read CODE", f"CODE[5:0] {code:06b} ({code})")
     measured("hold CODE", check_hold, wave, done, code, vdd_logic)
@@ -385,7 +459,10 @@ def procedure(arguments, osdi, folder):
 
     # fuse with the clock stopped, then read the trimmed output
     step("fuse", f"CLK stopped, FUSE_CODE {code:06b}, FUSE_SEL high, RST_N low")
-    low, high = fused_offsets(simulate(fused_deck(code=code, **common), folder, "fused", FUSED_STOP))
+    fused = simulate(fused_deck(code=code, **common), folder, "fused", FUSED_STOP)
+    measured("fused reset", fused_state, fused, vdd_logic)
+    step("fused reset", f"RST_N fell at {FUSED_RESET_START * 1e9:.0f} ns, outputs known, CODE 32, TRIM_DONE 0")
+    low, high = fused_offsets(fused)
     trimmed = worst((low, high))
     limit = f"{OFFSET_LIMIT * 1e3:.0f} mV"
     check("trimmed offset", f"{low * 1e3:+.3f} mV with RST_N low, {high * 1e3:+.3f} mV high (limit {limit})",
@@ -396,10 +473,8 @@ def procedure(arguments, osdi, folder):
 def parse(argv):
     parser = argparse.ArgumentParser(description="Production offset trim of Deserfront on its Verilog-A model.")
     parser.add_argument("--model", required=True, type=Path, help="model card with a '* corner =' line")
-    parser.add_argument("--corner", required=True, help="corner that the card must name")
+    parser.add_argument("--corner", required=True, help="corner that the card must name, whose supplies apply")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl/trim_ctrl.sv", help="trim controller RTL")
-    parser.add_argument("--vdd", type=float, default=2.5, help="analog supply, V")
-    parser.add_argument("--vdd-logic", type=float, default=1.2, help="logic supply, V")
     parser.add_argument("--out", type=Path, help="run folder (default: a temporary folder)")
     return parser.parse_args(argv)
 
@@ -408,11 +483,10 @@ def main(argv=None):
     arguments = parse(argv)
     try:
         read_card(arguments.model, arguments.corner)
+        vdd, vdd_logic = corner_supplies(arguments.corner)
         osdi = decks.osdi()
         if not arguments.rtl.is_file():
             raise TesterError(f"RTL {arguments.rtl} does not exist")
-        if not (arguments.vdd > 0 and arguments.vdd_logic > 0):
-            raise TesterError("the supplies must be above zero")
     except (TesterError, decks.BenchError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 2
@@ -422,7 +496,7 @@ def main(argv=None):
     folder = Path(tempfile.mkdtemp(prefix="tester_")) if temporary else arguments.out.resolve()
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        code, trimmed = procedure(arguments, osdi, folder)
+        code, trimmed = procedure(arguments, vdd, vdd_logic, osdi, folder)
     except DeviceFail as fail:
         print(f"FAIL  {fail}", flush=True)
         print(f"tester: {fail} (run folder {folder})", file=sys.stderr)

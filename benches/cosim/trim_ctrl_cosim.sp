@@ -21,10 +21,10 @@ Vcomp  comp       0  dc {comp_level}
 
 * fuse_sel is pulsed between clock edges of the first pass, with fuse_code
 * at 0 and then at 38 (100110), which reads 25 with the bits reversed.
-Vfsel  fuse_sel   0  pwl(0 0 92n 0 92.05n {vddl} 118n {vddl} 118.05n 0)
-Vfc5   fuse_code5 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
-Vfc2   fuse_code2 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
-Vfc1   fuse_code1 0  pwl(0 0 100n 0 100.05n {vddl} 130n {vddl} 130.05n 0)
+Vfsel  fuse_sel   0  pwl(0 0 122n 0 122.05n {vddl} 148n {vddl} 148.05n 0)
+Vfc5   fuse_code5 0  pwl(0 0 130n 0 130.05n {vddl} 160n {vddl} 160.05n 0)
+Vfc2   fuse_code2 0  pwl(0 0 130n 0 130.05n {vddl} 160n {vddl} 160.05n 0)
+Vfc1   fuse_code1 0  pwl(0 0 130n 0 130.05n {vddl} 160n {vddl} 160.05n 0)
 Vfc4   fuse_code4 0  dc 0
 Vfc3   fuse_code3 0  dc 0
 Vfc0   fuse_code0 0  dc 0
@@ -69,33 +69,35 @@ set num_threads=1
 save clk rst_n trim_start fuse_sel dac4 dac_value code_value half swap strobe trim_done
 tran 10p 400n
 
-* Start edge at 45 ns, first decision at 65 ns, second pass from 165 ns,
-* done 24 clocks after start. With comp high every trial is kept, so the
-* fused codes on dac leave the search alone.
+* trim_start is first sampled at 45 ns and passes the synchroniser and the
+* edge detector, so the search starts at 75 ns. First decision at 95 ns,
+* second pass from 195 ns, done at 315 ns on the 28th rising edge after
+* trim_start rose. With comp high every trial is kept, so the fused codes
+* on dac leave the search alone.
 meas tran dac_reset        find v(dac_value)  at=20n
 meas tran half_reset       find v(half)       at=20n
 meas tran half_fall        when v(half)=0.6   fall=1
-meas tran half_pass1       avg  v(half)       from=46n  to=91n
+meas tran half_pass1       avg  v(half)       from=76n  to=121n
 meas tran half_fuse_rise   when v(half)=0.6   rise=2
-meas tran dac_fuse_zero    find v(dac_value)  at=97n
-meas tran half_fused       find v(half)       at=97n
-meas tran dac_fuse_code    find v(dac_value)  at=112n
-meas tran code_fused       find v(code_value) at=112n
-meas tran dac_released     find v(dac_value)  at=122n
-meas tran half_released    avg  v(half)       from=119n to=164n
+meas tran dac_fuse_zero    find v(dac_value)  at=127n
+meas tran half_fused       find v(half)       at=127n
+meas tran dac_fuse_code    find v(dac_value)  at=142n
+meas tran code_fused       find v(code_value) at=142n
+meas tran dac_released     find v(dac_value)  at=152n
+meas tran half_released    avg  v(half)       from=149n to=194n
 meas tran dac_first_change when v(dac4)=0.6   rise=1
-meas tran dac_pass1_end    find v(dac_value)  at=160n
+meas tran dac_pass1_end    find v(dac_value)  at=190n
 * rst_n is low from the start and has no falling edge, so half takes its
 * reset value at the first clock edge, and rises with fuse_sel and again
 * with the second pass.
 meas tran half_rise        when v(half)=0.6   rise=3
 meas tran swap_rise        when v(swap)=0.6   rise=1
-meas tran swap_pass2       find v(swap)       at=200n
-meas tran half_pass2       min  v(half)       from=166n to=400n
-meas tran dac_pass2_end    find v(dac_value)  at=280n
+meas tran swap_pass2       find v(swap)       at=230n
+meas tran half_pass2       min  v(half)       from=196n to=400n
+meas tran dac_pass2_end    find v(dac_value)  at=310n
 meas tran strobe_first     when v(strobe)=0.6 rise=1
 meas tran strobe_last      when v(strobe)=0.6 rise=12
-meas tran strobe_high      avg  v(strobe)     from=300n to=400n
+meas tran strobe_high      avg  v(strobe)     from=330n to=400n
 meas tran done_time        when v(trim_done)=0.6 rise=1
 meas tran code_final       find v(code_value) at=395n
 meas tran dac_final        find v(dac_value)  at=395n

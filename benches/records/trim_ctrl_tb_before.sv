@@ -1,0 +1,1098 @@
+// ---------------------------------------------------------------------------
+// trim_ctrl_tb_before.sv    testbench of the record before the synchronisers
+// ---------------------------------------------------------------------------
+
+// The testbench of tb/ as it ran on the controller without synchronisers for
+// the recorded case logic_phases_before_synchronisers; its capture model
+// names that controller's registers. Copy it over tb/trim_ctrl_tb.sv in a
+// checkout of that record's commit to repeat the run.
+
+`timescale 1ns / 1ps
+
+module trim_ctrl_tb;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam real LSB_VOLTS          = 4.2e-3;
+    localparam real PERIOD             = 10.0;
+    localparam int  DONE_LIMIT         = 30;
+    localparam int  START_LIMIT        = 8;
+    localparam int  TIMEOUT            = 40;
+    localparam int  HOLD_CLOCKS        = 50;
+    localparam int  TRIALS             = 12;
+    localparam int  REPORT_LIMIT       = 25;
+    localparam int  MAX_CLOCKS         = 400000;
+
+    // Residual bounds in codes
+    localparam real CENTRED_LIMIT      = 0.5;
+    localparam real OFFSET_LIMIT       = 0.75;
+    localparam real NOISY_LIMIT        = 1.25;
+    localparam real IDEAL_LIMIT        = 1.0;
+    localparam real SLACK              = 1.0e-9;
+
+    // Decision noise in codes rms, an estimate from .noise of the output
+    // noise within the preamplifier's band, 0.83 mV against 4.2 mV a code
+    // at slow_hot, the worst corner.
+    localparam real DECISION_NOISE_LSB = 0.20;
+    localparam int  NOISE_SCALE        = 1000000;
+
+    // Coarse sweep of the null code, past both range ends
+    localparam real COARSE_FIRST       = -4.513;
+    localparam real COARSE_LAST        = 67.7;
+    localparam real COARSE_STEP        = 0.37;
+    localparam int  COARSE_COUNT       = 9;
+    real coarse_offsets [COARSE_COUNT] = '{0.0, 0.41, -0.41, 1.27, -1.27,
+                                           2.45, -2.45, 5.3, -5.3};
+
+    // Fine sweep in eighth-code steps, about mid-scale and at both ends
+    localparam int  WINDOW_COUNT       = 3;
+    localparam int  FINE_COUNT         = 11;
+    localparam real FINE_RANGE         = 2.0;
+    real window_first [WINDOW_COUNT]   = '{26.0, 0.0, 59.0};
+    int  window_steps [WINDOW_COUNT]   = '{96, 32, 32};
+    real fine_offsets [FINE_COUNT]     = '{0.0, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0,
+                                           1.5, -1.5, 2.0, -2.0};
+
+    // Fused codes, each applied and then replaced by its complement
+    localparam int  FUSE_COUNT         = 8;
+    logic [5:0] fuse_codes [FUSE_COUNT] = '{6'd0, 6'd63, 6'd1, 6'd62, 6'd21, 6'd42,
+                                           6'd32, 6'd31};
+
+    // fuse_code stays at a code of its own while fuse_sel is low, so a leak
+    // of the fuse inputs into dac or half shows in every search.
+    localparam logic [5:0] FUSE_IDLE_CODE = 6'd45;
+
+    // Tester input phases
+    // The clock period is cut into one slot for each case. Case k moves each
+    // tester input in slot k times that move's stride, at a seeded point of
+    // the slot, so every move sweeps the whole period. The strides share no
+    // factor with the case count.
+    localparam int  PHASE_CASES        = 200;
+    localparam int  PHASE_SEED         = 2213;
+    localparam int  SLOT_PS            = 10000 / PHASE_CASES;
+    localparam real PHASE_NULL_FIRST   = 3.3;
+    localparam real PHASE_NULL_STEP    = 2.71;
+    localparam real PHASE_NULL_SPAN    = 57.0;
+    localparam real RETRIM_NULL_SHIFT  = 28.4;
+
+    localparam int  RELEASE_STRIDE     = 1;
+    localparam int  START_STRIDE       = 77;
+    localparam int  FALL_STRIDE        = 129;
+    localparam int  RETRIM_STRIDE      = 133;
+    localparam int  RETRIM_FALL_STRIDE = 89;
+
+    // A register whose data or reset release moves within this window of
+    // its clock edge takes either value at random. The window is wider than
+    // the slowest setup, hold, recovery and removal of the kit's flip-flops.
+    localparam real WINDOW_BEFORE      = 0.5;
+    localparam real WINDOW_AFTER       = 0.5;
+    localparam int  CAPTURE_SEED       = 4057;
+
+    // ------------------------------------------------------------------------
+    // Device under test
+    // ------------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       trim_start = 1'b0;
+    logic       comp = 1'b0;
+    logic       fuse_sel = 1'b0;
+    logic [5:0] fuse_code = FUSE_IDLE_CODE;
+    logic [5:0] dac;
+    logic       half;
+    logic       swap;
+    logic       strobe;
+    logic       trim_done;
+    logic [5:0] code;
+
+    trim_ctrl dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .trim_start (trim_start),
+        .comp       (comp),
+        .fuse_sel   (fuse_sel),
+        .fuse_code  (fuse_code),
+        .dac        (dac),
+        .half       (half),
+        .swap       (swap),
+        .strobe     (strobe),
+        .trim_done  (trim_done),
+        .code       (code)
+    );
+
+    // Clock starts at 20 ns so the reset can be checked before any edge.
+    // clock_on stops it at its present level, as in the field.
+    bit clock_on    = 1'b1;
+    int clock_edges = 0;
+
+    initial begin
+        #20;
+        forever begin
+            #5;
+            if (clock_on) clk = ~clk;
+        end
+    end
+
+    always @(clk) clock_edges++;
+
+    // ------------------------------------------------------------------------
+    // Analog model
+    // ------------------------------------------------------------------------
+
+    // null_code is the real-valued code at which the output is zero with the
+    // half cell on its final side. With half low the output sits half a code
+    // higher, so first-pass trials read half a code low.
+    real    null_code        = 31.5;
+    real    comparator_codes = 0.0;
+    real    comparator_volts = 0.0;
+    bit     decision_noise   = 1'b0;
+    integer noise_seed       = 1;
+    real    noise_volts      = 0.0;
+
+    logic   decisions [64];
+    int     decision_count   = 0;
+
+    function automatic real output_offset(input int dac_code, input logic half_state);
+        return LSB_VOLTS * (null_code - dac_code + (half_state ? 0.0 : 0.5));
+    endfunction
+
+    function automatic real sensed(input int dac_code, input logic half_state,
+                                   input logic swapped);
+        real offset;
+        offset = output_offset(dac_code, half_state);
+        return (swapped ? -offset : offset) + comparator_volts;
+    endfunction
+
+    // The comparator latch resets while strobe is low and decides on its
+    // rising edge.
+    always @(posedge strobe) begin
+        noise_volts = 0.0;
+        if (decision_noise)
+            noise_volts = DECISION_NOISE_LSB * LSB_VOLTS *
+                          real'($dist_normal(noise_seed, 0, NOISE_SCALE)) / NOISE_SCALE;
+        comp = (sensed(dac, half, swap) + noise_volts) > 0.0;
+        if (decision_count < 64) decisions[decision_count] = comp;
+        decision_count++;
+    end
+
+    always @(negedge strobe) comp = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Bookkeeping
+    // ------------------------------------------------------------------------
+
+    int  failures         = 0;
+    int  phase_failures   = 0;
+    int  side_failures    = 0;
+    int  busy_done        = 0;
+    int  late_searches    = 0;
+    int  held_failures    = 0;
+    int  fuse_failures    = 0;
+    int  fuse_checks      = 0;
+    int  fuse_cases       = 0;
+    int  searches         = 0;
+    int  max_cycles       = 0;
+    bit  monitor_on       = 1'b0;
+
+    int  reach_count      = 0;
+    int  range_end_count  = 0;
+    real worst_centred    = 0.0;
+    real worst_offset     = 0.0;
+    real worst_range_end  = 0.0;
+    real centred_sum      = 0.0;
+    int  centred_count    = 0;
+
+    int  noisy_count      = 0;
+    int  noisy_past       = 0;
+    int  noisy_end_count  = 0;
+    real worst_noisy      = 0.0;
+    real worst_noisy_end  = 0.0;
+
+    bit unknown_dac, unknown_half, unknown_swap, unknown_strobe, unknown_done, unknown_code;
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= REPORT_LIMIT)
+            $display("FAIL at %0t ps: %s", $time, message);
+    endtask
+
+    task automatic check_known();
+        if ($isunknown(dac))       unknown_dac    = 1'b1;
+        if ($isunknown(half))      unknown_half   = 1'b1;
+        if ($isunknown(swap))      unknown_swap   = 1'b1;
+        if ($isunknown(strobe))    unknown_strobe = 1'b1;
+        if ($isunknown(trim_done)) unknown_done   = 1'b1;
+        if ($isunknown(code))      unknown_code   = 1'b1;
+    endtask
+
+    task automatic check_reset_values(input string where);
+        check_known();
+        if (dac !== 6'd32 || code !== 6'd32 || half !== 1'b1 || swap !== 1'b0 ||
+            strobe !== 1'b0 || trim_done !== 1'b0)
+            fail($sformatf("%s: dac %0d code %0d half %b swap %b strobe %b done %b, reset values expected",
+                           where, dac, code, half, swap, strobe, trim_done));
+    endtask
+
+    always @(negedge clk) if (monitor_on) check_known();
+
+    // ------------------------------------------------------------------------
+    // Strobe monitor
+    // ------------------------------------------------------------------------
+
+    // Every strobe is logged with the trial it evaluated. The trial (dac, half
+    // and swap) must have been applied exactly 15 ns earlier, the strobe must
+    // rise 5 ns before a clock rising edge, and it must be 10 ns wide. half
+    // falls on the start edge, so the first trial is timed from there even
+    // when dac repeats the old code.
+    // A fused code on dac also moves trial_time, so searches with fuse_sel
+    // pulses clear trial_timing_on and leave the 15 ns check to the others.
+    realtime trial_time      = 0;
+    realtime clock_rise      = 0;
+    realtime strobe_rise     = 0;
+    bit      trial_timing_on = 1'b1;
+    int      strobe_count    = 0;
+    int      strobe_dac  [64];
+    logic    strobe_half [64];
+    logic    strobe_swap [64];
+    logic    strobe_fuse [64];
+
+    always @(dac or half or swap) trial_time = $realtime;
+    always @(posedge clk) clock_rise = $realtime;
+
+    always @(posedge strobe) begin
+        strobe_rise = $realtime;
+        if (strobe_count < 64) begin
+            strobe_dac[strobe_count]  = dac;
+            strobe_half[strobe_count] = half;
+            strobe_swap[strobe_count] = swap;
+            strobe_fuse[strobe_count] = fuse_sel;
+        end
+        strobe_count++;
+        if (trial_timing_on && $realtime - trial_time != 15.0)
+            fail($sformatf("strobe rose %0.3f ns after the trial, 15 ns expected",
+                           $realtime - trial_time));
+        if ($realtime - clock_rise != 5.0)
+            fail($sformatf("strobe rose %0.3f ns after a clock edge, 5 ns expected",
+                           $realtime - clock_rise));
+    end
+
+    always @(negedge strobe) begin
+        if (rst_n === 1'b1 && $realtime - strobe_rise != 10.0)
+            fail($sformatf("strobe high for %0.3f ns, 10 ns expected",
+                           $realtime - strobe_rise));
+    end
+
+    // The half cell leaves its final side for the first pass and returns
+    // with the cross switch, so at every strobe half equals swap unless a
+    // fused code holds it. A strobe also means a search is running, so
+    // trim_done must be low.
+    always @(posedge strobe) begin
+        if (!fuse_sel && half !== swap) begin
+            side_failures++;
+            fail($sformatf("strobe with half %b and swap %b, the half cell on the wrong side",
+                           half, swap));
+        end
+        if (trim_done !== 1'b0) begin
+            busy_done++;
+            fail($sformatf("strobe with trim_done %b, high during a search", trim_done));
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Reference search
+    // ------------------------------------------------------------------------
+
+    // Without decision noise the reference asks the model. With it, the
+    // reference replays the decisions the comparator took, which fixes the
+    // trials and pass codes the controller must have produced.
+    int trials [TRIALS];
+
+    task automatic reference(input bit replay, output int first, output int second);
+        int result;
+        int trial;
+        int index;
+        logic decision;
+        for (int pass = 0; pass < 2; pass++) begin
+            result = 0;
+            for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+                index = pass * 6 + 5 - bit_index;
+                trial = result | (1 << bit_index);
+                trials[index] = trial;
+                if (replay)
+                    decision = decisions[index];
+                else
+                    decision = sensed(trial, pass[0], pass[0]) > 0.0;
+                if (decision ^ pass[0]) result = trial;
+            end
+            if (pass == 0) first = result;
+            else second = result;
+        end
+    endtask
+
+    // Pass codes of the noiseless model on an unbounded DAC. A code outside
+    // 0 to 63 means that pass is held at a range end.
+    function automatic int unbounded_first();
+        return int'($ceil(null_code + 0.5 + comparator_codes)) - 1;
+    endfunction
+
+    function automatic int unbounded_second();
+        return int'($floor(null_code - comparator_codes));
+    endfunction
+
+    function automatic int beyond_range(input int pass_code);
+        if (pass_code < 0) return -pass_code;
+        if (pass_code > 63) return pass_code - 63;
+        return 0;
+    endfunction
+
+    function automatic int ideal_code();
+        if (null_code < 0.5) return 0;
+        if (null_code > 62.5) return 63;
+        return int'($floor(null_code + 0.5));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Residual checks
+    // ------------------------------------------------------------------------
+
+    // A pass held at a range end loses the codes it could not reach, and the
+    // mean half of them, so there the bound widens by half the held codes.
+    // Where both passes are held at the same end the code must be that end.
+    task automatic check_noiseless(input int result);
+        int first, second, held;
+        real residual, bound;
+
+        first    = unbounded_first();
+        second   = unbounded_second();
+        held     = beyond_range(first) + beyond_range(second);
+        residual = result - null_code;
+        bound    = (comparator_codes == 0.0) ? CENTRED_LIMIT : OFFSET_LIMIT;
+
+        if ((first < 0 && second < 0) || (first > 63 && second > 63)) begin
+            range_end_count++;
+            if (result != ((first < 0) ? 0 : 63))
+                fail($sformatf("x %0.3f, comparator %0.2f: code %0d, the end code expected",
+                               null_code, comparator_codes, result));
+            return;
+        end
+
+        if ($abs(residual) > bound + held / 2.0 + SLACK)
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, residual %0.3f, bound %0.3f",
+                           null_code, comparator_codes, result, residual, bound + held / 2.0));
+
+        if (held > 0) begin
+            range_end_count++;
+            if (null_code >= 0.0 && null_code <= 63.0 && $abs(comparator_codes) <= FINE_RANGE &&
+                $abs(residual) > worst_range_end)
+                worst_range_end = $abs(residual);
+            return;
+        end
+
+        // $abs of an int reads as unsigned in Icarus, so the difference is
+        // taken as a real.
+        reach_count++;
+        if ($abs(real'(result - ideal_code())) > IDEAL_LIMIT)
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, ideal %0d",
+                           null_code, comparator_codes, result, ideal_code()));
+        if (comparator_codes == 0.0) begin
+            if ($abs(residual) > worst_centred) worst_centred = $abs(residual);
+            centred_sum += residual;
+            centred_count++;
+        end else if ($abs(residual) > worst_offset) begin
+            worst_offset = $abs(residual);
+        end
+    endtask
+
+    // With decision noise a pass within a code of a range end may be held
+    // there by one unlucky decision, so those cases are checked only against
+    // the replayed search.
+    task automatic check_noisy(input int result);
+        int first, second;
+        real residual;
+
+        first    = unbounded_first();
+        second   = unbounded_second();
+        residual = $abs(result - null_code);
+
+        if (first < 1 || first > 62 || second < 1 || second > 62) begin
+            noisy_end_count++;
+            if (residual > worst_noisy_end) worst_noisy_end = residual;
+            return;
+        end
+
+        noisy_count++;
+        if (residual > worst_noisy) worst_noisy = residual;
+        if (residual > OFFSET_LIMIT + SLACK) noisy_past++;
+        if (residual > NOISY_LIMIT + SLACK)
+            fail($sformatf("x %0.3f, comparator %0.2f, with decision noise: code %0d, residual %0.3f",
+                           null_code, comparator_codes, result, residual));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // One search
+    // ------------------------------------------------------------------------
+
+    task automatic set_case(input real x, input real comparator_lsb);
+        null_code        = x;
+        comparator_codes = comparator_lsb;
+        comparator_volts = comparator_lsb * LSB_VOLTS;
+        searches++;
+    endtask
+
+    // hold_start keeps trim_start high until done and 50 clocks beyond, as a
+    // tester may. poke_midway adds a low-high edge of trim_start mid-search.
+    task automatic run_search(input real x, input real comparator_lsb,
+                              input bit hold_start, input bit poke_midway);
+        set_case(x, comparator_lsb);
+        @(negedge clk) trim_start = 1'b0;
+        @(negedge clk) trim_start = 1'b1;
+        judge_search(hold_start, poke_midway);
+    endtask
+
+    // Runs from a rising edge of trim_start to the end of the search and
+    // judges it. Clocks count the rising edges from the start edge, and
+    // trim_done ends the search only once it has been seen low, so a result
+    // left high from the last search cannot end this one.
+    task automatic judge_search(input bit hold_start, input bit poke_midway);
+        int first, second, expected;
+        int cycles;
+        int hold;
+        real x;
+        logic [5:0] result;
+        bit done_low;
+        bit finished;
+
+        x              = null_code;
+        strobe_count   = 0;
+        decision_count = 0;
+
+        // Search
+        cycles   = 0;
+        done_low = 1'b0;
+        finished = 1'b0;
+        while (!finished && cycles < TIMEOUT) begin
+            @(posedge clk);
+            cycles++;
+            #1;
+            if (trim_done === 1'b0) done_low = 1'b1;
+            finished = done_low && trim_done === 1'b1;
+            if (!finished) begin
+                @(negedge clk);
+                if (!hold_start && cycles == 1) trim_start = 1'b0;
+                if (poke_midway && cycles == 9) trim_start = 1'b0;
+                if (poke_midway && cycles == 11) trim_start = 1'b1;
+            end
+        end
+
+        if (!finished) begin
+            late_searches++;
+            fail($sformatf("x %0.3f: no done within %0d clocks of the start edge", x, TIMEOUT));
+            return;
+        end
+        if (cycles > DONE_LIMIT) begin
+            late_searches++;
+            fail($sformatf("x %0.3f: done %0d clocks after the start edge, %0d at most",
+                           x, cycles, DONE_LIMIT));
+        end
+        if (cycles > max_cycles) max_cycles = cycles;
+
+        // Result
+        reference(decision_noise, first, second);
+        expected = (first + second + 1) >> 1;
+        result   = code;
+        if (result !== expected[5:0])
+            fail($sformatf("x %0.3f, comparator %0.2f: code %0d, passes %0d and %0d give %0d",
+                           x, comparator_codes, result, first, second, expected));
+        if (dac !== result || half !== 1'b1 || swap !== 1'b0)
+            fail($sformatf("after done: dac %0d code %0d half %b swap %b",
+                           dac, result, half, swap));
+
+        if (decision_noise) check_noisy(result);
+        else check_noiseless(result);
+
+        // Trial sequence
+        if (strobe_count != TRIALS)
+            fail($sformatf("x %0.3f: %0d strobes, 12 expected", x, strobe_count));
+        else
+            for (int k = 0; k < TRIALS; k++)
+                if (strobe_dac[k] != trials[k] || strobe_half[k] !== (k >= 6) ||
+                    strobe_swap[k] !== (k >= 6))
+                    fail($sformatf("x %0.3f: strobe %0d saw dac %0d half %b swap %b, trial %0d half %b swap %b expected",
+                                   x, k, strobe_dac[k], strobe_half[k], strobe_swap[k],
+                                   trials[k], k >= 6, k >= 6));
+
+        // Idle after done, with trim_start possibly still high
+        hold = (hold_start || poke_midway) ? HOLD_CLOCKS : 2;
+        repeat (hold) begin
+            @(posedge clk);
+            #1;
+            if (trim_done !== 1'b1 || code !== result || dac !== result ||
+                half !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0) begin
+                fail($sformatf("x %0.3f: result did not hold (done %b code %0d dac %0d half %b)",
+                               x, trim_done, code, dac, half));
+                if (hold_start) held_failures++;
+                break;
+            end
+        end
+        if (strobe_count != TRIALS) begin
+            fail($sformatf("x %0.3f: %0d strobes after the hold", x, strobe_count));
+            if (hold_start) held_failures++;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset in the middle of a search
+    // ------------------------------------------------------------------------
+
+    task automatic reset_mid_search();
+        int waited;
+        null_code        = 38.8;
+        comparator_codes = 0.0;
+        comparator_volts = 0.0;
+        @(negedge clk) trim_start = 1'b0;
+        @(negedge clk) trim_start = 1'b1;
+        repeat (9) @(posedge clk);
+
+        // Asserted while the strobe is high, between clock edges
+        waited = 0;
+        while (strobe !== 1'b1 && waited < 4) begin
+            @(negedge clk);
+            #0.1 waited++;
+        end
+        if (strobe !== 1'b1) fail("no strobe within a search");
+        #2 rst_n = 1'b0;
+        #0.5 check_reset_values("reset mid-search");
+
+        // trim_start stays high through the reset, so no search may follow
+        @(negedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        strobe_count = 0;
+        repeat (10) @(posedge clk);
+        #1;
+        check_reset_values("trim_start high after reset");
+        if (strobe_count != 0)
+            fail("a search started after reset without a trim_start edge");
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Capture of the tester inputs
+    // ------------------------------------------------------------------------
+
+    // Icarus takes an input that moves at a clock edge cleanly, where a
+    // flip-flop may take either value. Each register that samples trim_start
+    // or the release of rst_n straight from the pin therefore takes one of
+    // the two at random whenever the pin moves within the window of its edge.
+    // A move planned just after an edge is announced before that edge.
+    integer  capture_seed    = CAPTURE_SEED;
+    realtime start_moved     = -1.0e9;
+    realtime release_moved   = -1.0e9;
+    int      start_hazards   = 0;
+    int      release_hazards = 0;
+
+    always @(trim_start) start_moved = $realtime;
+    always @(posedge rst_n) release_moved = $realtime;
+
+    function automatic bit near_edge(input realtime moved, input realtime rise);
+        return moved >= rise - WINDOW_BEFORE && moved <= rise + WINDOW_AFTER;
+    endfunction
+
+    function automatic bit coin();
+        return $random(capture_seed) & 1;
+    endfunction
+
+    // trim_start reaches start_sampled and, through start_edge, the seven
+    // registers that a search loads. When a rise would start a search, each
+    // of these keeps its value or takes its start value on its own. Out of
+    // reset the idle controller holds every register at its reset value
+    // except start_sampled.
+    always @(posedge clk) begin : capture
+        realtime    rise;
+        logic       armed;
+        logic       level;
+        logic       busy_was, cycle_was, half_was, swap_was, done_was;
+        logic [2:0] index_was;
+        logic [5:0] dac_was;
+
+        rise      = $realtime;
+        armed     = !dut.busy && !dut.start_sampled;
+        busy_was  = dut.busy;
+        cycle_was = dut.strobe_cycle;
+        index_was = dut.bit_index;
+        dac_was   = dut.search_dac;
+        half_was  = dut.search_half;
+        swap_was  = dut.swap;
+        done_was  = dut.trim_done;
+
+        // After the controller's own assignments for this edge
+        #0;
+        if (near_edge(start_moved, rise)) begin
+            start_hazards++;
+            level = (start_moved <= rise) ? trim_start : ~trim_start;
+            if (coin()) dut.start_sampled <= ~trim_start;
+            if (armed && level) begin
+                dut.busy         <= coin() ? 1'b1     : busy_was;
+                dut.strobe_cycle <= coin() ? 1'b0     : cycle_was;
+                dut.bit_index    <= coin() ? 3'd5     : index_was;
+                dut.search_dac   <= coin() ? 6'd32    : dac_was;
+                dut.search_half  <= coin() ? 1'b0     : half_was;
+                dut.swap         <= coin() ? 1'b0     : swap_was;
+                dut.trim_done    <= coin() ? 1'b0     : done_was;
+            end
+        end
+        if (near_edge(release_moved, rise)) begin
+            release_hazards++;
+            dut.start_sampled <= coin() ? 1'b1 : trim_start;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Tester input phases
+    // ------------------------------------------------------------------------
+
+    integer phase_seed = PHASE_SEED;
+
+    // A seeded point within one slot of the clock period, never on an edge
+    function automatic real slot_phase(input int slot);
+        return (slot * SLOT_PS + $dist_uniform(phase_seed, 1, SLOT_PS - 1)) / 1000.0;
+    endfunction
+
+    task automatic start_at(input real phase, input logic level);
+        @(negedge clk);
+        start_moved = $realtime + PERIOD / 2.0 + phase;
+        #(PERIOD / 2.0 + phase) trim_start = level;
+    endtask
+
+    task automatic release_at(input real phase);
+        @(negedge clk);
+        release_moved = $realtime + PERIOD / 2.0 + phase;
+        #(PERIOD / 2.0 + phase) rst_n = 1'b1;
+    endtask
+
+    function automatic real case_phase(input int k, input int stride);
+        return slot_phase((k * stride) % PHASE_CASES);
+    endfunction
+
+    function automatic real phase_null(input real x);
+        return x - PHASE_NULL_SPAN * $floor((x - PHASE_NULL_FIRST) / PHASE_NULL_SPAN);
+    endfunction
+
+    // TRIM_START rises at a phase, stays high through the search and falls
+    // at another phase, after which the result must hold.
+    task automatic phase_search(input int k, input real rise_phase, input real fall_phase);
+        logic [5:0] result;
+        start_at(rise_phase, 1'b1);
+        judge_search(1'b1, 1'b0);
+        result = code;
+
+        start_at(fall_phase, 1'b0);
+        repeat (4) @(posedge clk);
+        #1;
+        if (trim_done !== 1'b1 || code !== result || dac !== result || half !== 1'b1 ||
+            strobe_count != TRIALS)
+            fail($sformatf("phase case %0d: after trim_start fell done %b code %0d dac %0d half %b, %0d strobes",
+                           k, trim_done, code, dac, half, strobe_count));
+    endtask
+
+    // RST_N is released at a phase of a rising edge and TRIM_START rises
+    // within the second period after it, as the tester spaces them. A second
+    // search follows without a reset, as a retrim does.
+    task automatic phase_case(input int k);
+        int earlier;
+        earlier = failures;
+
+        // Reset
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b0;
+        #0.5 check_reset_values($sformatf("phase case %0d in reset", k));
+        repeat (2) @(posedge clk);
+        release_at(case_phase(k, RELEASE_STRIDE));
+
+        // Search after the reset
+        @(posedge clk);
+        set_case(phase_null(PHASE_NULL_FIRST + k * PHASE_NULL_STEP), 0.0);
+        phase_search(k, case_phase(k, START_STRIDE), case_phase(k, FALL_STRIDE));
+
+        // Retrim
+        set_case(phase_null(null_code + RETRIM_NULL_SHIFT), 0.0);
+        phase_search(k, case_phase(k, RETRIM_STRIDE), case_phase(k, RETRIM_FALL_STRIDE));
+
+        if (failures != earlier) phase_failures++;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Fuse multiplexer
+    // ------------------------------------------------------------------------
+
+    task automatic fuse_fail(input string message);
+        fuse_failures++;
+        fail(message);
+    endtask
+
+    // With fuse_sel high, dac must be fuse_code and half must be 1.
+    task automatic check_fused(input string where);
+        fuse_checks++;
+        if (dac !== fuse_code || half !== 1'b1)
+            fuse_fail($sformatf("%s, fuse_sel high: dac %0d half %b, fuse_code %0d and half 1 expected",
+                                where, dac, half, fuse_code));
+    endtask
+
+    task automatic check_released(input string where, input logic [5:0] expected_dac,
+                                  input logic expected_half);
+        fuse_checks++;
+        if (dac !== expected_dac || half !== expected_half)
+            fuse_fail($sformatf("%s, fuse_sel low: dac %0d half %b, %0d and %b expected",
+                                where, dac, half, expected_dac, expected_half));
+    endtask
+
+    // Every code is applied with fuse_sel rising, then replaced by its
+    // complement while fuse_sel is high, and fuse_sel falls. Each check
+    // follows its change by 0.1 ns, and no clock edge may fall in between.
+    task automatic fuse_sweep(input string where, input logic [5:0] search_dac,
+                              input logic search_half);
+        int edges;
+        fuse_cases++;
+        edges = clock_edges;
+        for (int k = 0; k < FUSE_COUNT; k++) begin
+            fuse_code = fuse_codes[k];
+            #0.1 fuse_sel = 1'b1;
+            #0.1 check_fused(where);
+            fuse_code = ~fuse_codes[k];
+            #0.1 check_fused(where);
+            fuse_sel = 1'b0;
+            #0.1 check_released(where, search_dac, search_half);
+        end
+        fuse_code = FUSE_IDLE_CODE;
+        if (clock_edges != edges)
+            fuse_fail($sformatf("%s: a clock edge fell within the fuse sweep", where));
+    endtask
+
+    // fuse_sel stays high over several clocks with a new code each clock,
+    // checked after every edge.
+    task automatic fuse_held(input string where, input int clocks);
+        fuse_cases++;
+        fuse_code = fuse_codes[0];
+        fuse_sel  = 1'b1;
+        #0.1 check_fused(where);
+        for (int k = 1; k <= clocks; k++) begin
+            @(posedge clk);
+            #0.5 check_fused(where);
+            fuse_code = fuse_codes[k % FUSE_COUNT];
+            #0.1 check_fused(where);
+            @(negedge clk);
+            #0.5 check_fused(where);
+        end
+    endtask
+
+    // Returns just after the clock edge that starts the search, which the
+    // half cell leaving its final side marks.
+    task automatic start_edge_only();
+        int waited;
+        @(negedge clk) trim_start = 1'b0;
+        @(negedge clk) trim_start = 1'b1;
+        waited = 0;
+        do begin
+            @(posedge clk);
+            #0.1 waited++;
+        end while (half !== 1'b0 && waited < START_LIMIT);
+        if (half !== 1'b0)
+            fail($sformatf("no search within %0d clocks of the start edge", START_LIMIT));
+        strobe_count   = 0;
+        decision_count = 0;
+        @(negedge clk) trim_start = 1'b0;
+    endtask
+
+    // Trial on dac once the decisions taken so far have been applied, from
+    // the replayed search
+    task automatic replayed_trial(output logic [5:0] trial, output logic trial_half);
+        int first, second;
+        reference(1'b1, first, second);
+        trial      = (decision_count < TRIALS) ? trials[decision_count] : (first + second + 1) >> 1;
+        trial_half = decision_count >= TRIALS / 2;
+    endtask
+
+    // The search keeps running under the fused code, and its comparator
+    // decisions are taken on whatever dac shows, so the result is checked
+    // against the replayed decisions.
+    task automatic fuse_during_search();
+        logic [5:0] trial;
+        logic       trial_half;
+        int first, second, expected, cycles;
+
+        null_code        = 40.3;
+        comparator_codes = 0.0;
+        comparator_volts = 0.0;
+        trial_timing_on  = 1'b0;
+        start_edge_only();
+
+        // Short pulses within a first-pass trial, then within a second-pass one
+        repeat (2) @(posedge clk);
+        #1;
+        replayed_trial(trial, trial_half);
+        check_released("during the first pass", trial, trial_half);
+        fuse_sweep("during the first pass", trial, trial_half);
+        repeat (11) @(posedge clk);
+        #1;
+        replayed_trial(trial, trial_half);
+        check_released("during the second pass", trial, trial_half);
+        fuse_sweep("during the second pass", trial, trial_half);
+
+        // Held across the rest of the second pass, released before the end
+        @(negedge clk);
+        fuse_held("during a search", 6);
+        @(posedge clk);
+        #2 fuse_sel = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1;
+        replayed_trial(trial, trial_half);
+        check_released("released during a search", trial, trial_half);
+        if (decision_count >= TRIALS)
+            fuse_fail($sformatf("fuse_sel released after the search, %0d decisions", decision_count));
+
+        // End of the search
+        cycles = 0;
+        while (trim_done !== 1'b1 && cycles < TIMEOUT) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+        reference(1'b1, first, second);
+        expected = (first + second + 1) >> 1;
+        if (trim_done !== 1'b1 || strobe_count != TRIALS)
+            fuse_fail($sformatf("search under fuse_sel: done %b after %0d strobes",
+                                trim_done, strobe_count));
+        else
+            for (int k = 0; k < TRIALS; k++)
+                if (!strobe_fuse[k] && (strobe_dac[k] != trials[k] || strobe_half[k] !== (k >= 6)))
+                    fuse_fail($sformatf("search under fuse_sel: strobe %0d saw dac %0d half %b, trial %0d half %b expected",
+                                        k, strobe_dac[k], strobe_half[k], trials[k], k >= 6));
+        if (code !== expected[5:0] || dac !== expected[5:0] || half !== 1'b1)
+            fuse_fail($sformatf("search under fuse_sel: code %0d dac %0d half %b, %0d from the replayed passes %0d and %0d expected",
+                                code, dac, half, expected, first, second));
+        trial_timing_on = 1'b1;
+    endtask
+
+    // After a search the result must return when fuse_sel falls, and the
+    // outputs that are not multiplexed must hold.
+    task automatic fuse_after_search();
+        logic [5:0] result;
+        run_search(23.4, 0.0, 1'b0, 1'b0);
+        result = code;
+
+        @(posedge clk);
+        #1 fuse_sweep("after a search", result, 1'b1);
+        @(negedge clk);
+        fuse_held("after a search", 10);
+        #1;
+        if (trim_done !== 1'b1 || code !== result || swap !== 1'b0 || strobe !== 1'b0)
+            fuse_fail($sformatf("after a search with fuse_sel high: done %b code %0d swap %b strobe %b",
+                                trim_done, code, swap, strobe));
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_released("after a search", result, 1'b1);
+    endtask
+
+    // The clock stops at the given level with the search idle, and fuse_sel
+    // is used long after the last edge.
+    task automatic fuse_clock_stopped(input logic level);
+        logic [5:0] held_dac;
+        logic       held_half;
+        string      where;
+        int         edges;
+
+        where = $sformatf("clock stopped %s", level ? "high" : "low");
+        if (level) @(posedge clk);
+        else @(negedge clk);
+        #1 clock_on = 1'b0;
+        #100;
+        edges     = clock_edges;
+        held_dac  = dac;
+        held_half = half;
+        fuse_sweep(where, held_dac, held_half);
+
+        fuse_code = 6'd63;
+        fuse_sel  = 1'b1;
+        #200 check_fused(where);
+        fuse_code = 6'd0;
+        #200 check_fused(where);
+        fuse_sel = 1'b0;
+        #0.1 check_released(where, held_dac, held_half);
+        fuse_code = FUSE_IDLE_CODE;
+        if (clk !== level || clock_edges != edges)
+            fuse_fail($sformatf("%s: the clock did not stay stopped", where));
+
+        // Restart midway between two steps of the clock generator
+        #(7.5 - ($realtime - 5.0 * $floor($realtime / 5.0))) clock_on = 1'b1;
+    endtask
+
+    // rst_n is asserted and released while fuse_sel is high, with the clock
+    // running and in the middle of a search.
+    task automatic fuse_across_reset();
+        null_code        = 12.6;
+        comparator_codes = 0.0;
+        comparator_volts = 0.0;
+        trial_timing_on  = 1'b0;
+        start_edge_only();
+        repeat (5) @(posedge clk);
+
+        #1 fuse_code = 6'd63;
+        fuse_sel = 1'b1;
+        #0.1 check_fused("before reset");
+        rst_n = 1'b0;
+        #0.1 check_fused("reset asserted");
+        check_known();
+        fuse_code = 6'd0;
+        #0.1 check_fused("in reset");
+
+        @(negedge clk);
+        #1 fuse_sel = 1'b0;
+        #0.1 check_reset_values("in reset with fuse_sel low");
+        fuse_sweep("in reset", 6'd32, 1'b1);
+        fuse_held("in reset", 4);
+
+        @(negedge clk);
+        #1 rst_n = 1'b1;
+        #0.1 check_fused("reset released");
+        @(posedge clk);
+        #1 check_fused("after reset");
+        check_known();
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_reset_values("after reset with fuse_sel high");
+        trial_timing_on = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    task automatic fine_sweep();
+        for (int c = 0; c < FINE_COUNT; c++)
+            for (int w = 0; w < WINDOW_COUNT; w++)
+                for (int k = 0; k <= window_steps[w]; k++)
+                    run_search(window_first[w] + k / 8.0, fine_offsets[c], 1'b0, 1'b0);
+    endtask
+
+    initial begin
+        int index;
+        real x;
+
+        // Fused code at power-up, before any reset or clock edge
+        fuse_code = 6'd27;
+        fuse_sel  = 1'b1;
+        #0.5 check_fused("power-up");
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+
+        // Reset before any clock edge, with trim_start already high
+        trim_start = 1'b1;
+        #0.5 rst_n = 1'b0;
+        #1 check_reset_values("reset before the first clock edge");
+        fuse_code = 6'd63;
+        fuse_sel  = 1'b1;
+        #0.1 check_fused("reset before the first clock edge");
+        check_known();
+        fuse_sel  = 1'b0;
+        fuse_code = FUSE_IDLE_CODE;
+        #0.1 check_reset_values("reset before the first clock edge, fuse_sel fallen");
+        fuse_sweep("reset before the first clock edge", 6'd32, 1'b1);
+        monitor_on = 1'b1;
+
+        @(posedge clk);
+        #1 check_reset_values("reset with the clock running");
+        @(negedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        repeat (5) @(posedge clk);
+        #1 check_reset_values("idle after reset");
+        if (strobe_count != 0)
+            fail("a search started after reset without a trim_start edge");
+
+        // Coarse sweep over both range ends and beyond
+        index = 0;
+        for (int c = 0; c < COARSE_COUNT; c++) begin
+            for (x = COARSE_FIRST; x < COARSE_LAST; x += COARSE_STEP) begin
+                run_search(x, coarse_offsets[c], index % 5 == 0, index % 7 == 3);
+                index++;
+            end
+        end
+
+        // Fine sweep, then again with decision noise
+        fine_sweep();
+        decision_noise = 1'b1;
+        fine_sweep();
+        decision_noise = 1'b0;
+
+        // Far beyond both range ends
+        run_search(-68.5, 0.0, 1'b0, 1'b0);
+        run_search(131.5, 0.0, 1'b0, 1'b0);
+        run_search(-68.5, 2.0, 1'b1, 1'b0);
+        run_search(131.5, -2.0, 1'b1, 1'b0);
+
+        // Reset mid-search, then one more search from the new edge
+        reset_mid_search();
+        run_search(19.73, 1.1, 1'b1, 1'b1);
+
+        // Tester input phases
+        for (int k = 0; k < PHASE_CASES; k++) phase_case(k);
+
+        // Fuse multiplexer
+        fuse_after_search();
+        fuse_clock_stopped(1'b0);
+        fuse_clock_stopped(1'b1);
+        fuse_during_search();
+        fuse_across_reset();
+        fuse_clock_stopped(1'b0);
+        run_search(47.2, -0.6, 1'b0, 1'b0);
+
+        report();
+    end
+
+    // ------------------------------------------------------------------------
+    // Summary
+    // ------------------------------------------------------------------------
+
+    task automatic report();
+        real noisy_pct;
+        noisy_pct = (noisy_count > 0) ? 100.0 * noisy_past / noisy_count : 0.0;
+
+        $display("searches %0d, longest %0d clocks", searches, max_cycles);
+        $display("noiseless cases with both passes in range %0d, with a pass held at a range end %0d",
+                 reach_count, range_end_count);
+        $display("worst |code - x| without comparator offset %0.3f code", worst_centred);
+        $display("worst |code - x| with comparator offset %0.3f code", worst_offset);
+        if (centred_count > 0)
+            $display("mean of code - x without comparator offset %0.4f code over %0d cases",
+                     centred_sum / centred_count, centred_count);
+        $display("worst |code - x| for x from 0 to 63 with a pass held at a range end, comparator offsets up to %0.1f codes, %0.3f code",
+                 FINE_RANGE, worst_range_end);
+        $display("decision noise %0.2f code rms: %0d of %0d cases past 0.75 code (%0.2f %%), worst %0.3f code",
+                 DECISION_NOISE_LSB, noisy_past, noisy_count, noisy_pct, worst_noisy);
+        $display("noisy cases within a code of a range end %0d, checked against the replayed search, worst %0.3f code",
+                 noisy_end_count, worst_noisy_end);
+        $display("phase cases %0d, trim_start within %0.1f ns of an edge %0d times, rst_n released within it %0d times",
+                 PHASE_CASES, WINDOW_BEFORE, start_hazards, release_hazards);
+        $display("phase cases failed %0d: strobes with the half cell on the wrong side %0d, with trim_done high %0d, searches not done within %0d clocks %0d",
+                 phase_failures, side_failures, busy_done, DONE_LIMIT, late_searches);
+        $display("fuse cases %0d, fuse checks %0d", fuse_cases, fuse_checks);
+        $display("noisy_past_three_quarters_pct = %0.2f", noisy_pct);
+        $display("failures = %0d", failures);
+        $display("held_start_failures = %0d", held_failures);
+        $display("fuse_failures = %0d", fuse_failures);
+        $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_half) +
+                 int'(unknown_swap) + int'(unknown_strobe) + int'(unknown_done) +
+                 int'(unknown_code));
+        $finish(0);
+    endtask
+
+    // A stalled sequence ends the run here rather than hanging it.
+    int clocks = 0;
+    always @(posedge clk) begin
+        clocks++;
+        if (clocks > MAX_CLOCKS) begin
+            fail($sformatf("watchdog: sequence still running after %0d clocks", MAX_CLOCKS));
+            report();
+        end
+    end
+
+endmodule
