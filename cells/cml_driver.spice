@@ -17,9 +17,9 @@ XQDN2  OUTN FN EDN GND  npn13G2 Nx=4
 XQDN3  OUTN FN EDN GND  npn13G2 Nx=4
 XQDN4  OUTN FN EDN GND  npn13G2 Nx=4
 
-* back-termination 50 ohm a side and 45 ohm common-mode drop, all rppd, so
-* the output common mode sits 0.85 V under VCC at every resistor corner and
-* the CML VCE stays under 1.4 V at 2.625 V, 100 uA and -40 C
+* back-termination 50 ohm a side and 45 ohm common-mode drop, all rppd. The
+* output common mode sits 0.77 V (fast_cold) to 0.95 V (slow_hot) under VCC
+* at either supply end, and the CML VCE stays under 1.42 V up to 200 uA.
 XRBP   VCM OUTP GND  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN GND  rppd w=20u l=3.6u b=0
 XRCM   VCC VCM  GND  rppd w=40u l=6.8u b=0
@@ -32,10 +32,36 @@ XRCM   VCC VCM  GND  rppd w=40u l=6.8u b=0
 XRE    EDP EDN GND  rppd w=20u l=0.67u b=0
 XCE    EDP EDN  cap_cmim w=31.57u l=31.57u
 
-* split tails, 6 mA each, undegenerated and wide for 0.25 V headroom at
-* slow_cold
-XMTP   EDP VBT GND GND  sg13_lv_nmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=480u
-XMTN   EDN VBT GND GND  sg13_lv_nmos w=400u l=0.5u ng=40 as=68p ad=68p ps=480u pd=480u
+* split tails, 6 mA each, undegenerated and wide for a saturation voltage
+* of 0.16 V at slow_cold, which leaves them 0.06 V at 2.375 V and 100 uA.
+* They are thick oxide, because the emitters rise to 1.3 to 1.6 V when IREF
+* is absent or low.
+XMTP   EDP VBT GND GND  sg13_hv_nmos w=1440u l=0.45u ng=144 as=277p ad=274p ps=1515u pd=1495u
+XMTN   EDN VBT GND GND  sg13_hv_nmos w=1440u l=0.45u ng=144 as=277p ad=274p ps=1515u pd=1495u
+
+* ---------------------------------------------------------------------------
+* Tail bias
+* ---------------------------------------------------------------------------
+
+* The tails' drains follow VCC, and a diode-fed mirror lost 14% of the tail
+* current between 2.625 V and 2.375 V. A replica of one tail finger
+* therefore runs at the tails' own drain voltage, under a replica CML device
+* whose base sits at the common mode of FP and FN. Its current returns
+* through two mirrors and is taken out of the bias block's 100 uA at VBT,
+* and a small diode takes the rest. The tails then hold 5.8 to 6.1 mA over
+* the corners and both supply ends, and a 10% step of IREF settles with
+* under 0.3% overshoot.
+XRRP   FP  RB  GND  rppd w=1u l=77u b=0                                                  $ 20 kOhm a side, the common mode
+XRRN   FN  RB  GND  rppd w=1u l=77u b=0                                                  $ same
+XCRB   RB  GND  cap_cmim w=18.3u l=18.3u                                                 $ 0.5 pF, keeps the signal out above 30 MHz
+XQR    PR  RB  RQ  GND  npn13G2 Nx=1                                                     $ one Nx=1 device at 42 uA
+XRRQ   RQ  RD  GND  rppd w=1u l=5u b=0                                                   $ 1.4 kOhm, makes up its lower current density
+XMR    RD  VBT GND GND  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ one tail finger, 1/144
+XMD    VBT VBT GND GND  sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ small, so the loop rather than the diode sets VBT
+XMRP1  PR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ wide, leaves the replica device 1 V of VCE
+XMRP2  NR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ same
+XMRN1  NR  NR  GND GND  sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ 4 fingers of 2 um
+XMRN2  VBT NR  GND GND  sg13_hv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u   $ 9 fingers, 2.25 times the replica current
 
 * wire loads, estimated
 XCWOP  OUTP GND  cparasitic c=20f
@@ -43,5 +69,10 @@ XCWON  OUTN GND  cparasitic c=20f
 XCWEP  EDP  GND  cparasitic c=10f
 XCWEN  EDN  GND  cparasitic c=10f
 XCWCM  VCM  GND  cparasitic c=20f
+XCWRB  RB   GND  cparasitic c=5f
+XCWRD  RD   GND  cparasitic c=2f
+XCWRQ  RQ   GND  cparasitic c=1f
+XCWPR  PR   GND  cparasitic c=2f
+XCWNR  NR   GND  cparasitic c=2f
 
 .ends cml_driver

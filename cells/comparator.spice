@@ -44,17 +44,17 @@ XSWN2  PLUS  GCROSS    INN VCC  sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2
 * Bias mirror
 * ---------------------------------------------------------------------------
 
-* IBIAS diode and its copies; 0.2 V of rppd under each source sets the
-* ratios, which DIBL alone spoiled by 40% at 1 V of drain voltage
-XMBD   IBIAS  IBIAS SBD  GND  sg13_lv_nmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* IBIAS diode, thick oxide like the tail it sets; 0.2 V of rppd under each
+* source sets the ratio, which DIBL alone spoiled by 40% at 1 V of drain
+* voltage
+XMBD   IBIAS  IBIAS SBD  GND  sg13_hv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XRBD   SBD    GND   GND  rppd w=1u l=38.2u b=0
 
-* preamplifier tail, 100 uA; 2.25 kohm takes up the last of the DIBL, and
-* 0.25 V in series keeps the lv drain under 1.1 V with the inputs far apart
-* at 2.625 V
-XMTAIL DTL    IBIAS STL  GND  sg13_lv_nmos w=10u l=1u as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+* preamplifier tail, 100 uA, with 2.25 kohm to take up the last of the
+* DIBL. It is thick oxide, because without IREF the emitters follow OUTP and
+* OUTN up to VCC less a Vbe.
+XMTAIL TAIL   IBIAS STL  GND  sg13_hv_nmos w=20u l=1u as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 XRTAIL STL    GND   GND  rppd w=2u l=17u b=0
-XRTS   TAIL   DTL   GND  rppd w=1u l=9.4u b=0
 
 * follower sinks, 35 uA to 40 uA each, mirrored from a diode fed by a resistor
 * from VCC rather than from IBIAS. The level shift then grows with VCC and
@@ -208,7 +208,6 @@ XCWSA  SHIFTA    GND  cparasitic c=1f
 XCWSS  SHIFTB    GND  cparasitic c=1f
 XCWIB  IBIAS     GND  cparasitic c=5f
 XCWNE  NEF       GND  cparasitic c=4f
-XCWDT  DTL       GND  cparasitic c=1f
 XCWSW  SWAPB     GND  cparasitic c=1f
 XCWSD  SWAPD     GND  cparasitic c=1f
 XCWSN  STROBEB   GND  cparasitic c=2f

@@ -11,10 +11,11 @@ XQFP2  VCC AP FP GND  npn13G2 Nx=1
 XQFN1  VCC AN FN GND  npn13G2 Nx=1
 XQFN2  VCC AN FN GND  npn13G2 Nx=1
 
-* sinks, 1.5 mA each with 0.2 V degeneration; 0.3 V of series rsil keeps
-* the lv drain under 1.2 V at fast_cold and hides its capacitance
-XMFP   DP VBN RFP GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
-XMFN   DN VBN RFN GND  sg13_lv_nmos w=40u l=0.5u ng=8 as=6.8p ad=6.8p ps=52u pd=52u
+* sinks, 1.5 mA each with 0.2 V degeneration, thick oxide because the
+* outputs rise to VCC less a Vbe without IREF; 0.3 V of series rsil hides
+* the sink's capacitance
+XMFP   DP VBN RFP GND  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMFN   DN VBN RFN GND  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 XRFP   RFP GND GND  rppd w=4u l=2u b=0
 XRFN   RFN GND GND  rppd w=4u l=2u b=0
 XRSP   FP DP GND  rsil w=3u l=86u b=0

@@ -25,14 +25,15 @@ XRCP2  CPM CP  GND  rsil w=1.5u l=30.85u b=0
 XRCN1  VCC CNM GND  rsil w=1.5u l=30.85u b=0
 XRCN2  CNM CN  GND  rsil w=1.5u l=30.85u b=0
 
-* emitter sinks, 1.5 mA a side in two halves; lv device keeps the anode
-* capacitance low and its drain stays under 1.2 V at fast_cold, 0.2 V of
-* rppd degeneration sets the noise and matching; each half has its own
-* 2 um strip, and the two in parallel equal the 4 um one
-XMSP1  IN VBN SRP GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
-XMSP2  IN VBN SRP GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
-XMSN1  EN VBN SRN GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
-XMSN2  EN VBN SRN GND  sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=26u pd=26u
+* emitter sinks, 1.5 mA a side in two halves, with 0.2 V of rppd
+* degeneration for noise and matching. They are thick oxide, because the
+* anode sits at 1.39 V at fast_cold and 2.625 V, and without IREF it rises
+* to VCC less a Vbe, or further under light. Each half has its own 2 um
+* strip, and the two in parallel equal the 4 um one.
+XMSP1  IN VBN SRP GND  sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XMSP2  IN VBN SRP GND  sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XMSN1  EN VBN SRN GND  sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XMSN2  EN VBN SRN GND  sg13_hv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XRSP1  SRP GND GND  rppd w=2u l=2u b=0
 XRSP2  SRP GND GND  rppd w=2u l=2u b=0
 XRSN1  SRN GND GND  rppd w=2u l=2u b=0
@@ -84,13 +85,15 @@ XRE2   GEN GEP GND  rsil w=1u l=10.25u b=0
 XCE1   GEP GEN  cap_cmim w=19u l=9.47u
 XCE2   GEN GEP  cap_cmim w=19u l=9.47u
 
-* split tails, 2.5 mA each with 0.2 V degeneration, two halves a side;
-* 0.15 V of series rsil keeps the lv drain under 1.2 V at fast_cold; the
-* 3 um rppd strips in parallel equal the 6 um one
-XMTP1  TP VBN TRP GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
-XMTP2  TP VBN TRP GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
-XMTN1  TN VBN TRN GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
-XMTN2  TN VBN TRN GND  sg13_lv_nmos w=33u l=0.5u ng=6 as=5.6p ad=5.6p ps=43u pd=43u
+* split tails, 2.5 mA each with 0.2 V degeneration, two halves a side.
+* They are thick oxide, because without IREF their drains follow the CB
+* collectors up to VCC less a Vbe. 0.15 V of series rsil partly isolates
+* their drain capacitance from RE || CE, and the 3 um rppd strips in
+* parallel equal the 6 um one.
+XMTP1  TP VBN TRP GND  sg13_hv_nmos w=50u l=0.5u ng=8 as=9.5p ad=8.3p ps=71.5u pd=62.1u
+XMTP2  TP VBN TRP GND  sg13_hv_nmos w=50u l=0.5u ng=8 as=9.5p ad=8.3p ps=71.5u pd=62.1u
+XMTN1  TN VBN TRN GND  sg13_hv_nmos w=50u l=0.5u ng=8 as=9.5p ad=8.3p ps=71.5u pd=62.1u
+XMTN2  TN VBN TRN GND  sg13_hv_nmos w=50u l=0.5u ng=8 as=9.5p ad=8.3p ps=71.5u pd=62.1u
 XRTP1  TRP GND GND  rppd w=3u l=1.8u b=0
 XRTP2  TRP GND GND  rppd w=3u l=1.8u b=0
 XRTN1  TRN GND GND  rppd w=3u l=1.8u b=0

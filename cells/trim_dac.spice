@@ -71,8 +71,12 @@ XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
 * bias reference
 * IBIAS flows through XRB into a diode made of 8 units behind a cascode.
 * The drop on XRB puts the cascode gates (on IBIAS) 0.51 V above the sink
-* gates. This holds every sink drain near 0.5 V, in deep saturation at all
-* corners, and still leaves 0.17 V across the cascode with SINKP at 0.78 V.
+* gates. This holds every sink drain near 0.5 V, in saturation at all
+* corners. At slow_hot and 2.375 V SINKP sits at 0.93 V, and the cascodes of
+* cells 3 to 5 keep only 0.17 to 0.21 V, up to 0.11 V under their saturation
+* voltage. The saturated units still set the cell currents. Wider switches
+* would restore the cascodes, but their gates, driven from VCC, then couple
+* 3 dB more supply ripple into one input at fast_cold.
 XRB   IBIAS gsink GND rppd w=0.5u l=100u                                                             $ 51 kOhm, 0.51 V at 10 uA
 XMCR  gsink IBIAS sref  GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 16 units of cascode, as cell 4
 XMREF sref  gsink GND   GND sg13_hv_nmos w=1.5u l=10u m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ 8 units for 10 uA to 1.25 uA, sets only the full scale
@@ -130,7 +134,7 @@ XU3_5 sink3 gsink GND trim_dac_unit
 XU3_6 sink3 gsink GND trim_dac_unit
 XU3_7 sink3 gsink GND trim_dac_unit
 XMC3  steer3 IBIAS sink3 GND sg13_hv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 0.15 um per unit
-XMP3  SINKP  gatep3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 80 mV at 5 uA, slow_hot
+XMP3  SINKP  gatep3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.18 V at 10 uA, slow_hot and 2.375 V
 XMN3  SINKN  gaten3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD3   D3 gatep3 gaten3 VCC VDDL GND trim_dac_driver
 
@@ -152,7 +156,7 @@ XU4_13 sink4 gsink GND trim_dac_unit
 XU4_14 sink4 gsink GND trim_dac_unit
 XU4_15 sink4 gsink GND trim_dac_unit
 XMC4  steer4 IBIAS sink4 GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 0.15 um per unit, shared drain
-XMP4  SINKP  gatep4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 80 mV at 10 uA, slow_hot
+XMP4  SINKP  gatep4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 0.19 V at 20 uA, slow_hot and 2.375 V
 XMN4  SINKN  gaten4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ same
 XD4   D4 gatep4 gaten4 VCC VDDL GND trim_dac_driver
 
@@ -190,7 +194,7 @@ XU5_29 sink5 gsink GND trim_dac_unit
 XU5_30 sink5 gsink GND trim_dac_unit
 XU5_31 sink5 gsink GND trim_dac_unit
 XMC5  steer5 IBIAS sink5 GND sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u   $ 0.15 um per unit, shared drain
-XMP5  SINKP  gatep5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 90 mV at 20 uA, slow_hot
+XMP5  SINKP  gatep5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 0.22 V at 40 uA, slow_hot and 2.375 V
 XMN5  SINKN  gaten5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ same
 XD5   D5 gatep5 gaten5 VCC VDDL GND trim_dac_driver
 

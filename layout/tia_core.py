@@ -16,8 +16,8 @@ from pathlib import Path
 DEVICES = {
     "npn_cb":     ("npn13G2", {"Nx": 2}),
     "npn_gain":   ("npn13G2", {"Nx": 1}),
-    "nmos_sink":  ("nmos",    {"w": "20u", "l": "0.5u", "ng": 4}),
-    "nmos_tail":  ("nmos",    {"w": "33u", "l": "0.5u", "ng": 6}),
+    "nmos_sink":  ("nmosHV",  {"w": "30u", "l": "0.5u", "ng": 6}),
+    "nmos_tail":  ("nmosHV",  {"w": "50u", "l": "0.5u", "ng": 8}),
     "rsil_load":  ("rsil",    {"w": "1.5u", "l": "30.85u", "b": 0}),
     "rsil_tail":  ("rsil",    {"w": "4u",   "l": "34u",    "b": 0}),
     "rsil_re":    ("rsil",    {"w": "1u",   "l": "10.25u", "b": 0}),
@@ -53,7 +53,7 @@ def write_devices(path):
 # ---------------------------------------------------------------------------
 
 LAYER = {"activ": 1, "poly": 5, "cont": 6, "m1": 8, "v1": 19, "m2": 10, "v2": 29,
-         "m3": 30, "v3": 49, "m4": 50, "v4": 66, "m5": 67, "tv1": 125, "tm1": 126, "mim": 36}
+         "m3": 30, "v3": 49, "m4": 50, "v4": 66, "m5": 67, "tv1": 125, "tm1": 126, "mim": 36, "tgo": 44}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 
 # cut, size, space, enclosure below, enclosure above
@@ -334,7 +334,7 @@ def build(gdstk, cells, name):
 
     # emitter sinks and tails with their rppd, ABBA
     for x, side in zip(CB_X, CB_ORDER):
-        gate_y, source_y, _ = mos(d, c["nmos_sink"], x - 1.91, Y_SINK, 4, 5.0)
+        gate_y, source_y, _ = mos(d, c["nmos_sink"], x - 2.79, Y_SINK, 6, 5.0)
         head = degeneration(d, c["rppd_sink"], x, source_y)
         bus.add("GND", "m1", head[1], x)
         net_y = source_y if side == "P" else source_y - 1.2
@@ -344,19 +344,26 @@ def build(gdstk, cells, name):
         bus.add("VBN", "m3", gate_y, x - 2.26)
     for x, side in zip(CB_X, CB_ORDER):
         tail_drain = Y_TAIL + 2.75
-        gate_y, source_y, _ = mos(d, c["nmos_tail"], x - 2.79, Y_TAIL, 6, 5.5, tail_drain)
+        gate_y, source_y, _ = mos(d, c["nmos_tail"], x - 3.67, Y_TAIL, 8, 6.25, tail_drain)
         head = degeneration(d, c["rppd_tail"], x, source_y)
         rail_y = head[1]
         net_y = source_y if side == "P" else source_y - 1.2
         d.via(x, source_y, "m1", "m3")
         d.wire("m3", x, source_y, x, net_y, BUS)
         bus.add("TR" + side, "m3", net_y, x)
-        bus.add("VBN", "m1", gate_y, x - 2.3, x + 2.3, width=0.26)
+        bus.add("VBN", "m1", gate_y, x - 3.2, x + 3.2, width=0.26)
         drain_net_y = tail_drain if side == "P" else tail_drain - 1.2
         d.wire("m2", x, tail_drain, x, drain_net_y, STRAP)
         d.via(x, drain_net_y, "m2", "m3", count=2)
         bus.add("T" + side, "m3", drain_net_y, x)
     tp_y, tn_y = Y_TAIL + 2.75, Y_TAIL + 1.55
+
+    # the thick-oxide regions of neighbouring tails are closer than their
+    # spacing rule, so each side's pair shares one region
+    oxide = layer_box(c["nmos_tail"], "tgo")
+    for outer, inner in ((CB_X[0], CB_X[1]), (CB_X[2], CB_X[3])):
+        left, right = min(outer, inner) - 3.67, max(outer, inner) - 3.67
+        d.rect("tgo", left + oxide[0], Y_TAIL + oxide[1], right + oxide[2], Y_TAIL + oxide[3])
 
     # gate lines and the bias pin
     left = -X_GND - 2.1

@@ -1,0 +1,220 @@
+# ---------------------------------------------------------------------------
+# test_stress.py    device voltages against netlists with known answers
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import stress
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NETLIST = """* a two-level macro
+.subckt inner A B GND
+XM1  A  B  S  GND  sg13_lv_nmos w=1u l=0.13u
+XR1  S  GND GND  rppd w=1u l=2u b=0
+.ends inner
+.subckt outer IN OUT VCC GND
+XQ1  VCC IN OUT GND  npn13G2 Nx=1
+XI   OUT MID GND  inner
+XM2  MID IN VCC VCC  sg13_lv_pmos w=2u l=0.13u
++ as=0.68p ad=0.68p
+.ends outer
+XDUT  in out vcc 0  outer
+"""
+
+
+def write_raw(path, names, rows, binary=True):
+    """An ngspice raw file of real vectors, one row per point."""
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    if binary:
+        Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + rows.astype("<f8").tobytes())
+    else:
+        values = "".join(f" {point}\t" + "\n\t".join(repr(float(value)) for value in row) + "\n"
+                         for point, row in enumerate(rows))
+        Path(path).write_text("\n".join(header) + "\nValues:\n" + values)
+
+
+@pytest.fixture
+def devices(tmp_path):
+    netlist = tmp_path / "run.sp"
+    netlist.write_text(NETLIST)
+    return stress.flatten([netlist])
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def test_flatten_names_nodes_through_the_hierarchy(devices):
+    found = {device.path: device for device in devices}
+    assert found["xdut.xi.xm1"].nodes == ("out", "xdut.mid", "xdut.xi.s", "0")
+    assert found["xdut.xm2"].nodes == ("xdut.mid", "in", "vcc", "vcc")
+    assert found["xdut.xq1"].model == "npn13g2"
+    assert [device.path for device in stress.select(devices, stress.THIN_OXIDE, 4)] == ["xdut.xi.xm1", "xdut.xm2"]
+
+
+def test_includes_are_followed(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.split("XDUT")[0])
+    top = tmp_path / "run.sp"
+    top.write_text(".include cells.spice\nXDUT in out vcc 0 outer\n")
+    assert len(stress.select(stress.flatten([top]), stress.THIN_OXIDE, 4)) == 2
+
+
+def test_missing_include_fails(tmp_path):
+    top = tmp_path / "run.sp"
+    top.write_text(".include absent.spice\n")
+    with pytest.raises(stress.StressError):
+        stress.flatten([top])
+
+
+def test_wrong_port_count_fails(tmp_path):
+    top = tmp_path / "run.sp"
+    top.write_text(NETLIST.replace("XDUT  in out vcc 0  outer", "XDUT  in out 0  outer"))
+    with pytest.raises(stress.StressError):
+        stress.flatten([top])
+
+
+def test_unclosed_subcircuit_fails(tmp_path):
+    top = tmp_path / "run.sp"
+    top.write_text(".subckt lone A\nXM1 A A 0 0 sg13_lv_nmos w=1u l=1u\n")
+    with pytest.raises(stress.StressError):
+        stress.flatten([top])
+
+
+def test_netlist_without_thin_oxide_fails(tmp_path):
+    top = tmp_path / "run.sp"
+    top.write_text("XM1 a b 0 0 sg13_hv_nmos w=1u l=1u\n")
+    with pytest.raises(stress.StressError):
+        stress.select(stress.flatten([top]), stress.THIN_OXIDE, 4)
+
+
+def test_saves_cover_the_repository_cells():
+    cells = sorted((ROOT / "cells").glob("*.spice"))
+    expected = stress.saves(stress.select(stress.flatten([ROOT / "benches/fixture.spice", *cells]), stress.THIN_OXIDE, 4))
+    assert (ROOT / "benches/stress_saves.spice").read_text() == expected, \
+        "benches/stress_saves.spice is stale; regenerate it as its header says"
+
+
+# ---------------------------------------------------------------------------
+# Raw files
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(a)", "v(xdut.b)"], [[0, 1.0, -0.5], [1e-9, 1.25, 0.75]], binary)
+    vectors = stress.read_raw(path)
+    assert vectors["a"] == pytest.approx([1.0, 1.25])
+    assert vectors["xdut.b"] == pytest.approx([-0.5, 0.75])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(a)"], [[0, 1.0], [1e-9, 1.2]])
+    path.write_bytes(path.read_bytes()[:-4])
+    with pytest.raises(stress.StressError):
+        stress.read_raw(path)
+
+
+def test_raw_without_data_or_with_nan_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text("Title: test\nNo. Variables: 1\n")
+    with pytest.raises(stress.StressError):
+        stress.read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0, np.nan]])
+    with pytest.raises(stress.StressError):
+        stress.read_raw(path)
+    with pytest.raises(stress.StressError):
+        stress.read_raw(tmp_path / "absent.raw")
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def voltages(**levels):
+    return {node.replace("_", "."): np.asarray(value, dtype=float) for node, value in levels.items()}
+
+
+def test_terminal_voltage_is_the_largest_pair_in_either_sign(devices):
+    thin = stress.select(devices, stress.THIN_OXIDE, 4)
+    # xm1: d=out, g=xdut.mid, s=xdut.xi.s; xm2: d=xdut.mid, g=in, s=b=vcc
+    levels = voltages(out=[0.4, 0.2], xdut_mid=[-0.9, 0.1], xdut_xi_s=[0.1, 0.1], **{"in": [1.0, 1.0]}, vcc=[1.2, 1.2])
+    worst = stress.largest_terminal_voltage(thin, levels)
+    assert worst.value == pytest.approx(2.1)
+    assert (worst.device, worst.between, worst.index) == ("xdut.xm2", "d-s", 0)
+
+
+def test_terminal_voltage_picks_the_worst_in_both_orders(devices):
+    thin = stress.select(devices, stress.THIN_OXIDE, 4)
+    levels = voltages(out=[1.30], xdut_mid=[0.0], xdut_xi_s=[0.0], **{"in": [0.5]}, vcc=[0.6])
+    for order in (thin, thin[::-1]):
+        worst = stress.largest_terminal_voltage(order, levels)
+        assert worst.value == pytest.approx(1.30)
+        assert worst.device == "xdut.xi.xm1"
+
+
+def test_unsaved_node_fails(devices):
+    thin = stress.select(devices, stress.THIN_OXIDE, 4)
+    with pytest.raises(stress.StressError):
+        stress.largest_terminal_voltage(thin, voltages(out=[1.0], xdut_mid=[0.0]))
+
+
+def test_vce_keeps_its_sign_and_picks_the_worst_in_both_orders():
+    first = stress.Device("x.q1", "npn13g2", ("c1", "b", "e1", "0"))
+    second = stress.Device("x.q2", "npn13g2", ("c2", "b", "e2", "0"))
+    levels = voltages(c1=[2.0, 1.9], e1=[0.6, 0.6], c2=[0.2, 0.2], e2=[1.9, 1.9], b=[1.0, 1.0])
+    for order in ([first, second], [second, first]):
+        worst = stress.largest_vce(order, levels)
+        assert worst.value == pytest.approx(1.4)
+        assert (worst.device, worst.index) == ("x.q1", 0)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def lv_folder(tmp_path, stressed):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    names = ["time", "v(out)", "v(xdut.mid)", "v(xdut.xi.s)", "v(in)", "v(vcc)"]
+    quiet = [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, 0.6, 0.4, 0.1, 1.0, 1.2]]
+    write_raw(tmp_path / "stress_dark.raw", names, quiet)
+    write_raw(tmp_path / "stress_light.raw", names, [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, stressed, 0.4, 0.1, 1.0, 1.2]])
+    return tmp_path
+
+
+def test_lv_prints_the_worst_state(tmp_path, capsys):
+    assert stress.main(["lv", str(lv_folder(tmp_path, 1.45))]) == 0
+    printed = capsys.readouterr().out
+    assert "lv_stress_v = 1.450" in printed
+    assert "xdut.xi.xm1" in printed and "light" in printed
+
+
+def test_lv_without_a_raw_file_fails(tmp_path):
+    folder = lv_folder(tmp_path, 1.45)
+    (folder / "stress_light.raw").unlink()
+    assert stress.main(["lv", str(folder)]) == 1
+
+
+def test_op_prints_both_vce_figures(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    names = ["v(vcc)", "v(out)", "v(in)"]
+    for light, out in (("0", 1.2), ("100u", 1.1), ("200u", 0.9)):
+        write_raw(tmp_path / f"op_{light}.raw", names, [[2.5, out, 1.9]])
+    assert stress.main(["op", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.4000" in printed
+    assert "vce_max_all_v = 1.6000" in printed
+
+
+def test_op_with_a_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    for light in ("0", "100u", "200u"):
+        (tmp_path / f"op_{light}.raw").write_text("Title: nothing useful\n")
+    assert stress.main(["op", str(tmp_path)]) == 1
