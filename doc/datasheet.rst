@@ -12,7 +12,9 @@ Deserfront is a hard macro in IHP SG13G2: a DC-coupled pseudo-differential
 transimpedance front end for a 10 Gb/s NRZ optical receiver. The photodiode
 anode drives the emitter of a common-base npn13G2 stage, and an identical
 stage sees an on-chip dummy of 150 fF and 50 ohm, so both inputs carry the
-same network. A degenerated gain pair, emitter followers and a
+same network. The dummy returns to the pin VPD, which the board ties to
+the photodiode's cathode bias, so that supply ripple reaches both inputs
+alike. A degenerated gain pair, emitter followers and a
 back-terminated CML stage deliver the difference into 100 ohm differential.
 A six-bit current-steering DAC nulls the dark output offset. Its code is
 found on the tester by an on-chip two-pass successive-approximation search
@@ -22,11 +24,11 @@ The block diagram below shows the signal path and the trim loop.
 
 ::
 
-     VCC -- PD cathode                                          VCC
-             |                                                   | 50 ohm rppd
-         [photodiode] - IN -> [CB p] --+                         |
-                                       +-> [gain pair] -> [EF] -> [CML] -> OUTP/OUTN -> 100 ohm
-    [150 fF + 50 ohm dummy] -> [CB n] -+    RE || CE       [EF]    RE || CE
+    VPD -+- PD cathode (board bias)                             VCC
+         |       |                                               | 50 ohm rppd
+         |   [photodiode] - IN -> [CB p] --+                     |
+         |                                 +-> [gain pair] -> [EF] -> [CML] -> OUTP/OUTN -> 100 ohm
+         +- [150 fF + 50 ohm dummy] -> [CB n] -+  RE || CE   [EF]    RE || CE
                                  ^                                 |
                  [trim DAC, 6 bit + half cell] <- D[5:0], DH - [trim_ctrl] <- [comparator, cross switch]
                                  ^                      ^   ^
@@ -48,7 +50,12 @@ The macro has the following pins.
    * - IN
      - VCC
      - input
-     - photodiode anode; the cathode is biased at VCC outside the macro
+     - photodiode anode
+   * - VPD
+     -
+     - input
+     - return of the on-chip dummy; tie it on the board to the photodiode's
+       cathode bias, routed beside the IN trace
    * - OUTP, OUTN
      - VCC
      - output
@@ -102,7 +109,10 @@ The macro has the following pins.
 3 Operating conditions
 ----------------------
 
-Every figure of section 4 holds over the following conditions.
+The macro is specified over the following conditions. The figures of
+section 4 are the worst of the four sign-off corners given below the
+table, not of every combination of supply, temperature and process in the
+range.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +147,8 @@ Every figure of section 4 holds over the following conditions.
      -
 
 The photodiode is the specification's bench model: 0.4 A/W, 150 fF and
-50 ohm, cathode at VCC. The load is 100 ohm differential with 50 fF a side.
+50 ohm. Its cathode and VPD sit on a board bias of their own at the VCC
+value, through 1 ohm. The load is 100 ohm differential with 50 fF a side.
 The four sign-off corners are typ (tt, 2.5 V, 27 C), slow_hot (ss with wcs
 passives and HBT, 2.375 V, 95 C), slow_cold (the same at -40 C) and
 fast_cold (ff with bcs, 2.625 V, -40 C).
@@ -159,10 +170,25 @@ RE || CE zero (rppd and MIM) cancels the photodiode pole, back-terminated by
 base voltage is an IREF-derived drop on rsil, 1.1 times the collector load
 drop.
 
-The response is linear up to the full 100 uA. HBT self-heating makes the
-transimpedance at 1 MHz 0.5 to 0.9 dB lower than at 100 MHz, with a time
-constant of about 5 ns, so long runs of equal bits drift by a few mV
-(section 4, thermal shelf).
+The response is linear up to the full 100 uA. HBT self-heating moves the
+low-frequency gain away from the 100 MHz transimpedance in two ways, both
+given in section 4 against that transimpedance with their signs. The
+small-signal gain at 1 MHz lies below it (thermal_shelf, negative), while
+the large-signal gain at DC, the output's move from dark to 100 uA over
+100 uA, lies above it (large_signal, positive). The output settles onto
+them with a thermal time constant of about 7.5 ns, so long runs of equal
+bits drift by a few mV (long_run record, typ, doc/records.rst).
+
+The dummy returns to VPD, so a ripple on VCC reaches both inputs alike and
+leaves the output as common mode, and a ripple on the cathode bias, which
+the board also puts on VPD, reaches both inputs through their matched
+networks. The dummy's MIM moves by 10 % over the kit's corners while the
+photodiode does not, so the two networks part above about 100 MHz. Section
+4 gives the rejection of VCC ripple up to 10 GHz and of VPD ripple up to
+100 MHz. Above 100 MHz the board must keep the ripple on the cathode bias
+and VPD under the vpd_ripple_limit of section 4, the amplitude that leaves
+2 mV of differential output, under the output's own noise, at the worst
+frequency up to 10 GHz. Ordinary decoupling of the photodiode bias meets it.
 
 6 Offset trim
 -------------
@@ -182,9 +208,33 @@ its trials run half a code low, then again with the inputs exchanged, its
 decisions inverted and the half cell back on its final side. It takes the
 rounded mean of the two codes, so that the comparator's own offset cancels
 and the final code lies within three quarters of a code of the null (half
-a code when the comparator has no offset). Each trial is applied on a
-rising CLK edge and judged on the falling edge of the next clock, 15 ns
-later. TRIM_DONE rises 24 clocks after the edge that samples TRIM_START.
+a code when the comparator has no offset). Near the ends of the range one
+pass can stop at code 0 or 63 while the other does not, and the bound then
+widens by half the codes that the pass could not reach, to 1.375 codes at
+most. Each trial is applied on a rising CLK edge and judged on the falling
+edge of the next clock, 15 ns later.
+
+TRIM_START and RST_N may change at any phase of CLK. TRIM_START passes a
+two-flop synchroniser and a registered edge detector, and RST_N resets the
+controller at once and is released through a two-flop synchroniser.
+TRIM_DONE rises on the 28th rising CLK edge after TRIM_START rises,
+counting the first edge after the rise as one, or on the 27th or 29th when
+TRIM_START changes within its setup and hold window. The table below gives
+that window against the rising edge of CLK, from the routed controller at
+its slow and fast Liberty corners (section 8), worst of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, against the rising edge of CLK
+     - Setup
+     - Hold
+   * - TRIM_START
+     - 0.17 ns
+     - 0.32 ns
+   * - RST_N, release
+     - 0.20 ns
+     - 0.14 ns
 
 With FUSE_SEL high the DAC takes FUSE_CODE through a multiplexer and the
 half cell stays on its final side, whatever CLK, RST_N and the search are
@@ -199,9 +249,10 @@ The tester trims each part as follows.
    FUSE_SEL low.
 2. Hold RST_N low, then release it. CODE reads 32 and the DAC runs at 32.
 3. Run CLK at 100 MHz.
-4. Raise TRIM_START, launched from CLK. It may stay high until TRIM_DONE.
-5. Wait for TRIM_DONE, at most 28 clocks after the edge that sampled
-   TRIM_START high. A part whose TRIM_DONE stays low is rejected.
+4. Raise TRIM_START, at any phase of CLK after RST_N has risen. It may
+   stay high until TRIM_DONE.
+5. Wait for TRIM_DONE, at most 30 clocks after TRIM_START rose. A part
+   whose TRIM_DONE stays low is rejected.
 6. Read CODE[5:0], and check that it holds for some clocks. A part whose
    code moves after TRIM_DONE is rejected.
 7. Stop CLK, drive FUSE_CODE with the code read, and raise FUSE_SEL.
@@ -264,7 +315,9 @@ following equations.
 The fitted response already holds the photodiode's 150 fF and 50 ohm and
 the CML zero that cancels them. Drive the model's IN with the bare
 photocurrent, from VCC into IN, and never through a photodiode model, which
-would count that pole twice. The model is linear, so it carries neither
+would count that pole twice. Hold DH at VDDL in a link simulation: that is
+the half cell's final side, where a fused part holds it and where offset0
+is taken. The model is linear, so it carries neither
 the thermal shelf nor the compression of the CML stage, and it draws no
 supply current.
 
@@ -319,12 +372,15 @@ the following.
 --------
 
 The core (the two common-base stages, the dummy and the gain pair) is
-drawn by layout/tia_core.py and extracted, capacitance only. It is 72.3 by
+drawn by layout/tia_core.py and extracted, capacitance only. It is 73.3 by
 78.1 um, passes the kit's KLayout DRC with no violation and LVS with 44
-devices and 8 ports. Its gain pair is one ABBA BAAB row, its common-base
-pair two instances a side in ABBA order, and its sinks, tails and load
-strips ABBA with end dummies. The extracted wiring is 7.9 and 8.7 fF on
-the collector nodes CP and CN and 9.7 and 10.7 fF on IN and EN.
+devices and 9 ports. Its gain pair is one ABBA BAAB row, its common-base
+pair two instances a side in ABBA order, and its thick-oxide sinks and
+tails and its load strips ABBA with end dummies. The dummy's top plate
+runs on TopMetal1 to the VPD pin, which rises at the left edge beside IN.
+IN and EN carry buses of equal span, and the model bench prints the
+extracted wiring of IN, EN, CP and CN (section 4 and the model bench's
+figures in the sign-off run).
 
 .. image:: img/tia_core_layout.png
 

@@ -13,6 +13,8 @@ specification and the locked limits, by hand calculation from the kit's
 model cards, with no simulation. A second review of the plan added case C1.
 A third review read the first circuit as netlists and runs, with the plan
 for trim centring, the model, the layout and the logic, and added R9 to R16.
+A fourth review probed the complete macro in a receiver's surroundings with
+short runs on copies of its decks and added R17 to R22.
 The table below gives each failing case, its severity, the fix and the bench
 or recorded run that covers it. Section 2 gives the command that made each
 recorded figure, and says whether it is from the schematic with estimated
@@ -170,6 +172,64 @@ wire loads or from the extracted core.
      - the comparator noise run (2.7); logic bench cases with decision
        noise, every case within 1.25 codes and the share past 0.75 code
        printed
+   * - R17
+     - The dummy returned to VCC while the board biases the cathode
+       elsewhere, so 1 V of VCC ripple reached EN alone and gave +20.4 dB of
+       differential output at 10 GHz (typ, extracted core).
+     - high
+     - The dummy returns to the new pin VPD, tied on the board to the
+       cathode's bias, and the CB base capacitor returns to GND.
+     - supply bench, psr_vcc row at every corner; record
+       supply_dummy_on_vcc
+   * - R18
+     - Returned to VPD, the dummy cannot track the photodiode at high
+       frequency, because the kit moves cap_cmim by 10 % over its corners.
+     - high
+     - VPD ripple is held to -30 dB up to 100 MHz, and the datasheet gives
+       the board's limit above that.
+     - supply bench, psr_vpd row at every corner; the datasheet's VPD
+       ripple limit from the bench's curve
+   * - R19
+     - At 2.375 V the CML tails sat 0.055 V over their saturation voltage
+       and lost 14 % of their current (slow_cold), which raised the CML's
+       VCE to 1.478 V at 200 uA, a case the vce_max row at 2.625 V never
+       sees.
+     - medium
+     - Thick-oxide tails set by a replica that runs at the tails' own drain
+       voltage, so the tail current no longer falls with VCC.
+     - op bench, tail_margin and vce_max_all rows at every corner, at both
+       supply ends; stress bench, cml_bias_step row for the loop; record
+       headroom_before_replica_loop
+   * - R20
+     - With IREF at zero or 10 uA the sinks turn off and their drains
+       follow the signal path towards VCC, putting 1.8 to 2.2 V on thin
+       oxide, and 5.6 V under light. The CB sinks saw 1.37 to 1.41 V even
+       with IREF present at fast_cold.
+     - medium
+     - Every device on the VBN line and the CML and comparator tails are
+       thick oxide.
+     - stress bench, lv_stress row at every corner at 2.625 V; record
+       stress_before_thick_oxide
+   * - R21
+     - A part is trimmed once at the tester's temperature and its code
+       fused. Of ten typ samples trimmed at 27 C and held, one moved from
+       2.33 mV to 6.28 mV at -40 C.
+     - medium
+     - The trim bench holds each sample's code at -40 C and 95 C by DC
+       points and judges the larger offset.
+     - trim bench, offset_held row at every corner and sample
+   * - R22
+     - The raw TRIM_START drove seven registers through logic, so a change
+       within the setup and hold window could start a search with the half
+       cell on its final side or leave TRIM_DONE high (20 of 200 seeded
+       phase cases), and the flow timed the inputs 2 ns after the edge
+       where the tester gives 6 and 7 ns.
+     - medium
+     - Two-flop synchronisers on TRIM_START and on the release of RST_N,
+       the tester's input delays in the flow, and setup and hold in the
+       datasheet.
+     - logic bench with seeded input phases; flow slack rows; record
+       logic_phases_before_synchronisers
 
 2 Recorded runs
 ---------------
@@ -214,8 +274,10 @@ Each run below was made once with the command given, from the project root.
 
 2.6 Input networks
    ``signoff sim signoff/deserfront.toml dummy_ac --corner typ``
-   (schematic). A ripple on VCC leaves the output differentially 23.9 dB
-   under the ripple at 1 GHz and 8.4 dB under at 10 GHz.
+   (schematic), with the photodiode's cathode on VCC. A ripple on VCC left
+   the output differentially 23.9 dB under the ripple at 1 GHz and 8.4 dB
+   under at 10 GHz. The supply bench took the deck's place when the cathode
+   moved to a bias of its own (R17, R18), and the deck was removed.
 
 2.7 Decision noise of the comparator
    ``signoff sim signoff/deserfront.toml comparator_noise --corner typ``,
@@ -520,3 +582,13 @@ Each run below was made once with the command given, from the project root.
    8.06 GHz or more, 1.08 dB of peaking or less and 1.75 uA of noise or
    less, and at slow_hot the eye is 154.2 mV and 0.954 UI and the noise
    1.665 uA.
+
+2.17 Crossed corners with thick-oxide CML tails
+   ``signoff sim benches/records/crossed_corners.toml ac --corner
+   fast_cold_slow_rc`` and ``--corner fast_hot_slow_rc`` (extracted core)
+   on commit bbaeaaf. The thick-oxide CML tails of R20 add about 0.6 pF
+   per side, mostly gate-drain overlap, and peaking at these two crossings
+   rose from 1.08 and 1.06 dB to 1.35 and 1.28 dB, under the 1.5 dB limit.
+   A CE of 1.2 pF would take about 0.3 dB off at a cost of 0.34 GHz at
+   slow_hot (schematic runs during the fix), and bandwidth at slow_hot is
+   the tighter locked row, so CE stays at 1.5 pF.

@@ -329,3 +329,133 @@ committed bench.
    output, but the search over two UI of delay found a Q of 0.03 a UI late,
    where the PRBS correlates weakly with itself. Fix: the test holds an
    inverted eye under 0.5 against 10 for the upright one.
+
+
+8 The macro in its surroundings
+-------------------------------
+
+8.1 VCC ripple at +20.4 dB with the cathode on a bias of its own
+   With the photodiode's cathode on a quiet board bias and the dummy still
+   returned to VCC, 1 V of ripple on VCC gave +20.4 dB of differential
+   output at 10 GHz (supply bench, typ, extracted core, record
+   supply_dummy_on_vcc). The ripple reached EN alone, through the dummy's
+   150 fF. Fix: the dummy's top plate returns to the new pin VPD, which the
+   board ties to the cathode.
+
+8.2 VCC ripple still at -10 dB with the dummy on VPD
+   The CB base capacitor ran from VBCB to VCC, so above 36 MHz both CB bases
+   followed the ripple and drove the two input networks, which differ by
+   the MIM's bottom-plate capacitance, unequally (supply bench, typ,
+   schematic). Fix: the capacitor returns to GND, for -28.1 dB on the
+   schematic and -21.3 to -24.6 dB over the corners with the extracted core.
+
+8.3 Wiring on IN and EN over 8 fF, three attempts
+   The redraw with VPD started at 9.53 fF on IN and 10.58 fF on EN. Each
+   attempt was extracted with ``signoff extract signoff/tia_core.toml
+   tia_core`` and measured with measure/wiring.py.
+
+   1. Input buses at the Metal5 minimum width of 0.2 um instead of 0.3 um:
+      9.44 and 10.49 fF. Kept.
+   2. The EN pin moved 8 um in from the right edge, which leaves that part
+      of its lead to the top level, and a dead-end stub on IN out to the
+      last N emitter, so that both buses span the same length: 9.86 and
+      9.97 fF. Kept, because equal wiring matters more to the ripple rows
+      than 0.4 fF.
+   3. Both buses moved so that each crosses only the other side's Metal2
+      straps, not the emitters and sink drains: 9.79 and 10.26 fF, with the
+      IN to EN coupling up from 0.76 to 1.21 fF. Reverted.
+
+   In the extraction before the attempts, IN coupled 2.1 fF to the sink
+   sources, 1.2 fF to the sink gate line, 0.8 fF to VBCB and 0.7 fF to the
+   collector, inside the devices' own metal, and 3.4 fF to ground. About
+   5.7 fF of each net is the metal of the Nx=2 emitters and the sink drains
+   (6.8), and the ABBA row needs a bus of at least 45 um on EN, so 8 fF is
+   out of reach without a smaller sink, which costs noise, or a new
+   floorplan of the CB row, which moves the collector loads that set CP and
+   CN. The row stays unmet on the pending list.
+
+8.4 Search started with the half cell on its final side
+   The raw TRIM_START drove the start edge and seven registers of the
+   search. In the testbench with seeded input phases and a random capture
+   of any register whose data moves within 0.5 ns of its edge, 20 of 200
+   phase cases failed (record logic_phases_before_synchronisers): strobes
+   with the half cell on its final side, strobes with TRIM_DONE high and
+   searches not done within 30 clocks. Fix: TRIM_START passes a two-flop
+   synchroniser and a registered edge detector, and RST_N is released
+   through a two-flop synchroniser. The search now ends on the 28th clock.
+
+8.5 Flow input delays unlike the tester's
+   The constraints gave RST_N and TRIM_START 2 ns after the clock edge,
+   while the trim bench and the tester script present them 7 and 6 ns after
+   it. Fix: the constraints use 7 and 6 ns, and the flow writes the whole
+   paths from both pins, from which the datasheet's setup and hold come.
+
+8.6 Tester failed a good part in a folder with capitals
+   ngspice lower-cases a .model line, so vvp could not open the absolute
+   path given to d_cosim, every output stayed at 0, and ngspice sat idle
+   for about ten minutes. Fix: every path in the tester's decks is relative
+   to its run folder, and a vvp or d_cosim load message is a tester error,
+   not a part failure.
+
+8.7 Unknown outputs in the tester's fused run
+   RST_N was low from time zero, so with the clock stopped it never had a
+   falling edge and no register was reset. Fix: RST_N starts high and falls
+   at 5 ns, and the run checks every output for a logic level.
+
+8.8 Tester supplies fixed at typ
+   The script applied 2.5 and 1.2 V at every corner. Fix: it reads the
+   corner's supplies from the locked limits.
+
+8.9 Held offset over 8 mV at slow_cold
+   With the code found at -40 C held at 95 C, slow_cold sample 1 ends at
+   8.12 mV (``signoff sim signoff/deserfront.toml trim --corner slow_cold
+   --samples 10``, commit 213872d). Its untrimmed offset is only 7.0 mV and
+   its code 33, so the DAC corrects almost nothing there, and the 6.0 mV
+   move is the offset's own drift. A working deck, not kept, ran operating
+   points of the ten typ samples at codes 16, 32 and 48 at -40, 27 and
+   95 C. From -40 to 95 C the offset at code 32 fell 11.7 % on average
+   (a fit of its change against its value), while the DAC's LSB fell 10 %
+   (4.80 to 4.33 mV on average), so the DAC already follows the mean temperature
+   coefficient of the offset that it corrects within 2 %. What remains is a
+   drift of about 3.3 mV rms over that span that does not follow the offset
+   at all, from sources whose temperature coefficients differ from sample
+   to sample, and no coefficient of the DAC unit reaches it. The row stays
+   unmet on the pending list.
+
+8.10 Thin oxide over 1.32 V with IREF present
+   The anode sits at 1.37 to 1.41 V at fast_cold and 2.625 V, so the
+   thin-oxide CB sinks saw that from drain to bulk even in normal operation,
+   and with IREF at zero or 10 uA every sink and tail on VBN turned off and
+   let its drain follow the signal path up to VCC less a Vbe (1.8 to 2.2 V,
+   and 5.6 V at the anode under light). Fix: every device on the VBN line,
+   the CML tails and the comparator tail are thick oxide, for 1.20 to
+   1.32 V over the corners (stress bench), where 1.32 V is VDDL itself on
+   the logic devices of the DAC and the latch.
+
+8.11 Thick-oxide sinks 8 % under their ratio
+   The heads of the short degeneration strips and drains 0.2 V under the
+   reference's took 8 % off every sink. Fix: the reference and pMOS-line
+   strips went from 7.6 to 8.7 um, and the pMOS-line copy lost its drain
+   resistor, which had put it in triode at the thick-oxide gate voltage.
+
+8.12 CB collector-base voltage up to 0.12 V
+   The new bias currents moved the base line, taking 40 mV of anode
+   headroom. Fix: XRX from 141 to 134 um.
+
+8.13 CML tails 14 % low at 2.375 V
+   Thick-oxide tails on a plain diode-fed mirror lost 14 % of their current
+   at the low supply, and a resistor-shifted replica fixed the low end but
+   gave 7.2 mA at 2.625 V. Fix: a replica tail 1/60 of a tail runs under a
+   replica CML device at the tails' own drain voltage, and a loop of two
+   mirrors sets VBT where the replica carries 100 uA. The first loop failed
+   its operating point at typ, because VBT was a high-impedance node (fix:
+   a small diode on VBT); its replica npn saturated under a narrow pMOS
+   mirror (fix: 20/1 um mirror); and its drain sat 60 to 100 mV above the
+   tails' (fix: 1.4 kohm of emitter resistance and a one-finger replica).
+
+8.14 Wider DAC switches cost psr_vcc
+   Widening the DAC's switches to give its cascodes more headroom took
+   psr_vcc at fast_cold to -20.08 dB, because their gates are driven from
+   VCC. Reverted; the cascodes of cells 3 to 5 stay up to 0.11 V under
+   their saturation voltage at slow_hot and 2.375 V, as before, and the
+   units stay in saturation.

@@ -8,17 +8,19 @@ followers and a back-terminated CML stage deliver the difference into
 100 ohm differential. Two RE || CE zeros shape the response: the gain pair's
 (rsil and MIM) follows the rsil collector pole of the common-base stage over
 process and temperature, and the CML stage's (rppd and MIM) cancels the
-photodiode pole. A six-bit current-steering DAC at the two common-base
+photodiode pole. The dummy returns to the pin VPD, which the board ties to
+the photodiode's cathode bias, so that ripple on VCC or on that bias reaches
+both inputs alike. A six-bit current-steering DAC at the two common-base
 emitters trims the dark output offset, run by a two-pass
 successive-approximation controller through an HBT-input latched comparator
 and a cross switch, so that the comparator's own offset cancels.
 
 ```
-  VCC ── PD cathode                                           VCC
-          │                                                    │ 50 ohm rppd
-      [photodiode] ─ IN ─► [CB p] ──┐                          │
-                                    ├─► [gain pair] ─► [EF] ─► [CML] ─► OUTP/OUTN ─► 100 ohm
- [150 fF + 50 ohm dummy] ─► [CB n] ─┘    RE || CE       [EF]    RE || CE
+  VPD ─┬─ PD cathode (board bias)                             VCC
+       │      │                                                │ 50 ohm rppd
+       │  [photodiode] ─ IN ─► [CB p] ──┐                      │
+       │                                ├─► [gain pair] ─► [EF] ─► [CML] ─► OUTP/OUTN ─► 100 ohm
+       └ [150 fF + 50 ohm dummy] ► [CB n] ┘  RE || CE      [EF]    RE || CE
                               ▲                                  │
                  [trim DAC, 6 bit] ◄─ D[5:0] ─ [trim_ctrl] ◄─ [comparator, cross switch]
                               ▲                    ▲ CLK 100 MHz
