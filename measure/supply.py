@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from measure import noise
+
 # differential output that a ripple may leave, under the output's own noise
 OUTPUT_BUDGET = 2e-3
 BAND = (100e6, 10e9)
@@ -19,13 +21,10 @@ class SupplyError(Exception):
 def load(path):
     """Frequency and transfer in dB of a wrdata file of the supply bench."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SupplyError(f"{path}: {error}") from None
-    if data.shape[1] < 2 or len(data) < 2 or not np.all(np.isfinite(data[:, :2])):
-        raise SupplyError(f"{path}: expected two columns of numbers")
-    frequency, transfer = data[:, 0], data[:, 1]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        frequency, transfer = noise.load(path)
+    except noise.NoiseError as error:
+        raise SupplyError(str(error)) from None
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise SupplyError(f"{path}: frequencies must be positive and rising")
     return frequency, transfer
 

@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| differential transimpedance | at least 60 | 64.27 | dBOhm | fast_cold | 64.27 | 66.1 | met |
+| dark output offset before trim | no limit | 12.5 | mV | -35.123 | 49.812 | measured |
+| worst setup slack | at least 0 | 0.5158 | ns | typ | 0.5158 | 0.5158 | met |
