@@ -406,11 +406,11 @@ committed bench.
    The script applied 2.5 and 1.2 V at every corner. Fix: it reads the
    corner's supplies from the locked limits.
 
-8.9 Held offset over 8 mV at slow_cold
-   With the code found at -40 C held at 95 C, slow_cold sample 1 ends at
-   8.12 mV (``signoff sim signoff/deserfront.toml trim --corner slow_cold
-   --samples 10``, commit 213872d). Its untrimmed offset is only 7.0 mV and
-   its code 33, so the DAC corrects almost nothing there, and the 6.0 mV
+8.9 Held offset over 8 mV at fast_cold and slow_cold
+   With the code found at -40 C held at 95 C, sample 1 ends at 9.03 mV at
+   fast_cold and 8.12 mV at slow_cold (trim bench, clean-clone sign-off run
+   of commit 16a08e2). Its untrimmed offset is only 7.0 to 8.3 mV and its
+   code 33, so the DAC corrects almost nothing there, and the 5.5 to 6.0 mV
    move is the offset's own drift. A working deck, not kept, ran operating
    points of the ten typ samples at codes 16, 32 and 48 at -40, 27 and
    95 C. From -40 to 95 C the offset at code 32 fell 11.7 % on average

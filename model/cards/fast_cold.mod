@@ -2,6 +2,6 @@
 * transistors' ac, .noise and operating points at this corner; do not edit
 * corner = fast_cold
 .model deserfront_model deserfront
-+ zt=1634.92 f0=1.26005e+10 q=0.747297 in_rms=1.57717e-06
-+ offset0=-0.0036406 lsb=-0.0049099
-+ vin=1.37194 rin=19.6067 vcm_drop=0.815163
++ zt=1585.41 f0=1.20665e+10 q=0.783698 in_rms=1.58893e-06
++ offset0=-0.00351223 lsb=-0.00473844
++ vin=1.39284 rin=20.1338 vcm_drop=0.782107

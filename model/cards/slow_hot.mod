@@ -2,6 +2,6 @@
 * transistors' ac, .noise and operating points at this corner; do not edit
 * corner = slow_hot
 .model deserfront_model deserfront
-+ zt=1635.68 f0=7.53315e+09 q=0.773979 in_rms=1.6652e-06
-+ offset0=-0.00305168 lsb=-0.00411487
-+ vin=0.926392 rin=37.8999 vcm_drop=0.838852
++ zt=1694.39 f0=7.36197e+09 q=0.806917 in_rms=1.66753e-06
++ offset0=-0.00330216 lsb=-0.00445472
++ vin=0.928798 rin=37.8419 vcm_drop=0.932557
