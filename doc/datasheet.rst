@@ -59,8 +59,10 @@ The macro has the following pins.
    * - OUTP, OUTN
      - VCC
      - output
-     - CML output into 100 ohm differential, common mode 0.84 V under VCC
-       at typ; OUTP rises with light
+     - CML output into 100 ohm differential, common mode 0.86 V under VCC
+       at typ and 0.77 to 0.95 V over the corners and supply ends (op
+       bench, clean-clone sign-off run of commit 16a08e2); OUTP rises
+       with light
    * - IREF
      - VCC
      - input
@@ -168,7 +170,10 @@ process and temperature. Emitter followers drive a CML stage whose own
 RE || CE zero (rppd and MIM) cancels the photodiode pole, back-terminated by
 50 ohm a side. Every bias current is a copy of IREF, and the common-base
 base voltage is an IREF-derived drop on rsil, 1.1 times the collector load
-drop.
+drop. The CML tails are set by a replica tail that runs at their own drain
+voltage, so their current holds at both supply ends. Every sink and tail
+whose drain can rise when IREF is absent or low is thick oxide, so no
+thin-oxide device sees more than 1.32 V in any state of the reference.
 
 The response is linear up to the full 100 uA. HBT self-heating moves the
 low-frequency gain away from the 100 MHz transimpedance in two ways, both
@@ -176,7 +181,7 @@ given in section 4 against that transimpedance with their signs. The
 small-signal gain at 1 MHz lies below it (thermal_shelf, negative), while
 the large-signal gain at DC, the output's move from dark to 100 uA over
 100 uA, lies above it (large_signal, positive). The output settles onto
-them with a thermal time constant of about 7.5 ns, so long runs of equal
+them with a thermal time constant of about 7.7 ns, so long runs of equal
 bits drift by a few mV (long_run record, typ, doc/records.rst).
 
 The dummy returns to VPD, so a ripple on VCC reaches both inputs alike and
@@ -197,9 +202,11 @@ frequency up to 10 GHz. Ordinary decoupling of the photodiode bias meets it.
 ~~~~~~~~~~
 
 Code c of the trim DAC sinks (2c - 63) times 1.25 uA differentially at the
-two common-base emitters, so one code is 2.5 uA at the input, 4.1 to
-4.9 mV at the output (model cards), and the range is 79 uA either way. A higher code
-lowers OUTP - OUTN. A half cell of 0.625 uA (DH) sits on its final side
+two common-base emitters, so one code is 2.5 uA at the input, 4.5 to
+4.9 mV at the output at the four corners (model cards), and the range is
+79 uA either way. The code is found at one temperature and fused, and
+section 4 gives the offset with that code held at -40 C and 95 C. A higher
+code lowers OUTP - OUTN. A half cell of 0.625 uA (DH) sits on its final side
 except during the first pass of a search.
 
 The controller runs a successive-approximation search with the
@@ -221,7 +228,8 @@ TRIM_DONE rises on the 28th rising CLK edge after TRIM_START rises,
 counting the first edge after the rise as one, or on the 27th or 29th when
 TRIM_START changes within its setup and hold window. The table below gives
 that window against the rising edge of CLK, from the routed controller at
-its slow and fast Liberty corners (section 8), worst of both.
+its slow and fast Liberty corners, worst of both (flow bench, clean-clone
+sign-off run of commit 16a08e2).
 
 .. list-table::
    :header-rows: 1
@@ -262,24 +270,27 @@ The tester trims each part as follows.
 
 ``tools/tester.py --model CARD --corner CORNER`` runs these steps on the
 model of section 7 with the controller's RTL in ngspice (d_cosim) and an
-ideal comparator, and logs each step as a production tester would. It
-stops with an error for a missing, garbled or wrong-corner model card, a
-TRIM_DONE that never rises, a code that moves after TRIM_DONE, or a failed
-simulation. A run on the typ card gave the following log.
+ideal comparator, at the supplies of the corner that it is given, and logs
+each step as a production tester would. It stops with an error for a
+missing, garbled or wrong-corner model card, a TRIM_DONE that never rises,
+a code that moves after TRIM_DONE, a vvp or d_cosim load message, or a
+failed simulation. A run on the typ card of section 7 gave the following
+log.
 
 .. code-block:: text
 
    device            model typ.mod at typ
-   supplies          VCC 2.500 V, VDDL 1.200 V                                     pass
+   supplies          VCC 2.500 V, VDDL 1.200 V at typ                              pass
    reset             RST_N high at 22.0 ns, CODE 32, TRIM_DONE 0                   pass
    clock             CLK period 10.00 ns (100.0 MHz)                               pass
-   trim start        TRIM_START high at 41.0 ns, sampled at 45.0 ns                pass
-   wait TRIM_DONE    TRIM_DONE high after 24 clocks (limit 28)                     pass
+   trim start        TRIM_START high at 41.0 ns, 6.0 ns after a CLK edge           pass
+   wait TRIM_DONE    TRIM_DONE high 28 clocks after TRIM_START (limit 30)          pass
    read CODE         CODE[5:0] 011111 (31)                                         pass
    hold CODE         CODE 31 and TRIM_DONE held 10 clocks                          pass
    fuse              CLK stopped, FUSE_CODE 011111, FUSE_SEL high, RST_N low       pass
-   trimmed offset    +1.187 mV with RST_N low, +1.187 mV high (limit 8 mV)         pass
-   PASS  code 31, trimmed offset +1.187 mV
+   fused reset       RST_N fell at 5 ns, outputs known, CODE 32, TRIM_DONE 0       pass
+   trimmed offset    +1.194 mV with RST_N low, +1.194 mV high (limit 8 mV)         pass
+   PASS  code 31, trimmed offset +1.194 mV
 
 7 Behavioural model
 -------------------
@@ -344,29 +355,32 @@ transistors is drawn in section 10.
 rtl/trim_ctrl.sv is synthesised and routed through the kit's stock
 OpenROAD flow by ``flow/flow.sh``, with a 10 ns clock, the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate,
-in the flow bench of the sign-off run of section 4.
-The comparator's decision is timed from the falling clock edge with 2 ns of
-input delay. The comparator unit bench decides in at most 1.07 ns at
-slow_cold (1.08 V, -40 C) for 0.5 mV of input. The routed controller is
-the following.
+in the flow bench of the sign-off run of section 4. TRIM_START and RST_N
+are timed 6 and 7 ns after the rising clock edge, as the trim bench and the
+tester script present them. The comparator's decision is timed from the
+falling clock edge with 2 ns of input delay, and the comparator alone
+decides in at most 1.01 ns at slow_cold (1.08 V, -40 C) for 0.5 mV of
+input (comparator_decision record, doc/records.rst). The routed controller
+is the following (flow bench and its reports, clean-clone sign-off run of
+commit 16a08e2).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - worst setup slack, slow corner (comp to code[4])
-     - 0.516 ns
-   * - worst hold slack, fast corner (code[1])
-     - 0.117 ns
+   * - worst setup slack, slow corner
+     - 0.483 ns
+   * - worst hold slack, fast corner
+     - 0.109 ns
    * - router violations
      - 0
-   * - cells, without fill
-     - 237, of which 28 flip-flops
-   * - cell area
-     - 3297 um2, 39 % of the core
+   * - cells after synthesis
+     - 216, of which 33 flip-flops
+   * - design area after routing
+     - 3841 um2, 42 % of the core
    * - die
-     - 128.5 by 128.5 um
+     - 133.5 by 133.5 um
 
 9 Layout
 --------
@@ -378,9 +392,9 @@ devices and 9 ports. Its gain pair is one ABBA BAAB row, its common-base
 pair two instances a side in ABBA order, and its thick-oxide sinks and
 tails and its load strips ABBA with end dummies. The dummy's top plate
 runs on TopMetal1 to the VPD pin, which rises at the left edge beside IN.
-IN and EN carry buses of equal span, and the model bench prints the
-extracted wiring of IN, EN, CP and CN (section 4 and the model bench's
-figures in the sign-off run).
+IN and EN carry buses of equal span. The extracted wiring is 7.9 and
+8.7 fF on the collector nodes CP and CN and 11.8 fF on each of IN and EN
+(model bench, clean-clone sign-off run of commit 16a08e2).
 
 .. image:: img/tia_core_layout.png
 

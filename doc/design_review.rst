@@ -97,7 +97,8 @@ wire loads or from the extracted core.
        differed.
      - low
      - The dummy is 150 fF of cap_cmim in series with 50 ohm of rsil.
-     - the supply-ripple run of the two input networks (2.6)
+     - the supply-ripple run of the two input networks (2.6), now the
+       supply bench's psr_vpd row
    * - C1
      - A tester that holds TRIM_START high until TRIM_DONE would start a
        second search one clock after the first ends, and the code would

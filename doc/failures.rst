@@ -372,7 +372,8 @@ committed bench.
    (6.8), and the ABBA row needs a bus of at least 45 um on EN, so 8 fF is
    out of reach without a smaller sink, which costs noise, or a new
    floorplan of the CB row, which moves the collector loads that set CP and
-   CN. The row stays unmet on the pending list.
+   CN. The thick-oxide sinks of 8.10 then took IN and EN to 11.76 and
+   11.81 fF, equal within 0.05 fF. The row stays unmet on the pending list.
 
 8.4 Search started with the half cell on its final side
    The raw TRIM_START drove the start edge and seven registers of the

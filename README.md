@@ -30,82 +30,98 @@ and a cross switch, so that the comparator's own offset cancels.
 ## Results
 
 Every figure below comes from one whole sign-off, `.ci/run` on a clean
-clone of commit 5311259, which ran `signoff run signoff/tia_core.toml` (SIGNOFF PASS) and
-`signoff run signoff/deserfront.toml` (SIGNOFF OPEN). The core (the
-common-base pair, the dummy and the gain pair) is drawn, and every
-transistor row is simulated with its extraction (capacitance only) and the
-other blocks on their schematics with estimated wire loads; "extracted"
-below means exactly that. Worst means the worst of the four corners, and of
-the ten fixed-seed mismatch samples at each corner where the row has
-samples. The datasheet (doc/datasheet.rst, section 4) gives every row with
-its source.
+clone of commit 16a08e2, which ran `signoff run signoff/tia_core.toml`
+(SIGNOFF PASS) and `signoff run signoff/deserfront.toml` (SIGNOFF OPEN).
+The core (the common-base pair, the dummy and the gain pair) is drawn, and
+every transistor row is simulated with its extraction (capacitance only)
+and the other blocks on their schematics with estimated wire loads;
+"extracted" below means exactly that. Worst means the worst of the four
+corners, and of the ten fixed-seed mismatch samples at each corner where
+the row has samples. The datasheet (doc/datasheet.rst, section 4) gives
+every row with its source.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| transimpedance into 100 ohm differential | at least 60 dBohm | 64.3 dBohm | fast_cold | met, extracted |
-| -3 dB bandwidth | at least 7 GHz | 8.02 GHz | slow_hot | met, extracted |
-| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.39 dB | slow_hot | met, extracted |
-| bandwidth, stretch | at least 9 GHz | 8.02 GHz | slow_hot | missed, extracted |
-| core bandwidth (analog configuration of the core) | at least 7 GHz | 8.02 GHz | slow_hot | met, extracted |
-| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 154.2 mV | slow_hot | met, extracted |
+| transimpedance into 100 ohm differential | at least 60 dBohm | 64.0 dBohm | fast_cold | met, extracted |
+| -3 dB bandwidth | at least 7 GHz | 8.08 GHz | slow_hot | met, extracted |
+| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.69 dB | slow_cold | met, extracted |
+| bandwidth, stretch | at least 9 GHz | 8.08 GHz | slow_hot | missed, extracted |
+| core bandwidth (analog configuration of the core) | at least 7 GHz | 8.08 GHz | slow_hot | met, extracted |
+| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 152.1 mV | fast_cold | met, extracted |
 | PRBS7 eye width about its own crossing | at least 0.65 UI | 0.954 UI | slow_hot | met, extracted |
-| output shift from the mean photocurrent | printed | 82.4 to 87.7 mV | all | extracted |
+| output shift from the mean photocurrent | printed | 84.9 to 92.4 mV | all | extracted |
 | eye opens at typical | open | open | typ | met, extracted |
 | input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.67 uA | slow_hot | met, extracted |
 | input-referred noise, stretch | at most 2 uA | 1.67 uA | slow_hot | met, extracted |
-| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.36 V | slow_cold | met, extracted |
-| power at typical | at most 70 mW | 59.5 mW | typ | met, extracted |
-| dark offset after trim | at most 8 mV | 3.24 mV | typ sample 5 | met, extracted |
-| dark offset before trim | printed | -35.1 to +49.8 mV | all | extracted |
-| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 5 | met, extracted and model |
-| model bandwidth against the transistors | at most 10 % | 1.61 % | slow_hot | met, model and extracted |
-| Q factor of the model's PRBS15 eye | printed | 21.9 to 25.9 | all | model |
-| controller testbench failures | 0 | 0 | | met, RTL |
+| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.36 V | fast_cold | met, extracted |
+| power at typical | at most 70 mW | 59.8 mW | typ | met, extracted |
+| dark offset after trim | at most 8 mV | 3.61 mV | typ sample 3 | met, extracted |
+| dark offset before trim | printed | -27.7 to +32.4 mV | all | extracted |
+| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met, extracted and model |
+| model bandwidth against the transistors | at most 10 % | 1.96 % | slow_hot | met, model and extracted |
+| Q factor of the model's PRBS15 eye | printed | 21.7 to 25.2 | all | model |
+| controller testbench failures, seeded input phases included | 0 | 0 | | met, RTL |
 | controller outputs unknown after reset | 0 | 0 | | met, RTL |
 | searches from a TRIM_START held high | 0 | 0 | | met, RTL |
-| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.516 ns | slow | met, routed |
-| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.117 ns | fast | met, routed |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.483 ns | slow | met, routed |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.109 ns | fast | met, routed |
 | router violations | 0 | 0 | | met, routed |
-| thermal shelf, 1 MHz against 100 MHz (plan) | within 0.5 dB | -0.88 dB | fast_cold | missed, extracted |
-| wiring on IN or EN (plan) | at most 8 fF | 10.7 fF | | missed, extracted |
+| VCC ripple to differential output, 1 MHz to 10 GHz | at most -20 dB | -21.8 dB | slow_cold | met, extracted |
+| VPD ripple to differential output, 1 MHz to 100 MHz | at most -30 dB | -35.5 dB | slow_cold | met, extracted |
+| VPD ripple above 100 MHz for 2 mV at the output | printed | 1.20 to 3.63 mV | all | extracted |
+| CML tail and sink margin over saturation | at least 0.05 V | 0.068 V | slow_cold | met, extracted |
+| largest VCE, dark to 200 uA, at 2.375 and 2.625 V | at most 1.5 V | 1.41 V | fast_cold, 2.375 V | met, extracted |
+| thin oxide, IREF ramped through 0, 10 and 100 uA | at most 1.32 V | 1.32 V | fast_cold | met, extracted |
+| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.25 % | slow_cold | met, extracted |
+| offset with the code held at -40 C and 95 C | at most 8 mV | 9.03 mV | fast_cold sample 1 | missed, extracted |
+| thermal shelf, 1 MHz against 100 MHz (plan) | within 0.5 dB | -0.90 dB | fast_cold | missed, extracted |
+| large-signal gain at DC against 100 MHz | printed | +0.20 to +0.69 dB | all | extracted |
+| wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | | missed, extracted |
 
-The last two rows are the plan's own budgets, which the specification's
-rows rest on; both are missed and stand in `signoff/pending` with their
-reasons. The four planted faults are caught: gain_pair_ce (a CE drawn
-small in the core, by peaking), cml_re_long (a CML RE drawn ten times
-long, by the model's bandwidth), layout_ce_width (by LVS of the core) and
-logic_round_down (by the controller's testbench).
+Three rows are missed and stand in `signoff/pending` with their reasons:
+the held offset, where one sample's own drift over 135 K is about 6 mV
+and no temperature coefficient of the DAC reaches it (doc/failures.rst,
+8.9), and the plan's own budgets for the thermal shelf and the input
+wiring, the latter with three recorded attempts. The thin-oxide figure of
+1.32 V at fast_cold is VDDL itself on the logic devices of the DAC and the
+latch, printed to 1 mV, because the latch's kickback moves those nodes by
+tens of microvolts. The four planted faults are caught: gain_pair_ce (a CE
+drawn large in the core, by peaking), cml_re_long (a CML RE drawn ten
+times long, by the model's bandwidth), layout_ce_width (by LVS of the
+core) and logic_round_down (by the controller's testbench).
+
+The macro holds in a receiver's surroundings as well as on the
+specification's benches. The photodiode's cathode sits on a board bias of
+its own, and the on-chip dummy returns to the pin VPD, which the board ties
+to that bias. The CML tails keep their current at both supply ends through
+a replica loop, every device that can see more than 1.32 V with the
+reference absent is thick oxide, and TRIM_START and RST_N pass two-flop
+synchronisers, so the tester may change them at any phase of CLK (setup
+and hold in the datasheet, section 6). The failing case of each review
+finding was run before its fix and is kept in doc/records.rst, which
+`make records` writes with the runs of the benches that no row uses.
 
 The Verilog-A model (model/deserfront.va) carries transimpedance, two
 poles, a white input noise current and the offset against the six-bit code
 and the half cell. The model bench fits it at every corner from the
 transistors and writes its card (model/cards). Its bandwidth lies within
-0.05 to 1.61 % of the transistors', and its 2^15-bit eye has a Q factor of
-22 to 26 with the output noise from .noise, which is an estimate. The trim
-bench runs the same RTL search on each sample's model: 38 of the 40
-samples land on the transistors' code, two one code away.
-`tools/tester.py` runs the datasheet's trim procedure on a model card and
-logs it as a production tester would.
+0.75 to 1.96 % of the transistors', and its 2^15-bit eye has a Q factor of
+22 to 25 with the output noise from .noise, which is an estimate. The trim
+bench runs the same RTL search on each sample's model, whose code is at
+most one code from the transistors'. `tools/tester.py` runs the
+datasheet's trim procedure on a model card and logs it as a production
+tester would.
 
-The trimmed residual over the 40 samples lies from -0.48 to +0.71 code of
-each sample's LSB, with means of +0.09, +0.09, +0.02 and -0.22 code at typ,
-slow_hot, slow_cold and fast_cold. The transient of the trim bench is noiseless, but the
-comparator decides on the output's noise, which an estimate from .noise
-puts at 0.83 to 0.92 mV rms, 0.18 to 0.20 code (comparator_noise runs,
-extracted core). The controller's testbench draws a decision noise of
-0.20 code rms, with which 0.66 % of its cases end past three quarters of a
-code.
+The transient of the trim bench is noiseless, but the comparator decides
+on the output's noise, which an estimate from .noise puts at 0.71 to
+0.91 mV rms, about 0.2 code (comparator_noise record of commit d764579,
+doc/records.rst). The controller's testbench draws a decision noise of
+0.20 code rms.
 
-Seven crossed corners (fast HBTs with wcs passives, slow transistors with
-bcs passives, fast and hot at the lowest supplies, and others) were run
-once outside CI (design review, section 2.16). Peaking reached 1.80 dB
-where fast HBTs meet wcs MIM and resistors, so the CML CE went from 1.95
-to 1.5 pF, which gives 1.08 dB there and costs the bandwidth at slow_hot
-0.42 GHz. No block stopped working at any crossing.
-
-The whole of .ci/run took 1496 s of wall time on eight cores (1520 s on
-the commit before, 706f929, which gave the same figures). The open
-items are listed in `signoff/pending`.
+The whole of .ci/run took 2083 s of wall time on eight cores, over the
+30-minute aim; 1884 s of it is the sign-off's rows, and the 40 trim
+searches are the longest part. The open items are listed in
+`signoff/pending`.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
 
@@ -140,8 +156,8 @@ The trim bench runs the controller's RTL in Icarus through ngspice's
 d_cosim, with 50 ps bridges that drive the DAC's and the comparator's own
 CMOS drivers. In the sign-off run above, with eight samples running at
 once on eight cores, one trim sample (operating points at three codes, a
-400 ns search, then the same search on the sample's model) took 155 to 298
-(median 214) s.
+430 ns search, the found code held at -40 C and 95 C, then the same search
+on the sample's model) took 219 to 401 (median 289) s.
 
 Every HBT is sized from the npn13G2 tables in `doc/devices`, made by
 `python3 tools/npn_tables.py`. The design review and its recorded runs are
@@ -159,7 +175,10 @@ Both make the project's Python environment in build/venv from
 requirements.txt when it is missing, build the core's GDS into build/gds
 with `make gds`, and `make test` compiles the model with `make model`.
 `make docs RUN="..."` redraws the datasheet's tables, model cards and
-curves from the last sign-off run.
+curves from the last sign-off run, and refuses an empty RUN. `make records`
+reruns the recorded benches that no row uses (benches/records/cases.toml)
+and writes doc/records.rst with the commit, corner and figures of each
+run, keeping the runs made before a fix.
 
 The project needs the machine's sign-off command `signoff`, with ngspice 45
 (XSPICE and d_cosim), Icarus Verilog 13, OpenVAF for the model,
