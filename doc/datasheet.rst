@@ -194,6 +194,7 @@ photodiode does not, so the two networks part above about 100 MHz. Section
 and VPD under the vpd_ripple_limit of section 4, the amplitude that leaves
 2 mV of differential output, under the output's own noise, at the worst
 frequency up to 10 GHz. Ordinary decoupling of the photodiode bias meets it.
+Section 10 draws both transfers at the four corners.
 
 6 Offset trim
 -------------
@@ -412,3 +413,5 @@ The curves are drawn from the sign-off run of section 4 by ``make docs``.
 .. image:: img/trim_residuals.png
 
 .. image:: img/model.png
+
+.. image:: img/supply_rejection.png

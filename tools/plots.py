@@ -126,6 +126,22 @@ def model_against_transistors(runs, output):
     finish(figure, axes, output)
 
 
+def supply_rejection(runs, output):
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        for name, style, source in (("psr_vcc", "-", "VCC"), ("psr_vpd", "--", "VPD")):
+            data = np.loadtxt(existing(runs / "supply" / corner / f"{name}.txt"), ndmin=2)
+            axes.semilogx(data[:, 0], data[:, 1], style, color=colour, label=f"{source}, {corner}")
+    axes.set_xlim(1e6, 50e9)
+    axes.set_ylim(-100, 20)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential output per volt of ripple (dB)")
+    axes.set_title("Ripple on VCC and on VPD with the cathode bias, extracted core")
+    axes.legend(ncol=2, fontsize="small")
+    finish(figure, axes, output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot the datasheet curves of a sign-off run")
     parser.add_argument("--runs", default="build/signoff/deserfront/spec", type=Path)
@@ -136,6 +152,7 @@ def main(argv=None):
     noise_density(args.runs, args.out / "input_noise.png")
     residuals(args.runs, args.out / "trim_residuals.png")
     model_against_transistors(args.runs, args.out / "model.png")
+    supply_rejection(args.runs, args.out / "supply_rejection.png")
     return 0
 
 
