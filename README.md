@@ -118,9 +118,10 @@ on the output's noise, which an estimate from .noise puts at 0.71 to
 doc/records.rst). The controller's testbench draws a decision noise of
 0.20 code rms.
 
-The whole of .ci/run took 2083 s of wall time on eight cores, over the
-30-minute aim; 1884 s of it is the sign-off's rows, and the 40 trim
-searches are the longest part. The open items are listed in
+The whole of .ci/run took 1812 s of wall time on eight cores on a clean
+clone of commit 3a80ece, with the same figures as on 16a08e2 (2083 s),
+over the 30-minute aim; 1634 s of it is the sign-off's rows, and the 40
+trim searches are the longest part. The open items are listed in
 `signoff/pending`.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
