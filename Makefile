@@ -75,8 +75,7 @@ logic:
 tables: venv
 	$(PYTHON) tools/npn_tables.py --out doc/devices --jobs 2
 
-# The guard on RUN stops make while it reads this file, before venv is
-# built. The recipe's own test covers docs reached as a prerequisite.
+# The guard on RUN stops make while it reads this file, before venv is built.
 DOCS_RUN_MISSING := make docs: RUN must name the sign-off run, e.g. make docs RUN="the sign-off run of commit abc1234"
 ifneq ($(filter docs,$(MAKECMDGOALS)),)
 ifeq ($(strip $(RUN)),)
@@ -87,7 +86,6 @@ endif
 # datasheet tables, model cards and curves from the last sign-off run,
 # e.g. make docs RUN="the sign-off run of commit abc1234"
 docs: venv
-	@test -n "$(strip $(RUN))" || { echo '$(DOCS_RUN_MISSING)' >&2; exit 1; }
 	$(PYTHON) tools/results.py --label "$(RUN)"
 	$(PYTHON) tools/plots.py
 

@@ -430,22 +430,23 @@ committed bench.
    let its drain follow the signal path up to VCC less a Vbe (1.8 to 2.2 V,
    and 5.6 V at the anode under light). Fix: every device on the VBN line,
    the CML tails and the comparator tail are thick oxide, for 1.20 to
-   1.32 V over the corners (stress bench), where 1.32 V is VDDL itself on
+   1.32 V over the corners (stress bench, schematic and extracted core
+   alike), where 1.32 V is VDDL itself on
    the logic devices of the DAC and the latch.
 
 8.11 Thick-oxide sinks 8 % under their ratio
    The heads of the short degeneration strips and drains 0.2 V under the
-   reference's took 8 % off every sink. Fix: the reference and pMOS-line
+   reference's took 8 % off every sink (schematic). Fix: the reference and pMOS-line
    strips went from 7.6 to 8.7 um, and the pMOS-line copy lost its drain
    resistor, which had put it in triode at the thick-oxide gate voltage.
 
 8.12 CB collector-base voltage up to 0.12 V
    The new bias currents moved the base line, taking 40 mV of anode
-   headroom. Fix: XRX from 141 to 134 um.
+   headroom (schematic). Fix: XRX from 141 to 134 um.
 
 8.13 CML tails 14 % low at 2.375 V
    Thick-oxide tails on a plain diode-fed mirror lost 14 % of their current
-   at the low supply, and a resistor-shifted replica fixed the low end but
+   at the low supply (schematic), and a resistor-shifted replica fixed the low end but
    gave 7.2 mA at 2.625 V. Fix: a replica tail 1/60 of a tail runs under a
    replica CML device at the tails' own drain voltage, and a loop of two
    mirrors sets VBT where the replica carries 100 uA. The first loop failed
@@ -456,7 +457,36 @@ committed bench.
 
 8.14 Wider DAC switches cost psr_vcc
    Widening the DAC's switches to give its cascodes more headroom took
-   psr_vcc at fast_cold to -20.08 dB, because their gates are driven from
+   psr_vcc at fast_cold to -20.08 dB (schematic), because their gates are driven from
    VCC. Reverted; the cascodes of cells 3 to 5 stay up to 0.11 V under
    their saturation voltage at slow_hot and 2.375 V, as before, and the
    units stay in saturation.
+
+8.15 False failures from the first capture model
+   The first random capture in the controller's testbench also randomised
+   the search registers when TRIM_START fell, which the synchronised design
+   never needs, and reported failures that no hardware would show. Fix: the
+   capture applies only to registers that sample a raw pin, and the
+   before-fix record was taken after the change.
+
+8.16 Thick-oxide regions of the tails too close
+   Redrawn with thick-oxide tails of eight fingers at the old 8 um pitch,
+   the core failed DRC rule TGO.e, 0.86 um between ThickGateOx regions, at
+   the middle of each side's pair. Fix: one ThickGateOx region spans both
+   tails of a side.
+
+8.17 Supply bench lost its first figure
+   The VCC and VPD ripple runs are two ac analyses in one deck, and a
+   measure of the first is gone once the second runs, so psr_vcc_db was
+   not printed. Fix: each analysis prints its own figures at once.
+
+8.18 Results tests missing from a clean clone
+   .gitignore left out every spec/ folder, so the table inputs of the
+   results tests under tests/cases/results were never committed and the
+   first clean-clone run failed eight tests. Fix: only the spec/ folder at
+   the project root, which signoff writes, is ignored.
+
+8.19 Records tool rejected a figure printed once a trial
+   The comparator's unit deck prints its measures once a trial, which
+   signoff gives as a range, and tools/records.py read only single numbers.
+   Fix: a range is kept as its least and greatest value, with tests.
