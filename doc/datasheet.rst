@@ -182,7 +182,7 @@ small-signal gain at 1 MHz lies below it (thermal_shelf, negative), while
 the large-signal gain at DC, the output's move from dark to 100 uA over
 100 uA, lies above it (large_signal, positive). The output settles onto
 them with a thermal time constant of about 7.7 ns, so long runs of equal
-bits drift by a few mV (long_run record, typ, doc/records.rst).
+bits drift by a few mV (long_run record, typ, extracted core, doc/records.rst).
 
 The dummy returns to VPD, so a ripple on VCC reaches both inputs alike and
 leaves the output as common mode, and a ripple on the cathode bias, which
@@ -361,7 +361,7 @@ are timed 6 and 7 ns after the rising clock edge, as the trim bench and the
 tester script present them. The comparator's decision is timed from the
 falling clock edge with 2 ns of input delay, and the comparator alone
 decides in at most 1.01 ns at slow_cold (1.08 V, -40 C) for 0.5 mV of
-input (comparator_decision record, doc/records.rst). The routed controller
+input (comparator_decision record, schematic, doc/records.rst). The routed controller
 is the following (flow bench and its reports, clean-clone sign-off run of
 commit 16a08e2).
 

@@ -115,6 +115,7 @@ tester would.
 The transient of the trim bench is noiseless, but the comparator decides
 on the output's noise, which an estimate from .noise puts at 0.71 to
 0.91 mV rms, about 0.2 code (comparator_noise record of commit d764579,
+extracted core,
 doc/records.rst). The controller's testbench draws a decision noise of
 0.20 code rms.
 
