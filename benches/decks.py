@@ -22,12 +22,14 @@ IPH    PDK PDJ dc 0 ac 1
 """
 
 # Code bits through 1 kohm from the parameters b5..b0, the half cell on its
-# final side and the comparator idle.
+# final side, the mode from the parameter gain and the comparator idle.
 STATIC = """
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 gain=1
 {sources}
 VDHS   DHS 0 {{vdd_logic}}
 RDH    DHS DH 1k noisy=0
+VGAINS GAINS 0 {{gain*vdd_logic}}
+RGAIN  GAINS GAIN 1k noisy=0
 RSWAP  SWAP 0 1k noisy=0
 RSTRB  STROBE 0 1k noisy=0
 CCOMP  COMP 0 5f
@@ -53,6 +55,11 @@ def static_sources():
 def set_code(code):
     """Control lines that put the static bits at a code and reparse the circuit."""
     return "\n".join(f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5, -1, -1)) + "\nreset"
+
+
+def set_gain(high):
+    """Control lines that put GAIN high (the high-gain mode) or low and reparse the circuit."""
+    return f"alterparam gain={int(bool(high))}\nreset"
 
 
 def run(deck, folder, name):

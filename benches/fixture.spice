@@ -32,4 +32,4 @@ CLP    OUTP 0 50f
 CLN    OUTN 0 50f
 
 * the macro
-XDUT   IN PDK OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP VCC VDDL 0  deserfront
+XDUT   IN PDK OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP GAIN VCC VDDL 0  deserfront

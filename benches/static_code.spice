@@ -13,6 +13,9 @@ RD0    D0 0 1k noisy=0
 * half cell on its final side
 RDH    DH VDDL 1k noisy=0
 
+* high-gain mode
+RGAIN  GAIN VDDL 1k noisy=0
+
 * idle comparator controls
 RSWAP  SWAP 0 1k noisy=0
 RSTRB  STROBE 0 1k noisy=0

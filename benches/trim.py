@@ -22,8 +22,9 @@ START_EDGE = 41e-9
 HELD_TEMPERATURES = (-40, 95)
 
 TESTER = """
-* tester: clock, reset and a start edge that stays high
+* tester: clock, reset, a start edge that stays high and the mode
 VCLK   CLK    0  pulse(0 {{vdd_logic}} 5n 100p 100p 4.9n 10n)
+VGAIN  GAIN   0  {gain}
 VRST   RST_N  0  pwl(0 0 {reset} 0 {reset_end} {{vdd_logic}})
 VSTART START  0  pwl(0 0 {start} 0 {start_end} {{vdd_logic}})
 """
@@ -110,9 +111,10 @@ def controller(fuse="0 0 0 0 0 0 0", vvp="trim_ctrl.vvp"):
     return CONTROLLER.format(fuse=fuse, vvp=vvp)
 
 
-def tester():
+def tester(gain=True):
+    """Tester sources, with GAIN high (the high-gain mode) or low."""
     timing = dict(reset=RESET_END, reset_end=RESET_END + 50e-12, start=START_EDGE, start_end=START_EDGE + 50e-12)
-    return TESTER.format(**timing)
+    return TESTER.format(gain="{vdd_logic}" if gain else 0, **timing)
 
 
 def held_name(temperature):

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt deserfront IN VPD OUTP OUTN IREF D5 D4 D3 D2 D1 D0 DH SWAP STROBE COMP
-+ VCC VDDL GND
++ GAIN VCC VDDL GND
 
 * signal path
 XCORE  IN EN AP AN VBCB VBN VPD VCC GND  tia_core

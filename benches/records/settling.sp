@@ -18,6 +18,7 @@ VD2    D2 0 0
 VD1    D1 0 0
 VD0    D0 0 0
 VDH    DH 0 {vdd_logic}
+VGAIN  GAIN 0 {vdd_logic}
 RSWAP  SWAP 0 1k
 RSTRB  STROBE 0 1k
 CCOMP  COMP 0 5f
