@@ -14,7 +14,17 @@ ac lin 1 100meg 100meg
 let zt = mag(v(outp) - v(outn))
 wrdata zt.txt zt
 noise v(outp, outn) IPH dec 40 1meg 10g
-setplot noise1
+setplot previous
 wrdata onoise.txt onoise_spectrum
+
+* low-gain mode
+alterparam gain=0
+reset
+ac lin 1 100meg 100meg
+let zt = mag(v(outp) - v(outn))
+wrdata zt_low.txt zt
+noise v(outp, outn) IPH dec 40 1meg 10g
+setplot previous
+wrdata onoise_low.txt onoise_spectrum
 .endc
 .end

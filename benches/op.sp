@@ -22,6 +22,15 @@ alter IPH dc=200u
 op
 write op_200u.raw
 
+* low-gain mode, dark to 1 mA; a sweep, because an operating point taken
+* afresh above 0.7 mA fails at slow_hot
+alterparam gain=0
+reset
+dc IPH 0 1m 50u
+write op_low.raw
+alterparam gain=1
+reset
+
 * tail headroom, dark and at 100 uA
 * PSP reports the saturation voltage at the actual bias as its operating-point
 * output vdss. The kit wraps each MOS in a subcircuit, so the device itself is

@@ -13,8 +13,10 @@ RD0    D0 0 1k noisy=0
 * half cell on its final side
 RDH    DH VDDL 1k noisy=0
 
-* high-gain mode
-RGAIN  GAIN VDDL 1k noisy=0
+* mode from the parameter gain, high unless a deck changes it
+.param gain=1
+VGAINS GAINS 0 {gain*vdd_logic}
+RGAIN  GAINS GAIN 1k noisy=0
 
 * idle comparator controls
 RSWAP  SWAP 0 1k noisy=0

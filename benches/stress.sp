@@ -48,5 +48,16 @@ end
 alter IPH dc=100u
 tran 1n 30.2u 0 20n
 write stress_light.raw
+
+* low-gain mode, dark and at 1 mA; reset takes the sources back to the
+* netlist, so the fixture's reference is zeroed again
+alterparam gain=0
+reset
+alter IREFS dc=0
+tran 1n 30.2u 0 20n
+write stress_dark_low.raw
+alter IPH dc=1m
+tran 1n 30.2u 0 20n
+write stress_light_low.raw
 .endc
 .end

@@ -2,6 +2,7 @@
 # trim.py    offset trim search on transistors and on the model
 # ---------------------------------------------------------------------------
 
+import argparse
 import os
 import subprocess
 import sys
@@ -141,7 +142,11 @@ def search_result(folder, name, vdd_logic):
     return data[:, 0], data[:, 1], end[0] > vdd_logic / 2, trim.code_from_bits(list(end[1:]), vdd_logic)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim search on the transistors and on the model")
+    parser.add_argument("--gain", choices=["high", "low"], default="high",
+                        help="GAIN during the search; low runs the low-gain search, with no held codes")
+    high_gain = parser.parse_args(argv).gain == "high"
     folder = Path(os.environ["SIGNOFF_DIR"])
     shared = decks.corner()
     vdd_logic = shared["vdd_logic"]
@@ -149,14 +154,16 @@ def main():
     # operating points at the model's codes
     points = "\n".join(f"{decks.set_code(code)}\nop\nlet offset_{code} = v(outp) - v(outn)\nprint offset_{code}"
                        for code in trim.MODEL_CODES)
-    deck = decks.COMMON.format(what="trim points", **shared) + decks.static_sources() + f".control\n{points}\n.endc\n.end\n"
+    deck = (decks.COMMON.format(what="trim points", **shared) + decks.static_sources()
+            + f".control\n{decks.set_gain(high_gain)}\n{points}\n.endc\n.end\n")
     log = decks.run(deck, folder, "points")
     offsets = {code: decks.printed(log, f"offset_{code}") for code in trim.MODEL_CODES}
     offset0, lsb = trim.linear_model(offsets)
 
     # search on the transistors
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
-    deck = decks.COMMON.format(what="trim search", **shared) + tester() + controller() + SEARCH.format(stop=STOP, name="search")
+    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller()
+            + SEARCH.format(stop=STOP, name="search"))
     decks.run(deck, folder, "search")
     time, vdiff, done, code = search_result(folder, "search", vdd_logic)
     before = trim.window_mean(time, vdiff, *BEFORE)
@@ -168,16 +175,17 @@ def main():
                              f"{before * 1e3:.2f} mV in the search run, so the two runs are not the same sample")
 
     # the code held over temperature, as a fused part is
-    own_temperature = float(os.environ["SIGNOFF_TEMP"])
-    temperatures = tuple(dict.fromkeys((*HELD_TEMPERATURES, own_temperature)))
-    log = decks.run(held_deck(shared, code, temperatures), folder, "held")
-    held = {temperature: decks.printed(log, held_name(temperature)) for temperature in HELD_TEMPERATURES}
-    own = decks.printed(log, held_name(own_temperature))
+    if high_gain:
+        own_temperature = float(os.environ["SIGNOFF_TEMP"])
+        temperatures = tuple(dict.fromkeys((*HELD_TEMPERATURES, own_temperature)))
+        log = decks.run(held_deck(shared, code, temperatures), folder, "held")
+        held = {temperature: decks.printed(log, held_name(temperature)) for temperature in HELD_TEMPERATURES}
+        own = decks.printed(log, held_name(own_temperature))
 
     # the same search on the model of this sample
     card = folder / "deserfront.mod"
     card.write_text(CARD.format(offset0=offset0, lsb=lsb, **shared))
-    deck = (MODEL.format(card=card, vdd=os.environ["SIGNOFF_VDD"], **shared) + COMPARATOR + tester() + controller()
+    deck = (MODEL.format(card=card, vdd=os.environ["SIGNOFF_VDD"], **shared) + COMPARATOR + tester(high_gain) + controller()
             + MODEL_CONTROL.format(osdi=decks.osdi(), stop=STOP, name="model_search"))
     decks.run(deck, folder, "model_search")
     _, model_vdiff, model_done, model_code = search_result(folder, "model_search", vdd_logic)
@@ -193,10 +201,11 @@ def main():
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_offset_after_mv = {abs(model_vdiff[-1]) * 1e3:.4f}")
     print(f"trim_done = {int(done)}")
-    for temperature, offset in held.items():
-        print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
-    print(f"offset_held_own_mv = {own * 1e3:.4f}")
-    print(f"offset_held_mv = {max(abs(offset) for offset in held.values()) * 1e3:.4f}")
+    if high_gain:
+        for temperature, offset in held.items():
+            print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
+        print(f"offset_held_own_mv = {own * 1e3:.4f}")
+        print(f"offset_held_mv = {max(abs(offset) for offset in held.values()) * 1e3:.4f}")
     if not done:
         raise trim.TrimError("TRIM_DONE never rose on the transistors")
     if not model_done:

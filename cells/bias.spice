@@ -2,7 +2,7 @@
 * bias.spice    reference mirror, bias lines and common-base base voltage
 * ---------------------------------------------------------------------------
 
-.subckt bias IREF VBN VBT VBCB IBDAC IBCMP VCC GND
+.subckt bias IREF VBN VBT VBCB VBD IBDAC IBCMP GAIN VCC GND
 
 * ---------------------------------------------------------------------------
 * Reference
@@ -66,9 +66,25 @@ XRX    VCC VBCB GND  rsil w=1u l=134u b=0
 * networks unequally.
 XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 
+* ---------------------------------------------------------------------------
+* Input divider base
+* ---------------------------------------------------------------------------
+
+* A copy of the VBCB network, so that with GAIN low VBD sits at VBCB and
+* the divider takes its share by area alone. With GAIN high the switched
+* sink doubles the drop and VBD falls 0.48 V under VBCB, which turns the
+* divider off without reverse bias on its emitter junctions.
+XMDX   VBD VBNH GND GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
+XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
+XMDS   SDH GAIN GND GND  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=83u pd=83u       $ 0.5 mA at 1.08 V of gate drive, a few mV
+XRD    VCC VBD GND  rsil w=1u l=134u b=0
+XCD    VBD GND  cap_cmim w=51.6u l=51.6u
+
 * wire loads, estimated
 XCWBN  VBN  GND  cparasitic c=20f
 XCWBC  VBCB GND  cparasitic c=20f
+XCWBD  VBD  GND  cparasitic c=20f
+XCWSD  SDH  GND  cparasitic c=5f
 XCWBP  VBP  GND  cparasitic c=20f
 XCWBT  VBT  GND  cparasitic c=20f
 XCWBH  VBNH GND  cparasitic c=5f

@@ -7,14 +7,15 @@
 
 * signal path
 XCORE  IN EN AP AN VBCB VBN VPD VCC GND  tia_core
+XDIV   IN EN VBD VCC GND  divider
 XEF    AP AN FP FN VBN VCC GND  followers
 XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
 
 * bias
-XBIAS  IREF VBN VBT VBCB IBDAC IBCMP VCC GND  bias
+XBIAS  IREF VBN VBT VBCB VBD IBDAC IBCMP GAIN VCC GND  bias
 
 * offset trim
-XDAC   IN EN D5 D4 D3 D2 D1 D0 DH IBDAC VCC VDDL GND  trim_dac
+XDAC   IN EN D5 D4 D3 D2 D1 D0 DH IBDAC GAIN VCC VDDL GND  trim_dac
 XCMP   OUTP OUTN SWAP STROBE COMP IBCMP VCC VDDL GND  comparator
 
 * wire loads between blocks, estimated

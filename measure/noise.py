@@ -52,7 +52,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="input-referred noise of the noise bench")
     parser.add_argument("onoise", help="wrdata file of the output noise density")
     parser.add_argument("zt", help="wrdata file of |Zt| at 100 MHz")
+    parser.add_argument("--mode", default="", help="a suffix for the printed names, e.g. low for in_rms_low_ua")
     args = parser.parse_args(argv)
+    suffix = f"_{args.mode}" if args.mode else ""
     try:
         frequency, density = load(args.onoise)
         at, zt = load(args.zt)
@@ -62,9 +64,9 @@ def main(argv=None):
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print(f"in_rms_ua = {current * 1e6:.4f}")
-    print(f"out_rms_mv = {integrated_rms(frequency, density) * 1e3:.4f}")
-    print(f"zt_ohm = {zt[0]:.2f}")
+    print(f"in_rms{suffix}_ua = {current * 1e6:.4f}")
+    print(f"out_rms{suffix}_mv = {integrated_rms(frequency, density) * 1e3:.4f}")
+    print(f"zt{suffix}_ohm = {zt[0]:.2f}")
     return 0
 
 

@@ -274,10 +274,10 @@ def saves(devices):
 # ---------------------------------------------------------------------------
 
 def run_lv(folder):
-    """lv_stress_v over the dark and lit transients of the stress bench."""
+    """lv_stress_v over the dark and lit transients of the stress bench, in both modes."""
     devices = select(flatten([Path(folder) / "run.sp"]), THIN_OXIDE, 4)
     results = []
-    for state in ("dark", "light"):
+    for state in ("dark", "light", "dark_low", "light_low"):
         vectors = read_raw(Path(folder) / f"stress_{state}.raw")
         if "time" not in vectors:
             raise StressError(f"stress_{state}.raw is not a transient")
@@ -293,16 +293,22 @@ def run_lv(folder):
 
 
 def run_op(folder):
-    """vce_max_v (dark, 100 uA) and vce_max_all_v (up to 200 uA) over every npn13G2."""
+    """vce_max_v (dark, 100 uA), vce_max_all_v (up to 200 uA) and vce_max_low_v
+    (GAIN low, the sweep from dark to 1 mA) over every npn13G2."""
     devices = select(flatten([Path(folder) / "run.sp"]), HBT, 4)
-    found = {}
-    for light in ("0", "100u", "200u"):
-        found[light] = largest_vce(devices, read_raw(Path(folder) / f"op_{light}.raw"))
+    found = {light: largest_vce(devices, read_raw(Path(folder) / f"op_{light}.raw")) for light in ("0", "100u", "200u")}
+    sweep = read_raw(Path(folder) / "op_low.raw")
+    if "i(i-sweep)" not in sweep:
+        raise StressError("op_low.raw is not a DC sweep of the photocurrent")
+    low = largest_vce(devices, sweep)
+    current = sweep["i(i-sweep)"][low.index]
     normal = max(((found[light], light) for light in ("0", "100u")), key=lambda pair: pair[0].value)
     every = max(((found[light], light) for light in found), key=lambda pair: pair[0].value)
     print(f"vce_max_v = {normal[0].value:.4f}")
     print(f"vce_max_all_v = {every[0].value:.4f}")
+    print(f"vce_max_low_v = {low.value:.4f}")
     print(f"highest VCE {every[0].device} at {every[1]} of {len(devices)} npn13G2")
+    print(f"highest VCE with GAIN low {low.device} at {current * 1e6:.0f} uA")
 
 
 def main(argv=None):

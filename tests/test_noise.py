@@ -53,3 +53,18 @@ def test_missing_and_garbled_files_fail(tmp_path):
     zt = tmp_path / "zt.txt"
     zt.write_text("1e8 1500\n")
     assert noise.main([str(garbled), str(zt)]) == 1
+
+
+def test_low_gain_mode_prints_its_own_names(tmp_path, capsys):
+    frequency = np.logspace(6, 10, 161)
+    onoise = tmp_path / "onoise_low.txt"
+    onoise.write_text("".join(f"{f:.6e} {1e-8:.6e}\n" for f in frequency))
+    zt = tmp_path / "zt_low.txt"
+    zt.write_text("1e8 350\n")
+    assert noise.main([str(onoise), str(zt), "--mode", "low"]) == 0
+    printed = capsys.readouterr().out
+    expected = 1e-8 * np.sqrt(7e9 - 1e6) / 350
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["in_rms_low_ua"]) == pytest.approx(expected * 1e6, rel=1e-3)
+    assert "zt_low_ohm = 350.00" in printed
+    assert "in_rms_ua" not in printed

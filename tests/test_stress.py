@@ -180,12 +180,17 @@ def test_vce_keeps_its_sign_and_picks_the_worst_in_both_orders():
 # Command line
 # ---------------------------------------------------------------------------
 
-def lv_folder(tmp_path, stressed):
+STATES = ("dark", "light", "dark_low", "light_low")
+
+
+def lv_folder(tmp_path, stressed, state="light"):
+    """Four quiet transients, one of which reaches `stressed` on the thin-oxide device."""
     (tmp_path / "run.sp").write_text(NETLIST)
     names = ["time", "v(out)", "v(xdut.mid)", "v(xdut.xi.s)", "v(in)", "v(vcc)"]
     quiet = [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, 0.6, 0.4, 0.1, 1.0, 1.2]]
-    write_raw(tmp_path / "stress_dark.raw", names, quiet)
-    write_raw(tmp_path / "stress_light.raw", names, [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, stressed, 0.4, 0.1, 1.0, 1.2]])
+    for name in STATES:
+        rows = [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, stressed, 0.4, 0.1, 1.0, 1.2]] if name == state else quiet
+        write_raw(tmp_path / f"stress_{name}.raw", names, rows)
     return tmp_path
 
 
@@ -193,24 +198,58 @@ def test_lv_prints_the_worst_state(tmp_path, capsys):
     assert stress.main(["lv", str(lv_folder(tmp_path, 1.45))]) == 0
     printed = capsys.readouterr().out
     assert "lv_stress_v = 1.450" in printed
-    assert "xdut.xi.xm1" in printed and "light" in printed
+    assert "xdut.xi.xm1" in printed and "light," in printed
 
 
-def test_lv_without_a_raw_file_fails(tmp_path):
+@pytest.mark.parametrize("state", ["dark_low", "light_low"])
+def test_lv_covers_the_low_gain_mode(tmp_path, capsys, state):
+    assert stress.main(["lv", str(lv_folder(tmp_path, 1.45, state))]) == 0
+    printed = capsys.readouterr().out
+    assert "lv_stress_v = 1.450" in printed
+    assert f"{state}," in printed
+
+
+@pytest.mark.parametrize("state", STATES)
+def test_lv_without_a_raw_file_fails(tmp_path, state):
     folder = lv_folder(tmp_path, 1.45)
-    (folder / "stress_light.raw").unlink()
+    (folder / f"stress_{state}.raw").unlink()
     assert stress.main(["lv", str(folder)]) == 1
 
 
-def test_op_prints_both_vce_figures(tmp_path, capsys):
+def op_folder(tmp_path, sweep_out=(1.3, 1.0, 0.8)):
+    """Operating points at 0, 100 and 200 uA and a low-gain sweep of three currents."""
     (tmp_path / "run.sp").write_text(NETLIST)
     names = ["v(vcc)", "v(out)", "v(in)"]
     for light, out in (("0", 1.2), ("100u", 1.1), ("200u", 0.9)):
         write_raw(tmp_path / f"op_{light}.raw", names, [[2.5, out, 1.9]])
-    assert stress.main(["op", str(tmp_path)]) == 0
+    rows = [[current, 2.5, out, 1.9] for current, out in zip((0.0, 5e-4, 1e-3), sweep_out)]
+    write_raw(tmp_path / "op_low.raw", ["i(i-sweep)"] + names, rows)
+    return tmp_path
+
+
+def test_op_prints_every_vce_figure(tmp_path, capsys):
+    assert stress.main(["op", str(op_folder(tmp_path))]) == 0
     printed = capsys.readouterr().out
     assert "vce_max_v = 1.4000" in printed
     assert "vce_max_all_v = 1.6000" in printed
+    assert "vce_max_low_v = 1.7000" in printed
+    assert "at 1000 uA" in printed
+
+
+def test_op_low_gain_picks_the_worst_point_in_both_orders(tmp_path, capsys):
+    for sweep_out, current in (((1.3, 1.0, 0.8), 1000), ((0.8, 1.0, 1.3), 0)):
+        assert stress.main(["op", str(op_folder(tmp_path, sweep_out))]) == 0
+        printed = capsys.readouterr().out
+        assert "vce_max_low_v = 1.7000" in printed
+        assert f"at {current} uA" in printed
+
+
+def test_op_low_gain_needs_a_sweep(tmp_path):
+    folder = op_folder(tmp_path)
+    write_raw(folder / "op_low.raw", ["v(vcc)", "v(out)", "v(in)"], [[2.5, 1.3, 1.9]])
+    assert stress.main(["op", str(folder)]) == 1
+    (folder / "op_low.raw").unlink()
+    assert stress.main(["op", str(folder)]) == 1
 
 
 def test_op_with_a_garbled_raw_file_fails(tmp_path):
