@@ -66,7 +66,7 @@ XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
 * DAC
 * ---------------------------------------------------------------------------
 
-.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 DH IBIAS GAIN VCC VDDL GND
+.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 DH IBIAS VCC VDDL GND
 
 * bias reference
 * IBIAS flows through XRB into a diode made of 8 units behind a cascode.
@@ -79,13 +79,7 @@ XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
 * 3 dB more supply ripple into one input at fast_cold.
 XRB   IBIAS gsink GND rppd w=0.5u l=100u                                                             $ 51 kOhm, 0.51 V at 10 uA
 XMCR  gsink IBIAS sref  GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 16 units of cascode, as cell 4
-XMREF sref  gsink GND   GND sg13_hv_nmos w=1.5u l=10u m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ 8 units with XMRL for 10 uA to 1.25 uA, sets only the full scale
-XMRL  sref  gsink srefl GND sg13_hv_nmos w=1.5u l=10u m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ the other 4, switched out with GAIN low
-
-* low-gain range
-* With GAIN low the input divider passes a fifth of the DAC's current to the
-* CB stage, so XMRL leaves the reference and the unit current doubles.
-XMRS  srefl GAIN GND GND  sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ 5 uA at 1.08 V of gate drive, under 1 mV
+XMREF sref  gsink GND   GND sg13_hv_nmos w=1.5u l=10u m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ 8 units for 10 uA to 1.25 uA, sets only the full scale
 
 * cascode gate filter
 * The 1 pF cuts the noise of XRB and of the incoming bias current on the
