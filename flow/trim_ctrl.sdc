@@ -19,7 +19,7 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-set fuse_inputs [get_ports {fuse_sel fuse_code[*]}]
+set fuse_inputs [get_ports {fuse_sel fuse_code[*] fuse_code_low[*] gain}]
 
 # The tester and the trim bench release RST_N 7 ns and raise TRIM_START 6 ns after a rising edge.
 set_input_delay {*}$outside -max 7.0 [get_ports rst_n]
@@ -27,7 +27,7 @@ set_input_delay {*}$outside -min 7.0 [get_ports rst_n]
 set_input_delay {*}$outside -max 6.0 [get_ports trim_start]
 set_input_delay {*}$outside -min 6.0 [get_ports trim_start]
 
-# The fuse pins move only with the clock stopped, and 2 ns keeps the multiplexer short.
+# The fuse and mode pins move only with the clock stopped, and 2 ns keeps the multiplexer short.
 set_input_delay {*}$outside -max 2.0 $fuse_inputs
 set_input_delay {*}$outside -min 0.2 $fuse_inputs
 

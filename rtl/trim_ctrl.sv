@@ -12,6 +12,8 @@ module trim_ctrl (
     input  logic       comp,
     input  logic       fuse_sel,
     input  logic [5:0] fuse_code,
+    input  logic [5:0] fuse_code_low,
+    input  logic       gain,
     output logic [5:0] dac,
     output logic       half,
     output logic       swap,
@@ -46,6 +48,9 @@ module trim_ctrl (
     logic [5:0] decided;
     logic [6:0] code_sum;
     logic [5:0] mean_code;
+
+    // Fuse multiplexer
+    logic [5:0] fused_code;
 
     // In the second pass the comparator inputs are exchanged, so comp = 0
     // means the output offset is still positive.
@@ -139,12 +144,13 @@ module trim_ctrl (
     end
 
     // Fuse multiplexer
-    // In the field there is no tester clock, so the fused code must reach the
-    // DAC through gates alone, whatever the clock, the reset and the search
-    // are doing. The fused code was found with the half cell on its final
-    // side, so half is held there.
-    assign dac  = fuse_sel ? fuse_code : search_dac;
-    assign half = fuse_sel | search_half;
+    // In the field there is no tester clock, so the fused code of the mode
+    // that gain selects must reach the DAC through gates alone, whatever the
+    // clock, the reset and the search are doing. Both codes were found with
+    // the half cell on its final side, so half is held there.
+    assign fused_code = gain ? fuse_code : fuse_code_low;
+    assign dac        = fuse_sel ? fused_code : search_dac;
+    assign half       = fuse_sel | search_half;
 
     // Comparator strobe
     // Launched on the falling edge so that it rises 15 ns after the trial

@@ -10,7 +10,8 @@ module trim_ctrl_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam real LSB_VOLTS          = 4.2e-3;
+    localparam real LSB_VOLTS_HIGH     = 4.2e-3;
+    localparam real LSB_VOLTS_LOW      = 0.85e-3;
     localparam real PERIOD             = 10.0;
     localparam int  DONE_LIMIT         = 30;
     localparam int  START_LIMIT        = 8;
@@ -18,7 +19,7 @@ module trim_ctrl_tb;
     localparam int  HOLD_CLOCKS        = 50;
     localparam int  TRIALS             = 12;
     localparam int  REPORT_LIMIT       = 25;
-    localparam int  MAX_CLOCKS         = 400000;
+    localparam int  MAX_CLOCKS         = 800000;
 
     // Residual bounds in codes
     localparam real CENTRED_LIMIT      = 0.5;
@@ -29,7 +30,8 @@ module trim_ctrl_tb;
 
     // Decision noise in codes rms, an estimate from .noise of the output
     // noise within the preamplifier's band, 0.83 mV against 4.2 mV a code
-    // at slow_hot, the worst corner.
+    // at slow_hot, the worst corner. The low-gain mode has no noise figure
+    // yet, so it draws the same noise in codes.
     localparam real DECISION_NOISE_LSB = 0.20;
     localparam int  NOISE_SCALE        = 1000000;
 
@@ -55,9 +57,13 @@ module trim_ctrl_tb;
     logic [5:0] fuse_codes [FUSE_COUNT] = '{6'd0, 6'd63, 6'd1, 6'd62, 6'd21, 6'd42,
                                            6'd32, 6'd31};
 
-    // fuse_code stays at a code of its own while fuse_sel is low, so a leak
-    // of the fuse inputs into dac or half shows in every search.
-    localparam logic [5:0] FUSE_IDLE_CODE = 6'd45;
+    // Each fused code stays at a code of its own while fuse_sel is low, so a
+    // leak of the fuse inputs into dac or half shows in every search.
+    localparam logic [5:0] FUSE_IDLE_CODE     = 6'd45;
+    localparam logic [5:0] FUSE_IDLE_LOW_CODE = 6'd22;
+
+    // Every change in a fuse sweep is checked this long after it, in ns
+    localparam real FUSE_STEP          = 0.03;
 
     // Tester input phases
     // The clock period is cut into one slot for each case. Case k moves each
@@ -95,6 +101,8 @@ module trim_ctrl_tb;
     logic       comp = 1'b0;
     logic       fuse_sel = 1'b0;
     logic [5:0] fuse_code = FUSE_IDLE_CODE;
+    logic [5:0] fuse_code_low = FUSE_IDLE_LOW_CODE;
+    logic       gain = 1'b1;
     logic [5:0] dac;
     logic       half;
     logic       swap;
@@ -103,18 +111,20 @@ module trim_ctrl_tb;
     logic [5:0] code;
 
     trim_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .trim_start (trim_start),
-        .comp       (comp),
-        .fuse_sel   (fuse_sel),
-        .fuse_code  (fuse_code),
-        .dac        (dac),
-        .half       (half),
-        .swap       (swap),
-        .strobe     (strobe),
-        .trim_done  (trim_done),
-        .code       (code)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .trim_start    (trim_start),
+        .comp          (comp),
+        .fuse_sel      (fuse_sel),
+        .fuse_code     (fuse_code),
+        .fuse_code_low (fuse_code_low),
+        .gain          (gain),
+        .dac           (dac),
+        .half          (half),
+        .swap          (swap),
+        .strobe        (strobe),
+        .trim_done     (trim_done),
+        .code          (code)
     );
 
     // Clock starts at 20 ns so the reset can be checked before any edge.
@@ -138,7 +148,8 @@ module trim_ctrl_tb;
 
     // null_code is the real-valued code at which the output is zero with the
     // half cell on its final side. With half low the output sits half a code
-    // higher, so first-pass trials read half a code low.
+    // higher, so first-pass trials read half a code low. A code moves the
+    // output less in the low-gain mode, where the DAC is unchanged.
     real    null_code        = 31.5;
     real    comparator_codes = 0.0;
     real    comparator_volts = 0.0;
@@ -149,8 +160,12 @@ module trim_ctrl_tb;
     logic   decisions [64];
     int     decision_count   = 0;
 
+    function automatic real lsb_volts();
+        return gain ? LSB_VOLTS_HIGH : LSB_VOLTS_LOW;
+    endfunction
+
     function automatic real output_offset(input int dac_code, input logic half_state);
-        return LSB_VOLTS * (null_code - dac_code + (half_state ? 0.0 : 0.5));
+        return lsb_volts() * (null_code - dac_code + (half_state ? 0.0 : 0.5));
     endfunction
 
     function automatic real sensed(input int dac_code, input logic half_state,
@@ -165,7 +180,7 @@ module trim_ctrl_tb;
     always @(posedge strobe) begin
         noise_volts = 0.0;
         if (decision_noise)
-            noise_volts = DECISION_NOISE_LSB * LSB_VOLTS *
+            noise_volts = DECISION_NOISE_LSB * lsb_volts() *
                           real'($dist_normal(noise_seed, 0, NOISE_SCALE)) / NOISE_SCALE;
         comp = (sensed(dac, half, swap) + noise_volts) > 0.0;
         if (decision_count < 64) decisions[decision_count] = comp;
@@ -188,6 +203,8 @@ module trim_ctrl_tb;
     int  fuse_checks      = 0;
     int  fuse_cases       = 0;
     int  searches         = 0;
+    int  low_gain_searches = 0;
+    int  phase_count      = 0;
     int  max_cycles       = 0;
     bit  monitor_on       = 1'b0;
 
@@ -432,8 +449,9 @@ module trim_ctrl_tb;
     task automatic set_case(input real x, input real comparator_lsb);
         null_code        = x;
         comparator_codes = comparator_lsb;
-        comparator_volts = comparator_lsb * LSB_VOLTS;
+        comparator_volts = comparator_lsb * lsb_volts();
         searches++;
+        if (!gain) low_gain_searches++;
     endtask
 
     // hold_start keeps trim_start high until done and 50 clocks beyond, as a
@@ -670,6 +688,7 @@ module trim_ctrl_tb;
     task automatic phase_case(input int k);
         int earlier;
         earlier = failures;
+        phase_count++;
 
         // Reset
         @(negedge clk);
@@ -700,59 +719,100 @@ module trim_ctrl_tb;
         fail(message);
     endtask
 
-    // With fuse_sel high, dac must be fuse_code and half must be 1.
+    function automatic string mode_name();
+        return gain ? "gain high" : "gain low";
+    endfunction
+
+    function automatic logic [5:0] selected_code();
+        return gain ? fuse_code : fuse_code_low;
+    endfunction
+
+    // With fuse_sel high, dac must be the fused code that gain selects and
+    // half must be 1. Equal codes could not show which one dac took, so a
+    // check made with them fails too.
     task automatic check_fused(input string where);
         fuse_checks++;
-        if (dac !== fuse_code || half !== 1'b1)
-            fuse_fail($sformatf("%s, fuse_sel high: dac %0d half %b, fuse_code %0d and half 1 expected",
-                                where, dac, half, fuse_code));
+        if (fuse_code === fuse_code_low)
+            fuse_fail($sformatf("%s: fuse_code and fuse_code_low both %0d, the check cannot tell them apart",
+                                where, fuse_code));
+        else if (dac !== selected_code() || half !== 1'b1)
+            fuse_fail($sformatf("%s, fuse_sel high, %s: dac %0d half %b, %0d and half 1 expected",
+                                where, mode_name(), dac, half, selected_code()));
     endtask
 
     task automatic check_released(input string where, input logic [5:0] expected_dac,
                                   input logic expected_half);
         fuse_checks++;
         if (dac !== expected_dac || half !== expected_half)
-            fuse_fail($sformatf("%s, fuse_sel low: dac %0d half %b, %0d and %b expected",
-                                where, dac, half, expected_dac, expected_half));
+            fuse_fail($sformatf("%s, fuse_sel low, %s: dac %0d half %b, %0d and %b expected",
+                                where, mode_name(), dac, half, expected_dac, expected_half));
     endtask
 
-    // Every code is applied with fuse_sel rising, then replaced by its
-    // complement while fuse_sel is high, and fuse_sel falls. Each check
-    // follows its change by 0.1 ns, and no clock edge may fall in between.
+    // Every code is applied with fuse_sel rising at each level of gain, the
+    // other fused code at another value. The selected code and then the other
+    // one are replaced by their complements, gain changes, fuse_sel falls and
+    // gain returns. Each check follows its change by FUSE_STEP, and no clock
+    // edge may fall within the sweep.
     task automatic fuse_sweep(input string where, input logic [5:0] search_dac,
                               input logic search_half);
-        int edges;
-        fuse_cases++;
+        logic mode;
+        int   edges;
+        mode  = gain;
         edges = clock_edges;
+        fuse_cases++;
         for (int k = 0; k < FUSE_COUNT; k++) begin
-            fuse_code = fuse_codes[k];
-            #0.1 fuse_sel = 1'b1;
-            #0.1 check_fused(where);
-            fuse_code = ~fuse_codes[k];
-            #0.1 check_fused(where);
-            fuse_sel = 1'b0;
-            #0.1 check_released(where, search_dac, search_half);
+            for (int level = 1; level >= 0; level--) begin
+                gain          = level[0];
+                fuse_code     = fuse_codes[k];
+                fuse_code_low = fuse_codes[(k + 2) % FUSE_COUNT];
+                #FUSE_STEP fuse_sel = 1'b1;
+                #FUSE_STEP check_fused(where);
+                if (gain) fuse_code = ~fuse_code;
+                else fuse_code_low = ~fuse_code_low;
+                #FUSE_STEP check_fused(where);
+                if (gain) fuse_code_low = ~fuse_code_low;
+                else fuse_code = ~fuse_code;
+                #FUSE_STEP check_fused(where);
+                gain = ~gain;
+                #FUSE_STEP check_fused(where);
+                fuse_sel = 1'b0;
+                #FUSE_STEP check_released(where, search_dac, search_half);
+                gain = level[0];
+                #FUSE_STEP check_released(where, search_dac, search_half);
+            end
         end
-        fuse_code = FUSE_IDLE_CODE;
+        gain          = mode;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
+        #FUSE_STEP check_released(where, search_dac, search_half);
         if (clock_edges != edges)
             fuse_fail($sformatf("%s: a clock edge fell within the fuse sweep", where));
     endtask
 
-    // fuse_sel stays high over several clocks with a new code each clock,
-    // checked after every edge.
+    // fuse_sel stays high over several clocks with new codes and a change of
+    // gain each clock, checked after every edge. gain ends where it started.
     task automatic fuse_held(input string where, input int clocks);
+        logic mode;
+        mode = gain;
         fuse_cases++;
-        fuse_code = fuse_codes[0];
-        fuse_sel  = 1'b1;
+        fuse_code     = fuse_codes[0];
+        fuse_code_low = fuse_codes[2];
+        fuse_sel      = 1'b1;
         #0.1 check_fused(where);
         for (int k = 1; k <= clocks; k++) begin
             @(posedge clk);
             #0.5 check_fused(where);
             fuse_code = fuse_codes[k % FUSE_COUNT];
             #0.1 check_fused(where);
+            fuse_code_low = fuse_codes[(k + 2) % FUSE_COUNT];
+            #0.1 check_fused(where);
+            gain = ~gain;
+            #0.1 check_fused(where);
             @(negedge clk);
             #0.5 check_fused(where);
         end
+        gain = mode;
+        #0.1 check_fused(where);
     endtask
 
     // Returns just after the clock edge that starts the search, which the
@@ -788,8 +848,10 @@ module trim_ctrl_tb;
     task automatic fuse_during_search();
         logic [5:0] trial;
         logic       trial_half;
+        string      mode;
         int first, second, expected, cycles;
 
+        mode             = mode_name();
         null_code        = 40.3;
         comparator_codes = 0.0;
         comparator_volts = 0.0;
@@ -800,23 +862,24 @@ module trim_ctrl_tb;
         repeat (2) @(posedge clk);
         #1;
         replayed_trial(trial, trial_half);
-        check_released("during the first pass", trial, trial_half);
-        fuse_sweep("during the first pass", trial, trial_half);
+        check_released({"during the first pass, search with ", mode}, trial, trial_half);
+        fuse_sweep({"during the first pass, search with ", mode}, trial, trial_half);
         repeat (11) @(posedge clk);
         #1;
         replayed_trial(trial, trial_half);
-        check_released("during the second pass", trial, trial_half);
-        fuse_sweep("during the second pass", trial, trial_half);
+        check_released({"during the second pass, search with ", mode}, trial, trial_half);
+        fuse_sweep({"during the second pass, search with ", mode}, trial, trial_half);
 
         // Held across the rest of the second pass, released before the end
         @(negedge clk);
-        fuse_held("during a search", 6);
+        fuse_held({"during a search with ", mode}, 6);
         @(posedge clk);
         #2 fuse_sel = 1'b0;
-        fuse_code = FUSE_IDLE_CODE;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
         #0.1;
         replayed_trial(trial, trial_half);
-        check_released("released during a search", trial, trial_half);
+        check_released({"released during a search with ", mode}, trial, trial_half);
         if (decision_count >= TRIALS)
             fuse_fail($sformatf("fuse_sel released after the search, %0d decisions", decision_count));
 
@@ -829,16 +892,16 @@ module trim_ctrl_tb;
         reference(1'b1, first, second);
         expected = (first + second + 1) >> 1;
         if (trim_done !== 1'b1 || strobe_count != TRIALS)
-            fuse_fail($sformatf("search under fuse_sel: done %b after %0d strobes",
-                                trim_done, strobe_count));
+            fuse_fail($sformatf("search under fuse_sel, %s: done %b after %0d strobes",
+                                mode, trim_done, strobe_count));
         else
             for (int k = 0; k < TRIALS; k++)
                 if (!strobe_fuse[k] && (strobe_dac[k] != trials[k] || strobe_half[k] !== (k >= 6)))
-                    fuse_fail($sformatf("search under fuse_sel: strobe %0d saw dac %0d half %b, trial %0d half %b expected",
-                                        k, strobe_dac[k], strobe_half[k], trials[k], k >= 6));
+                    fuse_fail($sformatf("search under fuse_sel, %s: strobe %0d saw dac %0d half %b, trial %0d half %b expected",
+                                        mode, k, strobe_dac[k], strobe_half[k], trials[k], k >= 6));
         if (code !== expected[5:0] || dac !== expected[5:0] || half !== 1'b1)
-            fuse_fail($sformatf("search under fuse_sel: code %0d dac %0d half %b, %0d from the replayed passes %0d and %0d expected",
-                                code, dac, half, expected, first, second));
+            fuse_fail($sformatf("search under fuse_sel, %s: code %0d dac %0d half %b, %0d from the replayed passes %0d and %0d expected",
+                                mode, code, dac, half, expected, first, second));
         trial_timing_on = 1'b1;
     endtask
 
@@ -846,31 +909,34 @@ module trim_ctrl_tb;
     // outputs that are not multiplexed must hold.
     task automatic fuse_after_search();
         logic [5:0] result;
+        string      where;
+        where = {"after a search with ", mode_name()};
         run_search(23.4, 0.0, 1'b0, 1'b0);
         result = code;
 
         @(posedge clk);
-        #1 fuse_sweep("after a search", result, 1'b1);
+        #1 fuse_sweep(where, result, 1'b1);
         @(negedge clk);
-        fuse_held("after a search", 10);
+        fuse_held(where, 10);
         #1;
         if (trim_done !== 1'b1 || code !== result || swap !== 1'b0 || strobe !== 1'b0)
-            fuse_fail($sformatf("after a search with fuse_sel high: done %b code %0d swap %b strobe %b",
-                                trim_done, code, swap, strobe));
-        fuse_sel  = 1'b0;
-        fuse_code = FUSE_IDLE_CODE;
-        #0.1 check_released("after a search", result, 1'b1);
+            fuse_fail($sformatf("%s, fuse_sel high: done %b code %0d swap %b strobe %b",
+                                where, trim_done, code, swap, strobe));
+        fuse_sel      = 1'b0;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
+        #0.1 check_released(where, result, 1'b1);
     endtask
 
     // The clock stops at the given level with the search idle, and fuse_sel
-    // is used long after the last edge.
+    // and gain are used long after the last edge.
     task automatic fuse_clock_stopped(input logic level);
         logic [5:0] held_dac;
         logic       held_half;
         string      where;
         int         edges;
 
-        where = $sformatf("clock stopped %s", level ? "high" : "low");
+        where = $sformatf("clock stopped %s, %s", level ? "high" : "low", mode_name());
         if (level) @(posedge clk);
         else @(negedge clk);
         #1 clock_on = 1'b0;
@@ -880,14 +946,25 @@ module trim_ctrl_tb;
         held_half = half;
         fuse_sweep(where, held_dac, held_half);
 
-        fuse_code = 6'd63;
-        fuse_sel  = 1'b1;
+        fuse_code     = 6'd63;
+        fuse_code_low = 6'd0;
+        fuse_sel      = 1'b1;
         #200 check_fused(where);
-        fuse_code = 6'd0;
+        gain = ~gain;
+        #200 check_fused(where);
+        fuse_code     = 6'd0;
+        fuse_code_low = 6'd63;
+        #200 check_fused(where);
+        gain = ~gain;
         #200 check_fused(where);
         fuse_sel = 1'b0;
         #0.1 check_released(where, held_dac, held_half);
-        fuse_code = FUSE_IDLE_CODE;
+        gain = ~gain;
+        #200 check_released(where, held_dac, held_half);
+        gain = ~gain;
+        #0.1 check_released(where, held_dac, held_half);
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
         if (clk !== level || clock_edges != edges)
             fuse_fail($sformatf("%s: the clock did not stay stopped", where));
 
@@ -896,8 +973,10 @@ module trim_ctrl_tb;
     endtask
 
     // rst_n is asserted and released while fuse_sel is high, with the clock
-    // running and in the middle of a search.
+    // running and in the middle of a search. gain changes in reset.
     task automatic fuse_across_reset();
+        string mode;
+        mode             = mode_name();
         null_code        = 12.6;
         comparator_codes = 0.0;
         comparator_volts = 0.0;
@@ -906,29 +985,40 @@ module trim_ctrl_tb;
         repeat (5) @(posedge clk);
 
         #1 fuse_code = 6'd63;
-        fuse_sel = 1'b1;
-        #0.1 check_fused("before reset");
+        fuse_code_low = 6'd0;
+        fuse_sel      = 1'b1;
+        #0.1 check_fused({"before reset, search with ", mode});
         rst_n = 1'b0;
-        #0.1 check_fused("reset asserted");
+        #0.1 check_fused({"reset asserted, search with ", mode});
         check_known();
-        fuse_code = 6'd0;
-        #0.1 check_fused("in reset");
+        fuse_code     = 6'd0;
+        fuse_code_low = 6'd63;
+        #0.1 check_fused({"in reset, search with ", mode});
+        gain = ~gain;
+        #0.1 check_fused({"in reset, search with ", mode});
+        check_known();
+        gain = ~gain;
+        #0.1 check_fused({"in reset, search with ", mode});
 
         @(negedge clk);
         #1 fuse_sel = 1'b0;
-        #0.1 check_reset_values("in reset with fuse_sel low");
-        fuse_sweep("in reset", 6'd32, 1'b1);
-        fuse_held("in reset", 4);
+        #0.1 check_reset_values({"in reset with fuse_sel low, ", mode_name()});
+        gain = ~gain;
+        #0.1 check_reset_values({"in reset with fuse_sel low, ", mode_name()});
+        gain = ~gain;
+        fuse_sweep({"in reset, search with ", mode}, 6'd32, 1'b1);
+        fuse_held({"in reset, search with ", mode}, 4);
 
         @(negedge clk);
         #1 rst_n = 1'b1;
-        #0.1 check_fused("reset released");
+        #0.1 check_fused({"reset released, search with ", mode});
         @(posedge clk);
-        #1 check_fused("after reset");
+        #1 check_fused({"after reset, search with ", mode});
         check_known();
-        fuse_sel  = 1'b0;
-        fuse_code = FUSE_IDLE_CODE;
-        #0.1 check_reset_values("after reset with fuse_sel high");
+        fuse_sel      = 1'b0;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
+        #0.1 check_reset_values({"after reset with fuse_sel high, search with ", mode});
         trial_timing_on = 1'b1;
     endtask
 
@@ -943,76 +1033,106 @@ module trim_ctrl_tb;
                     run_search(window_first[w] + k / 8.0, fine_offsets[c], 1'b0, 1'b0);
     endtask
 
+    // Outputs in reset, checked with gain at both levels
+    task automatic check_reset_both(input string where);
+        logic mode;
+        mode = gain;
+        gain = 1'b1;
+        #0.1 check_reset_values({where, ", gain high"});
+        gain = 1'b0;
+        #0.1 check_reset_values({where, ", gain low"});
+        gain = mode;
+    endtask
+
     initial begin
         int index;
         real x;
 
-        // Fused code at power-up, before any reset or clock edge
-        fuse_code = 6'd27;
-        fuse_sel  = 1'b1;
+        // Fused codes at power-up, before any reset or clock edge
+        fuse_code     = 6'd27;
+        fuse_code_low = 6'd36;
+        fuse_sel      = 1'b1;
         #0.5 check_fused("power-up");
-        fuse_sel  = 1'b0;
-        fuse_code = FUSE_IDLE_CODE;
+        gain = 1'b0;
+        #0.5 check_fused("power-up");
+        gain          = 1'b1;
+        fuse_sel      = 1'b0;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
 
         // Reset before any clock edge, with trim_start already high
         trim_start = 1'b1;
         #0.5 rst_n = 1'b0;
-        #1 check_reset_values("reset before the first clock edge");
-        fuse_code = 6'd63;
-        fuse_sel  = 1'b1;
+        #1 check_reset_both("reset before the first clock edge");
+        fuse_code     = 6'd63;
+        fuse_code_low = 6'd0;
+        fuse_sel      = 1'b1;
         #0.1 check_fused("reset before the first clock edge");
         check_known();
-        fuse_sel  = 1'b0;
-        fuse_code = FUSE_IDLE_CODE;
-        #0.1 check_reset_values("reset before the first clock edge, fuse_sel fallen");
+        gain = 1'b0;
+        #0.1 check_fused("reset before the first clock edge");
+        check_known();
+        gain          = 1'b1;
+        fuse_sel      = 1'b0;
+        fuse_code     = FUSE_IDLE_CODE;
+        fuse_code_low = FUSE_IDLE_LOW_CODE;
+        #0.1 check_reset_both("reset before the first clock edge, fuse_sel fallen");
         fuse_sweep("reset before the first clock edge", 6'd32, 1'b1);
         monitor_on = 1'b1;
 
         @(posedge clk);
-        #1 check_reset_values("reset with the clock running");
+        #1 check_reset_both("reset with the clock running");
         @(negedge clk);
         @(negedge clk) rst_n = 1'b1;
         repeat (5) @(posedge clk);
-        #1 check_reset_values("idle after reset");
+        #1 check_reset_both("idle after reset");
         if (strobe_count != 0)
             fail("a search started after reset without a trim_start edge");
 
-        // Coarse sweep over both range ends and beyond
-        index = 0;
-        for (int c = 0; c < COARSE_COUNT; c++) begin
-            for (x = COARSE_FIRST; x < COARSE_LAST; x += COARSE_STEP) begin
-                run_search(x, coarse_offsets[c], index % 5 == 0, index % 7 == 3);
-                index++;
+        // Every search case in the high-gain mode, then in the low-gain mode
+        for (int mode = 1; mode >= 0; mode--) begin
+            gain = mode[0];
+
+            // Coarse sweep over both range ends and beyond
+            index = 0;
+            for (int c = 0; c < COARSE_COUNT; c++) begin
+                for (x = COARSE_FIRST; x < COARSE_LAST; x += COARSE_STEP) begin
+                    run_search(x, coarse_offsets[c], index % 5 == 0, index % 7 == 3);
+                    index++;
+                end
             end
+
+            // Fine sweep, then again with decision noise
+            fine_sweep();
+            decision_noise = 1'b1;
+            fine_sweep();
+            decision_noise = 1'b0;
+
+            // Far beyond both range ends
+            run_search(-68.5, 0.0, 1'b0, 1'b0);
+            run_search(131.5, 0.0, 1'b0, 1'b0);
+            run_search(-68.5, 2.0, 1'b1, 1'b0);
+            run_search(131.5, -2.0, 1'b1, 1'b0);
+
+            // Reset mid-search, then one more search from the new edge
+            reset_mid_search();
+            run_search(19.73, 1.1, 1'b1, 1'b1);
+
+            // Tester input phases
+            for (int k = 0; k < PHASE_CASES; k++) phase_case(k);
         end
 
-        // Fine sweep, then again with decision noise
-        fine_sweep();
-        decision_noise = 1'b1;
-        fine_sweep();
-        decision_noise = 1'b0;
-
-        // Far beyond both range ends
-        run_search(-68.5, 0.0, 1'b0, 1'b0);
-        run_search(131.5, 0.0, 1'b0, 1'b0);
-        run_search(-68.5, 2.0, 1'b1, 1'b0);
-        run_search(131.5, -2.0, 1'b1, 1'b0);
-
-        // Reset mid-search, then one more search from the new edge
-        reset_mid_search();
-        run_search(19.73, 1.1, 1'b1, 1'b1);
-
-        // Tester input phases
-        for (int k = 0; k < PHASE_CASES; k++) phase_case(k);
-
-        // Fuse multiplexer
-        fuse_after_search();
-        fuse_clock_stopped(1'b0);
-        fuse_clock_stopped(1'b1);
-        fuse_during_search();
-        fuse_across_reset();
-        fuse_clock_stopped(1'b0);
-        run_search(47.2, -0.6, 1'b0, 1'b0);
+        // Fuse multiplexer in both modes
+        for (int mode = 1; mode >= 0; mode--) begin
+            gain = mode[0];
+            fuse_after_search();
+            fuse_clock_stopped(1'b0);
+            fuse_clock_stopped(1'b1);
+            fuse_during_search();
+            fuse_across_reset();
+            fuse_clock_stopped(1'b0);
+            run_search(47.2, -0.6, 1'b0, 1'b0);
+        end
 
         report();
     end
@@ -1025,7 +1145,8 @@ module trim_ctrl_tb;
         real noisy_pct;
         noisy_pct = (noisy_count > 0) ? 100.0 * noisy_past / noisy_count : 0.0;
 
-        $display("searches %0d, longest %0d clocks", searches, max_cycles);
+        $display("searches %0d, %0d of them with gain low, longest %0d clocks",
+                 searches, low_gain_searches, max_cycles);
         $display("noiseless cases with both passes in range %0d, with a pass held at a range end %0d",
                  reach_count, range_end_count);
         $display("worst |code - x| without comparator offset %0.3f code", worst_centred);
@@ -1040,7 +1161,7 @@ module trim_ctrl_tb;
         $display("noisy cases within a code of a range end %0d, checked against the replayed search, worst %0.3f code",
                  noisy_end_count, worst_noisy_end);
         $display("phase cases %0d, trim_start within %0.1f ns of an edge %0d times, rst_n released within it %0d times",
-                 PHASE_CASES, WINDOW_BEFORE, start_hazards, release_hazards);
+                 phase_count, WINDOW_BEFORE, start_hazards, release_hazards);
         $display("phase cases failed %0d, strobes with the half cell on the wrong side %0d, strobes with trim_done high %0d, searches not done within %0d clocks %0d",
                  phase_failures, side_failures, busy_done, DONE_LIMIT, late_searches);
         $display("fuse cases %0d, fuse checks %0d", fuse_cases, fuse_checks);
