@@ -35,9 +35,11 @@ CONTROLLER = """
 * comparator's own CMOS drivers. Both thresholds sit at half the supply,
 * because Icarus takes 0 to x and x to 1 as two rising edges
 AIN    [CLK RST_N START COMP {fuse}]
-+      [clk_d rst_n_d start_d comp_d fuse_sel_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d] to_logic
++      [clk_d rst_n_d start_d comp_d fuse_sel_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d
++       fuse_low5_d fuse_low4_d fuse_low3_d fuse_low2_d fuse_low1_d fuse_low0_d gain_d] to_logic
 .model to_logic adc_bridge(in_low={{vdd_logic/2}} in_high={{vdd_logic/2}} rise_delay=50p fall_delay=50p)
-ACTRL  [clk_d rst_n_d start_d comp_d fuse_sel_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d]
+ACTRL  [clk_d rst_n_d start_d comp_d fuse_sel_d fuse5_d fuse4_d fuse3_d fuse2_d fuse1_d fuse0_d
++       fuse_low5_d fuse_low4_d fuse_low3_d fuse_low2_d fuse_low1_d fuse_low0_d gain_d]
 +      [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 +       code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
 .model trim_ctrl d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=50p)
@@ -105,9 +107,10 @@ CARD = """* deserfront model card of one trim sample at {corner}, sample {seed},
 """
 
 
-def controller(fuse="0 0 0 0 0 0 0", vvp="trim_ctrl.vvp"):
-    """Controller on the nodes CLK, RST_N, START, COMP and `fuse`, the nodes of FUSE_SEL and
-    FUSE_CODE[5:0], which the searches ground."""
+def controller(fuse="0 0 0 0 0 0 0 0 0 0 0 0 0 GAIN", vvp="trim_ctrl.vvp"):
+    """Controller on the nodes CLK, RST_N, START, COMP and `fuse`, the nodes of FUSE_SEL,
+    FUSE_CODE[5:0], FUSE_CODE_LOW[5:0] and GAIN. The searches ground the fuse pins and
+    take GAIN from the tester's source."""
     return CONTROLLER.format(fuse=fuse, vvp=vvp)
 
 

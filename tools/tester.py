@@ -48,7 +48,7 @@ RELEASED_WINDOW = (45e-9, 55e-9)
 KNOWN_LOW = 0.1
 KNOWN_HIGH = 0.9
 
-FUSE_NODES = "FUSE_SEL FC5 FC4 FC3 FC2 FC1 FC0"
+FUSE_NODES = "FUSE_SEL FC5 FC4 FC3 FC2 FC1 FC0 FCL5 FCL4 FCL3 FCL2 FCL1 FCL0 GAIN"
 CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
 OUTPUTS = ("d5", "d4", "d3", "d2", "d1", "d0", "dh", "swap", "strobe", "done") + CODE_BITS
 SIGNALS = ("vdiff", "clk", "rst_n", "start") + OUTPUTS + ("vcc", "vddl")
@@ -63,6 +63,7 @@ FUSE = """
 * fuse pins
 VFSEL  FUSE_SEL 0 {fuse_sel}
 {bits}
+{gain}
 """
 
 FIELD = """
@@ -197,9 +198,16 @@ def read_card(path, corner):
 # Decks
 # ---------------------------------------------------------------------------
 
-def fuse_sources(fuse_sel, code):
-    bits = "\n".join(f"VFC{bit}   FC{bit} 0 {'{vdd_logic}' if (code >> bit) & 1 else 0}" for bit in range(5, -1, -1))
-    return FUSE.format(fuse_sel="{vdd_logic}" if fuse_sel else 0, bits=bits)
+def fuse_sources(fuse_sel, code, code_low=0, gain=True):
+    """FUSE_SEL, FUSE_CODE and FUSE_CODE_LOW. A search takes GAIN from the tester's sources, and
+    a fused run, which has none, straps it here as a board would."""
+    def level(value, bit):
+        return "{vdd_logic}" if (value >> bit) & 1 else 0
+
+    bits = [f"VFC{bit}   FC{bit} 0 {level(code, bit)}" for bit in range(5, -1, -1)]
+    bits += [f"VFCL{bit}  FCL{bit} 0 {level(code_low, bit)}" for bit in range(5, -1, -1)]
+    strap = f"VFGAIN GAIN 0 {'{vdd_logic}' if gain else 0}" if fuse_sel else "* GAIN from the tester"
+    return FUSE.format(fuse_sel="{vdd_logic}" if fuse_sel else 0, bits="\n".join(bits), gain=strap)
 
 
 def search_deck(card, corner, vdd, vdd_logic, vvp, osdi):

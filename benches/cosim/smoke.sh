@@ -41,6 +41,7 @@ dac_fuse_zero      0          0.01
 half_fused         1.2        0.01
 dac_fuse_code      38         0.01
 code_fused         32         0.01
+dac_fuse_low       21         0.01
 dac_released       60         0.01
 half_released      0          0.001
 dac_first_change   95.16e-9   0.1e-9

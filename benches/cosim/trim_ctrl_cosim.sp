@@ -29,6 +29,18 @@ Vfc4   fuse_code4 0  dc 0
 Vfc3   fuse_code3 0  dc 0
 Vfc0   fuse_code0 0  dc 0
 
+* fuse_code_low holds 21 (010101). gain falls for 3 ns while fuse_sel is
+* high, which puts 21 on dac, and for 20 ns in the first pass, which must
+* leave the search alone.
+Vfcl5  fuse_code_low5 0  dc 0
+Vfcl4  fuse_code_low4 0  dc {vddl}
+Vfcl3  fuse_code_low3 0  dc 0
+Vfcl2  fuse_code_low2 0  dc {vddl}
+Vfcl1  fuse_code_low1 0  dc 0
+Vfcl0  fuse_code_low0 0  dc {vddl}
+Vgain  gain           0  pwl(0 {vddl} 144n {vddl} 144.05n 0 147n 0 147.05n {vddl}
++                            165n {vddl} 165.05n 0 185n 0 185.05n {vddl})
+
 * ---------------------------------------------------------------------------
 * Controller
 * ---------------------------------------------------------------------------
@@ -36,16 +48,22 @@ Vfc0   fuse_code0 0  dc 0
 * Thresholds are equal because a band between them yields unknown, and
 * Icarus treats 0 to x and x to 1 as two rising clock edges.
 Ain  [clk rst_n trim_start comp fuse_sel
-+     fuse_code5 fuse_code4 fuse_code3 fuse_code2 fuse_code1 fuse_code0]
++     fuse_code5 fuse_code4 fuse_code3 fuse_code2 fuse_code1 fuse_code0
++     fuse_code_low5 fuse_code_low4 fuse_code_low3 fuse_code_low2 fuse_code_low1 fuse_code_low0
++     gain]
 +    [clk_d rst_n_d trim_start_d comp_d fuse_sel_d
-+     fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d] to_logic
++     fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d
++     fuse_code_low5_d fuse_code_low4_d fuse_code_low3_d fuse_code_low2_d fuse_code_low1_d
++     fuse_code_low0_d gain_d] to_logic
 .model to_logic adc_bridge(in_low={vddl/2} in_high={vddl/2}
 +                          rise_delay=50p fall_delay=50p)
 
 * d_cosim takes one input and one output vector, each in Verilog port
 * order with buses MSB first.
 Actrl [clk_d rst_n_d trim_start_d comp_d fuse_sel_d
-+      fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d]
++      fuse_code5_d fuse_code4_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d
++      fuse_code_low5_d fuse_code_low4_d fuse_code_low3_d fuse_code_low2_d fuse_code_low1_d
++      fuse_code_low0_d gain_d]
 +     [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d trim_done_d
 +      code5_d code4_d code3_d code2_d code1_d code0_d] trim_ctrl
 .model trim_ctrl d_cosim(simulation="ivlng" sim_args=["build/cosim/trim_ctrl.vvp"]
@@ -83,6 +101,7 @@ meas tran dac_fuse_zero    find v(dac_value)  at=127n
 meas tran half_fused       find v(half)       at=127n
 meas tran dac_fuse_code    find v(dac_value)  at=142n
 meas tran code_fused       find v(code_value) at=142n
+meas tran dac_fuse_low     find v(dac_value)  at=146n
 meas tran dac_released     find v(dac_value)  at=152n
 meas tran half_released    avg  v(half)       from=149n to=194n
 meas tran dac_first_change when v(dac4)=0.6   rise=1
