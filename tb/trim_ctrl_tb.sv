@@ -203,7 +203,7 @@ module trim_ctrl_tb;
     int  fuse_checks      = 0;
     int  fuse_cases       = 0;
     int  searches         = 0;
-    int  low_gain_searches = 0;
+    int  low_searches     = 0;
     int  phase_count      = 0;
     int  max_cycles       = 0;
     bit  monitor_on       = 1'b0;
@@ -451,7 +451,7 @@ module trim_ctrl_tb;
         comparator_codes = comparator_lsb;
         comparator_volts = comparator_lsb * lsb_volts();
         searches++;
-        if (!gain) low_gain_searches++;
+        if (!gain) low_searches++;
     endtask
 
     // hold_start keeps trim_start high until done and 50 clocks beyond, as a
@@ -1146,7 +1146,7 @@ module trim_ctrl_tb;
         noisy_pct = (noisy_count > 0) ? 100.0 * noisy_past / noisy_count : 0.0;
 
         $display("searches %0d, %0d of them with gain low, longest %0d clocks",
-                 searches, low_gain_searches, max_cycles);
+                 searches, low_searches, max_cycles);
         $display("noiseless cases with both passes in range %0d, with a pass held at a range end %0d",
                  reach_count, range_end_count);
         $display("worst |code - x| without comparator offset %0.3f code", worst_centred);
