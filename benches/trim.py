@@ -69,7 +69,7 @@ IPH    VCC IN dc 0
 RLOAD  OUTP OUTN 100
 CLP    OUTP 0 50f
 CLN    OUTN 0 50f
-NDUT   IN OUTP OUTN D5 D4 D3 D2 D1 D0 DH VCC VDDL 0  deserfront_model
+NDUT   IN OUTP OUTN D5 D4 D3 D2 D1 D0 DH GAIN VCC VDDL 0  deserfront_model
 """
 
 # The model's comparator has no offset of its own; it reads the sign of the
@@ -99,9 +99,11 @@ wrdata {name}.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(c
 
 CARD = """* deserfront model card of one trim sample at {corner}, sample {seed},
 * written by benches/trim.py from the offsets at codes 16, 32 and 48; the
-* search reads only the DC offset, so the response keeps its defaults
+* search reads only the DC offset, so the response keeps its defaults. The
+* bench has no low-gain points yet, so the low-gain pair repeats GAIN high's
 * corner = {corner}
 .model deserfront_model deserfront offset0={offset0:.6g} lsb={lsb:.6g}
++ offset0_low={offset0:.6g} lsb_low={lsb:.6g}
 """
 
 

@@ -5,8 +5,12 @@
 import numpy as np
 from scipy.optimize import least_squares
 
+from measure import noise, prbs
+
 REFERENCE_HZ = 100e6
 FIT_SPAN = 1.5
+EYE_BAND = (1e6, 50e9)
+GAIN_MARGIN = 0.1
 
 
 class ModelError(Exception):
@@ -74,6 +78,55 @@ def fit_poles(frequency, magnitude, zt, bw):
         raise ModelError(f"the pole fit did not converge: {found.message}")
     f0, q = np.exp(found.x)
     return float(f0), float(q)
+
+
+def fit(frequency, response):
+    """Zt at 100 MHz, bandwidth, f0 and Q of one ac run of a mode."""
+    magnitude = np.abs(response)
+    zt = transimpedance(frequency, response)
+    bw = bandwidth(frequency, magnitude, zt)
+    f0, q = fit_poles(frequency, magnitude, zt, bw)
+    return dict(zt=zt, bw=bw, f0=f0, q=q)
+
+
+def check_gain(voltage, supply, high):
+    """GAIN must sit within a tenth of the logic supply of the mode's rail."""
+    level = voltage / supply
+    if not (level >= 1 - GAIN_MARGIN if high else -GAIN_MARGIN <= level <= GAIN_MARGIN):
+        raise ModelError(f"GAIN is at {voltage!r} V of a {supply!r} V supply, not {'high' if high else 'low'}")
+
+
+def bandwidth_error(model_bw, transistor_bw):
+    """The model's bandwidth against the transistors', in percent, signed."""
+    if not (model_bw > 0 and transistor_bw > 0 and np.isfinite(model_bw) and np.isfinite(transistor_bw)):
+        raise ModelError(f"bandwidths of {model_bw!r} and {transistor_bw!r} Hz cannot be compared")
+    return float((model_bw / transistor_bw - 1) * 100)
+
+
+def worst_error(errors):
+    """Mode and signed value of the largest error in magnitude, from {mode: error}."""
+    if not errors:
+        raise ModelError("there is no mode to compare")
+    for mode, error in errors.items():
+        if not np.isfinite(error):
+            raise ModelError(f"the error of the {mode} mode is {error!r}, not a number")
+    mode = max(errors, key=lambda name: abs(errors[name]))
+    return mode, float(errors[mode])
+
+
+def eye_noise(frequency, density, band=EYE_BAND):
+    """rms of an output noise density over the band that the eye's Q takes, 1 MHz to 50 GHz."""
+    try:
+        return noise.integrated_rms(frequency, density, band)
+    except noise.NoiseError as error:
+        raise ModelError(str(error)) from None
+
+
+def photocurrent(bits, low, high):
+    """Time and current pairs of prbs.pwl_points, moved to swing from low to high."""
+    if not 0 <= low < high:
+        raise ModelError(f"an eye from {low!r} to {high!r} A has no swing")
+    return [(time, low + current) for time, current in prbs.pwl_points(bits, high=high - low)]
 
 
 def q_factor(time, value, bits, start, ui, noise, skip=8, steps=100):

@@ -66,3 +66,55 @@ def test_range_without_values_fails(tmp_path):
     (tmp_path / "table.md").write_text((CASES / "models/spec/table.md").read_text())
     with pytest.raises(SystemExit, match="values.csv does not exist"):
         results.entries(CASES / "models.toml", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Model parameter table
+# ---------------------------------------------------------------------------
+
+CARD = """* corner = {corner}
+.model deserfront_model deserfront
++ zt=1665.6 f0=9.32e9 q=0.7985 in_rms=1.634e-6 offset0=-3.45e-3 lsb=-4.645e-3
++ zt_low={zt_low} f0_low=8.1e9 q_low=0.62 in_rms_low=4.9e-6 offset0_low=1.2e-3 lsb_low=-0.85e-3
++ vin=1.173 rin=27.65 vcm_drop=0.858
+"""
+
+
+def write_cards(runs, text=CARD):
+    for index, corner in enumerate(results.CORNERS):
+        folder = runs / "deserfront/spec/model" / corner
+        folder.mkdir(parents=True)
+        (folder / "deserfront.mod").write_text(text.format(corner=corner, zt_low=320 + index))
+
+
+def table_rows(lines):
+    """Cells of each row of a list-table, by its first cell."""
+    rows, current = {}, None
+    for line in lines:
+        if line.startswith("   * - "):
+            current = rows.setdefault(line[len("   * - "):], [])
+        elif line.startswith("     - ") and current is not None:
+            current.append(line[len("     - "):])
+    return rows
+
+
+def test_parameters_give_both_modes_by_corner(tmp_path):
+    write_cards(tmp_path)
+    rows = table_rows(results.parameters(tmp_path, "a test run"))
+    assert rows["zt"] == ["ohm", "1665.6", "1665.6", "1665.6", "1665.6"]
+    assert rows["zt_low"] == ["ohm", "320.0", "321.0", "322.0", "323.0"]
+    assert rows["f0_low"][1] == "8.100" and rows["offset0_low"][1] == "+1.20" and rows["lsb_low"][1] == "-0.850"
+    assert rows["lsb"][1] == "-4.645" and rows["in_rms_low"][1] == "4.900"
+    assert list(rows)[1:] == [name for name, *_ in results.PARAMETERS]
+
+
+def test_card_without_a_low_gain_parameter_fails(tmp_path):
+    write_cards(tmp_path, CARD.replace(" f0_low=8.1e9", ""))
+    with pytest.raises(SystemExit, match="does not set f0_low"):
+        results.parameters(tmp_path, "a test run")
+
+
+def test_card_with_a_garbled_low_gain_value_fails(tmp_path):
+    write_cards(tmp_path, CARD.replace("lsb_low=-0.85e-3", "lsb_low=-0.85mV"))
+    with pytest.raises(SystemExit, match="lsb_low"):
+        results.parameters(tmp_path, "a test run")

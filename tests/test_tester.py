@@ -163,20 +163,32 @@ def test_bad_card_is_rejected(tmp_path, card, corner, message):
 
 def test_card_is_read(tmp_path):
     card = tmp_path / "card.mod"
-    card.write_text("* corner = fast_cold\n.model deserfront_model deserfront (zt = 1.6k\n+ offset0=-3m lsb=-4.2e-3)\n")
-    assert tester.read_card(card, "fast_cold") == {"zt": "1.6k", "offset0": "-3m", "lsb": "-4.2e-3"}
+    card.write_text("* corner = fast_cold\n.model deserfront_model deserfront (zt = 1.6k\n+ offset0=-3m lsb=-4.2e-3\n"
+                    "+ zt_low=320 offset0_low=2m lsb_low=-0.9e-3)\n")
+    assert tester.read_card(card, "fast_cold") == {"zt": "1.6k", "offset0": "-3m", "lsb": "-4.2e-3", "zt_low": "320",
+                                                   "offset0_low": "2m", "lsb_low": "-0.9e-3"}
+
+
+# both modes' offsets, to which each garbled card below adds its fault
+LOW = " offset0_low=2m lsb_low=-1m"
 
 
 @pytest.mark.parametrize("text", [
     "* corner = typ\n",
-    ".model deserfront_model deserfront offset0=0 lsb=-4m\n",
-    "* corner = typ\n* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m\n",
-    "* corner = typ\n.model other deserfront offset0=0 lsb=-4m\n",
-    "* corner = typ\n.model deserfront_model deserfront offset0=0\n",
-    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m gain=2\n",
-    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb={-4m}\n",
-    "* corner = typ\n.model deserfront_model deserfront offset0=0 offset0=1 lsb=-4m\n",
-    "* corner = typ\n.model deserfront_model deserfront offset0=0\nlsb=-4m\n",
+    ".model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + "\n",
+    "* corner = typ\n* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + "\n",
+    "* corner = typ\n.model other deserfront offset0=0 lsb=-4m" + LOW + "\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0" + LOW + "\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m offset0_low=2m\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m lsb_low=-1m\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m offset0_low=2m lsb_low=-1mV/code\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + " gain=2\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + " zt_high=1.6k\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb={-4m}" + LOW + "\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 offset0=1 lsb=-4m" + LOW + "\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + " lsb_low=-2m\n",
+    "* corner = typ\n.model deserfront_model deserfront offset0=0" + LOW + "\nlsb=-4m\n",
 ])
 def test_garbled_card_fails(tmp_path, text):
     card = tmp_path / "card.mod"
@@ -203,7 +215,7 @@ def test_corner_supplies_from_the_limits(corner, vdd, vdd_logic):
 
 def test_unknown_corner_is_rejected(tmp_path):
     card = tmp_path / "card.mod"
-    card.write_text("* corner = slow\n.model deserfront_model deserfront offset0=0 lsb=-4m\n")
+    card.write_text("* corner = slow\n.model deserfront_model deserfront offset0=0 lsb=-4m" + LOW + "\n")
     done = run_tester(tmp_path, card, "--corner", "slow")
     assert done.returncode == 2
     assert done.stdout == ""

@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import tester  # noqa: E402
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
-PARAMETERS = (("zt", "ohm", 1, "{:.1f}"), ("f0", "GHz", 1e-9, "{:.3f}"), ("q", "", 1, "{:.3f}"),
-              ("in_rms", "uA", 1e6, "{:.3f}"), ("offset0", "mV", 1e3, "{:+.2f}"), ("lsb", "mV", 1e3, "{:+.3f}"),
-              ("vin", "V", 1, "{:.3f}"), ("rin", "ohm", 1, "{:.1f}"), ("vcm_drop", "V", 1, "{:.3f}"))
+MODE_PARAMETERS = (("zt", "ohm", 1, "{:.1f}"), ("f0", "GHz", 1e-9, "{:.3f}"), ("q", "", 1, "{:.3f}"),
+                   ("in_rms", "uA", 1e6, "{:.3f}"), ("offset0", "mV", 1e3, "{:+.2f}"), ("lsb", "mV", 1e3, "{:+.3f}"))
+PARAMETERS = (MODE_PARAMETERS + tuple((name + "_low", *rest) for name, *rest in MODE_PARAMETERS)
+              + (("vin", "V", 1, "{:.3f}"), ("rin", "ohm", 1, "{:.1f}"), ("vcm_drop", "V", 1, "{:.3f}")))
 SOURCES = {"logic": "controller RTL in Icarus", "flow": "routed controller, OpenROAD"}
 CONFIGS = ("tia_core", "deserfront")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
@@ -174,7 +175,11 @@ def card_values(path):
 
 def parameters(runs, label):
     cards = {corner: card_values(runs / "deserfront/spec/model" / corner / "deserfront.mod") for corner in CORNERS}
-    lines = [f"The model cards hold the following values, fitted in {label}.", "",
+    for corner, card in cards.items():
+        if missing := [name for name, *_ in PARAMETERS if name not in card]:
+            raise SystemExit(f"results: the {corner} model card does not set {', '.join(missing)}")
+    lines = [f"The model cards hold the following values, fitted in {label}. A name ending in _low",
+             "belongs to the low-gain mode (GAIN low), and vin, rin and vcm_drop serve both modes.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for name, unit, scale, form in PARAMETERS:
