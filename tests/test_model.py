@@ -281,6 +281,30 @@ def test_compiled_model_follows_its_mode(tmp_path, mode):
     assert offset == pytest.approx(expected["offset0"], abs=1e-6)
 
 
+@pytest.mark.parametrize("mode", ["high", "low"])
+def test_compiled_model_runs_the_eye_source(tmp_path, mode):
+    # the eye's own source and steps, whose A device sets trtol to 1; a ddt
+    # scaled outside its argument stopped here with a timestep too small
+    expected = MODES[mode]
+    if not decks.OSDI.is_file():
+        pytest.fail(f"{decks.OSDI} is missing; run make model")
+    card = bench.write_card(tmp_path, "typ", card_parameters())
+    low, high = bench.MODES[mode]["eye"]
+    points = model.photocurrent(prbs.prbs7(16), low, high)
+    (tmp_path / "photocurrent.txt").write_text("".join(f"{time:.6e} {current:.6e}\n" for time, current in points))
+    deck = bench.MODEL.format(what=f"eye test, GAIN {mode}", corner="typ", vdd=2.5, vdd_logic=1.2, card=card,
+                              osdi=decks.OSDI, source=bench.EYE_SOURCE.format(suffix=""),
+                              analyses=bench.EYE.format(stop=points[-1][0], suffix=""),
+                              gain="{vdd_logic}" if mode == "high" else "0")
+    decks.run(deck, tmp_path, "eye")
+    time, value = np.loadtxt(tmp_path / "eye_model.txt", ndmin=2)[:, :2].T
+    assert time[-1] == pytest.approx(points[-1][0])
+    assert value[0] == pytest.approx(expected["offset0"] + expected["zt"] * low, abs=1e-6)
+    settled = prbs.DARK + prbs.EDGE + prbs.PREROLL - 0.1e-9
+    assert np.interp(settled, time, value) == pytest.approx(expected["offset0"] + expected["zt"] * (low + high) / 2,
+                                                            rel=1e-3)
+
+
 def test_card_without_a_low_gain_parameter_fails(tmp_path):
     parameters = card_parameters()
     del parameters["q_low"]
