@@ -103,7 +103,7 @@ wrdata {name}.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(c
 CARD = """* deserfront model card of one trim sample at {corner}, sample {seed},
 * written by benches/trim.py from the offsets at codes 16, 32 and 48; the
 * search reads only the DC offset, so the response keeps its defaults. The
-* bench has no low-gain points yet, so the low-gain pair repeats GAIN high's
+* bench runs in one mode, whose offsets fill the pairs of both modes
 * corner = {corner}
 .model deserfront_model deserfront offset0={offset0:.6g} lsb={lsb:.6g}
 + offset0_low={offset0:.6g} lsb_low={lsb:.6g}

@@ -67,10 +67,10 @@ VFSEL  FUSE_SEL 0 {fuse_sel}
 """
 
 FIELD = """
-* field power-up in the high-gain mode: no clock and no start. RST_N
-* falls, which clears the controller without a clock, and rises again later
+* field power-up: no clock and no start, GAIN strapped with the fuse pins.
+* RST_N falls, which clears the controller without a clock, and rises again
+* later
 VCLK   CLK    0  0
-VGAIN  GAIN   0  {{vdd_logic}}
 VRST   RST_N  0  pwl(0 {{vdd_logic}} {reset_start} {{vdd_logic}} {fall} 0 {reset_end} 0 {release} {{vdd_logic}})
 VSTART START  0  0
 """
