@@ -7,7 +7,7 @@
 
 * signal path
 XCORE  IN EN AP AN VBCB VBN VPD VCC GND  tia_core
-XDIV   IN EN VBD VCC GND  divider
+XDIV   IN EN VBD VBDP VBDN VCC GND  divider
 XEF    AP AN FP FN VBN VCC GND  followers
 XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
 
@@ -15,7 +15,7 @@ XOUT   FP FN OUTP OUTN VBT VCC GND  cml_driver
 XBIAS  IREF VBN VBT VBCB VBD IBDAC IBCMP GAIN VCC GND  bias
 
 * offset trim
-XDAC   IN EN D5 D4 D3 D2 D1 D0 DH IBDAC VCC VDDL GND  trim_dac
+XDAC   IN EN VBDP VBDN D5 D4 D3 D2 D1 D0 DH IBDAC GAIN VCC VDDL GND  trim_dac
 XCMP   OUTP OUTN SWAP STROBE COMP IBCMP VCC VDDL GND  comparator
 
 * wire loads between blocks, estimated

@@ -66,7 +66,7 @@ XCW6 GATEN GND cparasitic c=2f     $ estimate, route to the switch pair
 * DAC
 * ---------------------------------------------------------------------------
 
-.subckt trim_dac SINKP SINKN D5 D4 D3 D2 D1 D0 DH IBIAS VCC VDDL GND
+.subckt trim_dac SINKP SINKN BASEP BASEN D5 D4 D3 D2 D1 D0 DH IBIAS GAIN VCC VDDL GND
 
 * bias reference
 * IBIAS flows through XRB into a diode made of 8 units behind a cascode.
@@ -90,11 +90,23 @@ XCF IBIAS GND cap_cmim w=26u l=26u   $ 1.0 pF, corner at 3.1 MHz with XRB
 * Cascodes are 0.15 um wide per unit at L = 0.5 um. Their drains load SINKP or
 * SINKN through the closed switch, so they are kept narrow.
 
+* output selector
+* With GAIN high the buses feed the CB emitters. With GAIN low the input
+* divider passes only a fifth of an emitter current to the CB collector, so
+* the buses feed the divider bases instead, where a unit moves the CB
+* collector current about seven times as far as at the emitter. The
+* selectors carry up to 79 uA with VCC on the gate.
+XSIP  SINKP gate_emitter outp GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 0.1 k, 8 mV at the full current
+XSIN  SINKN gate_emitter outn GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ same
+XSBP  BASEP gate_base    outp GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ same
+XSBN  BASEN gate_base    outn GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ same
+XDG   GAIN gate_emitter gate_base VCC VDDL GND trim_dac_driver
+
 * cell 0, 1 unit
 XU0_0 sink0 gsink GND trim_dac_unit
 XMC0  steer0 IBIAS sink0 GND sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum width
-XMP0  SINKP  gatep0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
-XMN0  SINKN  gaten0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XMP0  outp   gatep0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
+XMN0  outn   gaten0 steer0 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD0   D0 gatep0 gaten0 VCC VDDL GND trim_dac_driver
 
 * half cell, half a unit
@@ -102,16 +114,16 @@ XD0   D0 gatep0 gaten0 VCC VDDL GND trim_dac_driver
 * other shifts the differential current by half a code.
 XUH   sink_half gsink GND trim_dac_half
 XMCH  steer_half IBIAS sink_half GND sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ cell 0's current density, for the same cascode headroom
-XMPH  SINKP gatep_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
-XMNH  SINKN gaten_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XMPH  outp  gatep_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum, for low output capacitance
+XMNH  outn  gaten_half steer_half GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XDH   DH gatep_half gaten_half VCC VDDL GND trim_dac_driver
 
 * cell 1, 2 units
 XU1_0 sink1 gsink GND trim_dac_unit
 XU1_1 sink1 gsink GND trim_dac_unit
 XMC1  steer1 IBIAS sink1 GND sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.15 um per unit
-XMP1  SINKP  gatep1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
-XMN1  SINKN  gaten1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XMP1  outp   gatep1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMN1  outn   gaten1 steer1 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD1   D1 gatep1 gaten1 VCC VDDL GND trim_dac_driver
 
 * cell 2, 4 units
@@ -120,8 +132,8 @@ XU2_1 sink2 gsink GND trim_dac_unit
 XU2_2 sink2 gsink GND trim_dac_unit
 XU2_3 sink2 gsink GND trim_dac_unit
 XMC2  steer2 IBIAS sink2 GND sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.15 um per unit
-XMP2  SINKP  gatep2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
-XMN2  SINKN  gaten2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XMP2  outp   gatep2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum
+XMN2  outn   gaten2 steer2 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD2   D2 gatep2 gaten2 VCC VDDL GND trim_dac_driver
 
 * cell 3, 8 units
@@ -134,8 +146,8 @@ XU3_5 sink3 gsink GND trim_dac_unit
 XU3_6 sink3 gsink GND trim_dac_unit
 XU3_7 sink3 gsink GND trim_dac_unit
 XMC3  steer3 IBIAS sink3 GND sg13_hv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 0.15 um per unit
-XMP3  SINKP  gatep3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.18 V at 10 uA, slow_hot and 2.375 V
-XMN3  SINKN  gaten3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
+XMP3  outp   gatep3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 0.18 V at 10 uA, slow_hot and 2.375 V
+XMN3  outn   gaten3 steer3 GND sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same
 XD3   D3 gatep3 gaten3 VCC VDDL GND trim_dac_driver
 
 * cell 4, 16 units
@@ -156,8 +168,8 @@ XU4_13 sink4 gsink GND trim_dac_unit
 XU4_14 sink4 gsink GND trim_dac_unit
 XU4_15 sink4 gsink GND trim_dac_unit
 XMC4  steer4 IBIAS sink4 GND sg13_hv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u   $ 0.15 um per unit, shared drain
-XMP4  SINKP  gatep4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 0.19 V at 20 uA, slow_hot and 2.375 V
-XMN4  SINKN  gaten4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ same
+XMP4  outp   gatep4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ 0.19 V at 20 uA, slow_hot and 2.375 V
+XMN4  outn   gaten4 steer4 GND sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ same
 XD4   D4 gatep4 gaten4 VCC VDDL GND trim_dac_driver
 
 * cell 5, 32 units
@@ -194,8 +206,8 @@ XU5_29 sink5 gsink GND trim_dac_unit
 XU5_30 sink5 gsink GND trim_dac_unit
 XU5_31 sink5 gsink GND trim_dac_unit
 XMC5  steer5 IBIAS sink5 GND sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u   $ 0.15 um per unit, shared drain
-XMP5  SINKP  gatep5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 0.22 V at 40 uA, slow_hot and 2.375 V
-XMN5  SINKN  gaten5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ same
+XMP5  outp   gatep5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 0.22 V at 40 uA, slow_hot and 2.375 V
+XMN5  outn   gaten5 steer5 GND sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ same
 XD5   D5 gatep5 gaten5 VCC VDDL GND trim_dac_driver
 
 * wire load estimates
@@ -214,8 +226,12 @@ XCW12 steer2     GND cparasitic c=0.5f  $ estimate
 XCW13 steer3     GND cparasitic c=0.5f  $ estimate
 XCW14 steer4     GND cparasitic c=1f    $ estimate
 XCW15 steer5     GND cparasitic c=1f    $ estimate
-XCW16 SINKP      GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
-XCW17 SINKN      GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
+XCW16 outp       GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
+XCW17 outn       GND cparasitic c=3.5f  $ estimate, bus along the seven switch pairs
+XCW20 SINKP      GND cparasitic c=1f    $ estimate, selector to the port
+XCW21 SINKN      GND cparasitic c=1f    $ estimate, selector to the port
+XCW22 BASEP      GND cparasitic c=1f    $ estimate, selector to the port
+XCW23 BASEN      GND cparasitic c=1f    $ estimate, selector to the port
 XCW18 sink_half  GND cparasitic c=1f    $ estimate
 XCW19 steer_half GND cparasitic c=0.5f  $ estimate
 .ends trim_dac
