@@ -11,7 +11,10 @@
 .save v(outp) v(outn)
 
 .control
-tran 1p 36.5n 0 2p
+* 5 ps steps put the crossings within 0.001 UI of a 2 ps run; at 10 ps the
+* linear interpolation between points widens their spread by 0.02 UI
+option klu
+tran 1p 36.5n 0 5p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
 .endc
