@@ -11,9 +11,11 @@
 .save v(outp) v(outn)
 
 .control
+* steps as in the high-gain eye deck
 alterparam gain=0
 reset
-tran 1p 36.5n 0 2p
+option klu
+tran 1p 36.5n 0 5p
 let vdiff = v(outp) - v(outn)
 wrdata eye.txt vdiff
 .endc
