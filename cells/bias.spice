@@ -76,7 +76,7 @@ XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 * the rest of VBCB's 0.5 mA. With GAIN high the switched
 * sink doubles the drop and VBD falls 0.48 V under VBCB, which turns the
 * divider off without reverse bias on its emitter junctions.
-XMDX   VBD VBNH GND GND  sg13_hv_nmos w=84u l=1u ng=12 as=28.6p ad=28.6p ps=192u pd=192u       $ 0.42 mA, with the DAC's 79 uA the 0.5 mA of VBCB
+XMDX   VBD VBNH GND GND  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
 XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
 XMDS   SDH GAIN GND GND  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=83u pd=83u       $ 0.5 mA at 1.08 V of gate drive, a few mV
 XRD    VCC VBD GND  rsil w=1u l=134u b=0
