@@ -18,10 +18,12 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import tester  # noqa: E402
 
-# offset0 and lsb of the typ cards
+# offset0 and lsb of the typ cards, in each mode
 OFFSET0 = 30.4e-3
 LSB = -4.56e-3
 HALF_CODE = abs(LSB) / 2
+OFFSET0_LOW = 14.5e-3
+LSB_LOW = -1.9e-3
 
 
 @pytest.fixture
@@ -37,15 +39,16 @@ def run_tester(tmp_path, card, *options, out="run"):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
-def printed_code(stdout):
-    found = re.findall(r"(?m)^read CODE\s+CODE\[5:0\] ([01]{6}) \((\d+)\)", stdout)
+def printed_code(stdout, mode="high"):
+    found = re.findall(rf"(?m)^read CODE\s+CODE\[5:0\] ([01]{{6}}) \((\d+)\), GAIN {mode}", stdout)
     assert len(found) == 1, stdout
     assert int(found[0][0], 2) == int(found[0][1])
     return int(found[0][1])
 
 
-def printed_offsets(stdout):
-    found = re.findall(r"(?m)^trimmed offset\s+([-+]\d+\.\d+) mV with RST_N low, ([-+]\d+\.\d+) mV high", stdout)
+def printed_offsets(stdout, mode="high"):
+    found = re.findall(r"(?m)^trimmed offset\s+([-+]\d+\.\d+) mV with RST_N low, ([-+]\d+\.\d+) mV high, "
+                       rf"GAIN {mode}", stdout)
     assert len(found) == 1, stdout
     return [float(value) * 1e-3 for value in found[0]]
 
@@ -72,8 +75,13 @@ def test_negative_offset_trims_to_code_25(tmp_path, osdi):
     for offset in printed_offsets(done.stdout):
         assert offset == pytest.approx(-OFFSET0 + LSB * (25 - 32), abs=0.05e-3)
         assert abs(offset) < HALF_CODE
+    # low-gain null at 32 + 14.5 / 1.9 = 39.63; code 40 leaves 14.5 - 8 * 1.9 = -0.7 mV
+    assert printed_code(done.stdout, "low") == 40
+    for offset in printed_offsets(done.stdout, "low"):
+        assert offset == pytest.approx(OFFSET0_LOW + LSB_LOW * (40 - 32), abs=0.05e-3)
     assert "TRIM_DONE high 28 clocks after TRIM_START" in done.stdout
-    assert "outputs known, CODE 32, TRIM_DONE 0" in done.stdout
+    assert "GAIN low, RST_N fell at 5 ns, outputs known, CODE 32, TRIM_DONE 0" in done.stdout
+    assert "FUSE_CODE 011001, FUSE_CODE_LOW 101000" in done.stdout
     assert done.stdout.splitlines()[-1].startswith("PASS  code 25")
 
 
@@ -83,7 +91,7 @@ def test_capitals_in_the_run_folder_pass(tmp_path, osdi):
     done = run_tester(tmp_path, CASES / "typ_negative.mod", "--corner", "typ", out="Lot7/Wafer03")
     assert done.returncode == 0, done.stdout + done.stderr
     assert printed_code(done.stdout) == 25
-    deck = (tmp_path / "Lot7/Wafer03/search.sp").read_text()
+    deck = (tmp_path / "Lot7/Wafer03/search_high.sp").read_text()
     assert 'sim_args=["trim_ctrl.vvp"]' in deck
     assert str(tmp_path) not in deck
 
@@ -103,6 +111,21 @@ def test_positive_offset_trims_above_32(tmp_path, osdi):
     for offset in printed_offsets(done.stdout):
         assert offset == pytest.approx(OFFSET0 + LSB * (39 - 32), abs=0.05e-3)
         assert abs(offset) < HALF_CODE
+    # low-gain null at 32 - 14.5 / 1.9 = 24.37; code 24 leaves +0.7 mV
+    assert printed_code(done.stdout, "low") == 24
+    for offset in printed_offsets(done.stdout, "low"):
+        assert offset == pytest.approx(-OFFSET0_LOW + LSB_LOW * (24 - 32), abs=0.05e-3)
+
+
+def test_fuse_that_ignores_gain_fails_the_low_gain_offset(tmp_path, osdi):
+    # the low-gain mode on code 25 leaves 14.5 + 7 * 1.9 = 27.8 mV
+    rtl = patched_rtl(tmp_path, "fuse_ignores_gain.patch")
+    done = run_tester(tmp_path, CASES / "typ_negative.mod", "--corner", "typ", "--rtl", str(rtl))
+    assert done.returncode == 1
+    assert printed_offsets(done.stdout)[0] == pytest.approx(-OFFSET0 + LSB * (25 - 32), abs=0.05e-3)
+    assert printed_offsets(done.stdout, "low")[0] == pytest.approx(OFFSET0_LOW + LSB_LOW * (25 - 32), abs=0.05e-3)
+    assert "with GAIN low exceeds 8 mV" in done.stderr
+    assert done.stdout.splitlines()[-1].startswith("FAIL")
 
 
 def test_offset_beyond_the_range_fails(tmp_path, osdi):
@@ -256,7 +279,7 @@ def test_controller_that_does_not_load_is_an_error(tmp_path, monkeypatch, capsys
     code = tester.main(["--model", str(CASES / "typ_negative.mod"), "--corner", "typ", "--out", str(tmp_path / "run")])
     captured = capsys.readouterr()
     assert code == 2
-    assert "the controller did not load in the search run" in captured.err
+    assert "the controller did not load in the search_high run" in captured.err
     assert "Unable to open input file" in captured.err
     assert "PASS" not in captured.out and "FAIL" not in captured.out
 
@@ -270,7 +293,7 @@ def test_ngspice_failure_is_an_error(tmp_path, monkeypatch, capsys, osdi):
     code = tester.main(["--model", str(CASES / "typ_negative.mod"), "--corner", "typ", "--out", str(tmp_path / "run")])
     captured = capsys.readouterr()
     assert code == 2
-    assert "ngspice failed in search" in captured.err
+    assert "ngspice failed in search_high" in captured.err
     assert "PASS" not in captured.out and "FAIL" not in captured.out
 
 

@@ -211,22 +211,28 @@ def fuse_sources(fuse_sel, code, code_low=0, gain=True):
     return FUSE.format(fuse_sel="{vdd_logic}" if fuse_sel else 0, bits="\n".join(bits), gain=strap)
 
 
-def search_deck(card, corner, vdd, vdd_logic, vvp, osdi):
-    return (f"* tester search run at {corner}\n"
+def mode_name(gain):
+    return "high" if gain else "low"
+
+
+def search_deck(card, corner, vdd, vdd_logic, vvp, osdi, gain=True):
+    name = f"search_{mode_name(gain)}"
+    return (f"* tester search run at {corner}, GAIN {mode_name(gain)}\n"
             + bench.MODEL.format(card=card, vdd=vdd, vdd_logic=vdd_logic, corner=corner, seed="none")
-            + bench.COMPARATOR + bench.tester() + fuse_sources(False, 0)
+            + bench.COMPARATOR + bench.tester(gain) + fuse_sources(False, 0)
             + bench.controller(fuse=FUSE_NODES, vvp=vvp)
-            + CONTROL.format(osdi=osdi, probes=PROBES, stop=SEARCH_STOP, name="search"))
+            + CONTROL.format(osdi=osdi, probes=PROBES, stop=SEARCH_STOP, name=name))
 
 
-def fused_deck(card, corner, vdd, vdd_logic, vvp, osdi, code):
+def fused_deck(card, corner, vdd, vdd_logic, vvp, osdi, code, code_low=0, gain=True):
     field = FIELD.format(reset_start=FUSED_RESET_START, fall=FUSED_RESET_START + 50e-12,
                          reset_end=FUSED_RESET_END, release=FUSED_RESET_END + 50e-12)
-    return (f"* tester fused run at {corner}, code {code}\n"
+    name = f"fused_{mode_name(gain)}"
+    return (f"* tester fused run at {corner}, codes {code} and {code_low}, GAIN {mode_name(gain)}\n"
             + bench.MODEL.format(card=card, vdd=vdd, vdd_logic=vdd_logic, corner=corner, seed="none")
-            + bench.COMPARATOR + field + fuse_sources(True, code)
+            + bench.COMPARATOR + field + fuse_sources(True, code, code_low, gain)
             + bench.controller(fuse=FUSE_NODES, vvp=vvp)
-            + CONTROL.format(osdi=osdi, probes=PROBES, stop=FUSED_STOP, name="fused"))
+            + CONTROL.format(osdi=osdi, probes=PROBES, stop=FUSED_STOP, name=name))
 
 
 def load_run(folder, name, stop):
@@ -407,7 +413,7 @@ def worst(offsets):
 # ---------------------------------------------------------------------------
 
 def step(name, figure, passed=True):
-    print(f"{name:<18}{figure:<62}{'pass' if passed else 'FAIL'}", flush=True)
+    print(f"{name:<18}{figure:<76} {'pass' if passed else 'FAIL'}", flush=True)
 
 
 def check(name, figure, passed, reason):
@@ -434,6 +440,34 @@ def compile_rtl(rtl, folder):
     return vvp
 
 
+def search(common, folder, gain, corner, vdd, vdd_logic):
+    """One search with GAIN at the given level; the code that the tester reads."""
+    mode = f"GAIN {mode_name(gain)}"
+    wave = simulate(search_deck(gain=gain, **common), folder, f"search_{mode_name(gain)}", SEARCH_STOP)
+
+    # supplies, reset and clock
+    vcc, vddl = supplies(wave)
+    check("supplies", f"VCC {vcc:.3f} V, VDDL {vddl:.3f} V at {corner}",
+          abs(vcc - vdd) < 1e-3 and abs(vddl - vdd_logic) < 1e-3, "the supplies are not at the corner's")
+    release, code, done = measured("reset", reset_state, wave, vdd_logic)
+    step("reset", f"RST_N high at {release * 1e9:.1f} ns, CODE {code}, TRIM_DONE {done}")
+    period = measured("clock", clock_period, wave, vdd_logic)
+    check("clock", f"CLK period {period * 1e9:.2f} ns ({1e-6 / period:.1f} MHz)",
+          abs(period - PERIOD) < 0.01 * PERIOD, f"the clock period is {period * 1e9:.2f} ns")
+
+    # search
+    step("set GAIN", f"{mode} before TRIM_START")
+    start, phase = measured("trim start", start_phase, wave, vdd_logic)
+    step("trim start", f"TRIM_START high at {start * 1e9:.1f} ns, {phase * 1e9:.1f} ns after a CLK edge")
+    done, count = measured("wait TRIM_DONE", done_rise, wave, start, vdd_logic)
+    step("wait TRIM_DONE", f"TRIM_DONE high {count} clocks after TRIM_START (limit {DONE_LIMIT})")
+    code = measured("read CODE", read_code, wave, done, vdd_logic)
+    step("read CODE", f"CODE[5:0] {code:06b} ({code}), {mode}")
+    measured("hold CODE", check_hold, wave, done, code, vdd_logic)
+    step("hold CODE", f"CODE {code} and TRIM_DONE held {HOLD_CLOCKS} clocks")
+    return code
+
+
 def procedure(arguments, vdd, vdd_logic, osdi, folder):
     card = arguments.model.resolve()
     vvp = compile_rtl(arguments.rtl.resolve(), folder)
@@ -444,39 +478,28 @@ def procedure(arguments, vdd, vdd_logic, osdi, folder):
     common = dict(card=os.path.relpath(card, folder), corner=arguments.corner, vdd=vdd, vdd_logic=vdd_logic,
                   vvp=vvp.name, osdi=os.path.relpath(osdi, folder))
     print(f"{'device':<18}model {card.name} at {arguments.corner}", flush=True)
-    wave = simulate(search_deck(**common), folder, "search", SEARCH_STOP)
 
-    # supplies, reset and clock
-    vcc, vddl = supplies(wave)
-    check("supplies", f"VCC {vcc:.3f} V, VDDL {vddl:.3f} V at {arguments.corner}",
-          abs(vcc - vdd) < 1e-3 and abs(vddl - vdd_logic) < 1e-3, "the supplies are not at the corner's")
-    release, code, done = measured("reset", reset_state, wave, vdd_logic)
-    step("reset", f"RST_N high at {release * 1e9:.1f} ns, CODE {code}, TRIM_DONE {done}")
-    period = measured("clock", clock_period, wave, vdd_logic)
-    check("clock", f"CLK period {period * 1e9:.2f} ns ({1e-6 / period:.1f} MHz)",
-          abs(period - PERIOD) < 0.01 * PERIOD, f"the clock period is {period * 1e9:.2f} ns")
+    # one search in each mode
+    codes = {gain: search(common, folder, gain, arguments.corner, vdd, vdd_logic) for gain in (True, False)}
 
-    # search
-    start, phase = measured("trim start", start_phase, wave, vdd_logic)
-    step("trim start", f"TRIM_START high at {start * 1e9:.1f} ns, {phase * 1e9:.1f} ns after a CLK edge")
-    done, count = measured("wait TRIM_DONE", done_rise, wave, start, vdd_logic)
-    step("wait TRIM_DONE", f"TRIM_DONE high {count} clocks after TRIM_START (limit {DONE_LIMIT})")
-    code = measured("read CODE", read_code, wave, done, vdd_logic)
-    step("read CODE", f"CODE[5:0] {code:06b} ({code})")
-    measured("hold CODE", check_hold, wave, done, code, vdd_logic)
-    step("hold CODE", f"CODE {code} and TRIM_DONE held {HOLD_CLOCKS} clocks")
-
-    # fuse with the clock stopped, then read the trimmed output
-    step("fuse", f"CLK stopped, FUSE_CODE {code:06b}, FUSE_SEL high, RST_N low")
-    fused = simulate(fused_deck(code=code, **common), folder, "fused", FUSED_STOP)
-    measured("fused reset", fused_state, fused, vdd_logic)
-    step("fused reset", f"RST_N fell at {FUSED_RESET_START * 1e9:.0f} ns, outputs known, CODE 32, TRIM_DONE 0")
-    low, high = fused_offsets(fused)
-    trimmed = worst((low, high))
-    limit = f"{OFFSET_LIMIT * 1e3:.0f} mV"
-    check("trimmed offset", f"{low * 1e3:+.3f} mV with RST_N low, {high * 1e3:+.3f} mV high (limit {limit})",
-          abs(trimmed) <= OFFSET_LIMIT, f"the trimmed offset {trimmed * 1e3:+.3f} mV exceeds {limit}")
-    return code, trimmed
+    # fuse both codes with the clock stopped, then read the trimmed output in each mode
+    step("fuse", f"CLK stopped, FUSE_CODE {codes[True]:06b}, FUSE_CODE_LOW {codes[False]:06b}, FUSE_SEL high, "
+                 f"RST_N low")
+    trimmed = {}
+    for gain in (True, False):
+        mode = f"GAIN {mode_name(gain)}"
+        fused = simulate(fused_deck(code=codes[True], code_low=codes[False], gain=gain, **common), folder,
+                         f"fused_{mode_name(gain)}", FUSED_STOP)
+        measured("fused reset", fused_state, fused, vdd_logic)
+        step("fused reset", f"{mode}, RST_N fell at {FUSED_RESET_START * 1e9:.0f} ns, outputs known, CODE 32, "
+                            "TRIM_DONE 0")
+        low, high = fused_offsets(fused)
+        trimmed[gain] = worst((low, high))
+        limit = f"{OFFSET_LIMIT * 1e3:.0f} mV"
+        check("trimmed offset", f"{low * 1e3:+.3f} mV with RST_N low, {high * 1e3:+.3f} mV high, {mode} (limit {limit})",
+              abs(trimmed[gain]) <= OFFSET_LIMIT, f"the trimmed offset {trimmed[gain] * 1e3:+.3f} mV with {mode} "
+                                                  f"exceeds {limit}")
+    return codes, trimmed
 
 
 def parse(argv):
@@ -505,7 +528,7 @@ def main(argv=None):
     folder = Path(tempfile.mkdtemp(prefix="tester_")) if temporary else arguments.out.resolve()
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        code, trimmed = procedure(arguments, vdd, vdd_logic, osdi, folder)
+        codes, trimmed = procedure(arguments, vdd, vdd_logic, osdi, folder)
     except DeviceFail as fail:
         print(f"FAIL  {fail}", flush=True)
         print(f"tester: {fail} (run folder {folder})", file=sys.stderr)
@@ -513,7 +536,8 @@ def main(argv=None):
     except (TesterError, decks.BenchError, trim.TrimError, OSError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 2
-    print(f"PASS  code {code}, trimmed offset {trimmed * 1e3:+.3f} mV")
+    print(f"PASS  code {codes[True]}, trimmed offset {trimmed[True] * 1e3:+.3f} mV; "
+          f"low-gain code {codes[False]}, trimmed offset {trimmed[False] * 1e3:+.3f} mV")
     if temporary:
         shutil.rmtree(folder)
     return 0
