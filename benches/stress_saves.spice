@@ -14,6 +14,7 @@
 .save v(d4)
 .save v(d5)
 .save v(dh)
+.save v(gain)
 .save v(strobe)
 .save v(swap)
 .save v(vddl)
@@ -50,5 +51,7 @@
 .save v(xdut.xdac.xd4.bitp)
 .save v(xdut.xdac.xd5.bitn)
 .save v(xdut.xdac.xd5.bitp)
+.save v(xdut.xdac.xdg.bitn)
+.save v(xdut.xdac.xdg.bitp)
 .save v(xdut.xdac.xdh.bitn)
 .save v(xdut.xdac.xdh.bitp)
