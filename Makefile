@@ -13,7 +13,7 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 # benches and post scripts call python3, which must be the project's own
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff venv gds model logic tables prbs docs records bench clean
+.PHONY: sim test pytest signoff venv gds model logic tables prbs docs records overload bench clean
 
 # main job at typical: transimpedance, bandwidth and the eye
 sim: venv gds
@@ -94,8 +94,14 @@ records: venv gds model
 	$(PYTHON) tools/records.py run --all --jobs 2
 	$(PYTHON) tools/records.py render
 
+# recorded run of the dynamic range of both modes and the low-gain search at
+# the corners that the sign-off leaves out, written to doc/dynamic_range.rst
+overload: venv gds model
+	$(PYTHON) tools/dynamic_range.py run
+
 prbs: venv
 	$(PYTHON) -m measure.prbs benches/prbs7_iph.spice
+	$(PYTHON) -m measure.prbs benches/prbs7_iph_low.spice --low 266.667e-6 --high 533.333e-6
 
 clean:
 	rm -rf build spec
