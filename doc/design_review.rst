@@ -14,7 +14,8 @@ model cards, with no simulation. A second review of the plan added case C1.
 A third review read the first circuit as netlists and runs, with the plan
 for trim centring, the model, the layout and the logic, and added R9 to R16.
 A fourth review probed the complete macro in a receiver's surroundings with
-short runs on copies of its decks and added R17 to R22.
+short runs on copies of its decks and added R17 to R22, and its reading of
+the overload mode added R23 to R27.
 The table below gives each failing case, its severity, the fix and the bench
 or recorded run that covers it. Section 2 gives the command that made each
 recorded figure, and says whether it is from the schematic with estimated
@@ -231,6 +232,67 @@ wire loads or from the extracted core.
        datasheet.
      - logic bench with seeded input phases; flow slack rows; record
        logic_phases_before_synchronisers
+
+   * - R23
+     - With the specification's gain the mean photocurrent moves the output
+       1.7 mV/uA, so at a 3 dB extinction ratio the CML leaves its linear
+       range above about 73 uA peak to peak (-5.6 dBm). At 1 mA of DC the
+       follower VCE reached 1.571 V and the gain pair's base-collector
+       junction was forward at 0.5 mA.
+     - medium
+     - The pin GAIN selects a low-gain mode. An input divider of four times
+       the CB pair's area a side, its collectors on VCC, takes four fifths
+       of each input's current with GAIN low, so the transimpedance falls
+       by 13.0 to 13.8 dB before the gain pair.
+     - ac bench, bandwidth_low, peaking_low and transimpedance_low rows;
+       eye_low bench at 267 to 533 uA, eye_low_height and eye_low_width
+       rows; op bench, vce_max_low row up to 1 mA at both supply ends;
+       power_low row; make overload (doc/dynamic_range.rst)
+   * - R24
+     - A switch across part of the gain pair's RE || CE peaks the low-gain
+       response 4.7 to 5.7 dB even when ideal.
+     - high
+     - No switch in the emitter network. The gain falls at the input, so
+       the gain pair, its RE || CE zero and the CML zero see the same poles
+       in both modes.
+     - peaking_low row at every corner
+   * - R25
+     - No switch width serves both modes, and a grounded switch gate puts
+       1.41 V on thin oxide.
+     - high
+     - The input divider and a steered second pair were each run once at
+       slow_hot in both modes (section 2.18). The steered pair's off devices
+       load the collector nodes and took the high-gain mode to 6.47 GHz;
+       the divider kept 7.92 GHz with a flat low-gain response, and was
+       chosen. Its mode switches act on bias lines only (VBD, the DAC's
+       output selector), all thick oxide.
+     - bandwidth row at slow_hot with GAIN high; stress bench, lv_stress row
+       in both modes; record overload_candidates (section 2.18)
+   * - R26
+     - The high-gain code leaves up to 17 mV of offset with GAIN low. With
+       the divider the low-gain offset at code 32 spreads much further,
+       55 to 70 mV sigma at typ, because the split of each input's current
+       rests on the area draws of the CB and divider devices, and the
+       unchanged DAC at the emitters reaches only about +-27 mV.
+     - high
+     - A second search and fused code for GAIN low (FUSE_CODE_LOW). With
+       GAIN low the DAC's output selector steers its current to the
+       divider bases through 150 ohm, where a code moves the output by 5.7
+       to 7.3 mV, so the range is about +-200 mV (section 2.19).
+     - trim_low bench, offset_trimmed_low row on every sample at slow_hot
+       and fast_cold; typ and slow_cold in make overload; logic bench in
+       both modes; tools/tester.py with both codes
+   * - R27
+     - The low-gain searches and eyes would have added about 110 CPU
+       minutes to a run of 205.
+     - medium
+     - The search transient runs on KLU with the transient tolerance of 7
+       that the XSPICE bridges otherwise lower to 1, and a 1 ns step limit
+       between breakpoints (185 to 65 CPU s at slow_hot, same codes and
+       offsets within 0.1 uV); the eyes run on KLU with 5 ps steps (243 to
+       107 CPU s, height within 0.003 mV, width within 0.001 UI). The
+       low-gain search runs at two corners.
+     - wall and CPU time of the clean-clone run in the README
 
 2 Recorded runs
 ---------------
@@ -593,3 +655,34 @@ Each run below was made once with the command given, from the project root.
    A CE of 1.2 pF would take about 0.3 dB off at a cost of 0.34 GHz at
    slow_hot (schematic runs during the fix), and bandwidth at slow_hot is
    the tighter locked row, so CE stays at 1.5 pF.
+
+2.18 Overload candidates
+   ``python3 benches/records/overload_candidates.py`` on an ac run folder
+   of commit 90b1501 at slow_hot (extracted core, the candidate's devices
+   added to a copy of the deck with their mode bias from ideal sources),
+   as the script's own lines give. The input divider (four Nx=4 a side,
+   base 0.5 V under VBCB with GAIN high) gave 7.92 GHz and 0.60 dB with
+   GAIN high and 7.88 GHz, 0.56 dB and 50.7 dBohm with GAIN low. A steered
+   second pair of two Nx=1 a side with 355 ohm of degeneration, on the
+   gain pair's loads, gave 6.47 GHz with GAIN high and 8.43 GHz, 51.3
+   dBohm with GAIN low. One device a side gave 7.22 GHz, and two a side
+   under a cascode 7.40 GHz, both under the 7.5 GHz that the high-gain
+   mode must keep at slow_hot. The divider was chosen.
+
+2.19 Low-gain offset spread and the DAC's reach
+   DC points at codes 16, 32 and 48 in both modes on ten typ samples
+   (schematic, a working command bench in the form of the trim bench's
+   points). With the divider, and the DAC at the emitters with half of
+   its reference units switched out by GAIN low, the offset at code 32
+   with GAIN low spread from -44 to +120 mV (55 mV sigma) against -35 to
+   +47 mV with GAIN high. A code moved the output 1.6 to 2.4 mV with GAIN
+   low, a range of about +-60 mV, and half that with the DAC unchanged,
+   so the doubled unit was not kept. With the DAC's
+   buses on the divider bases through 150 ohm the spread was -76 to
+   +125 mV (70 mV sigma, a different draw of the enlarged circuit) and a
+   code 5.7 to 6.7 mV, a range of about +-190 mV, 2.7 sigma. A wider
+   range with the same six bits would leave a residual of more than 6 mV,
+   so the range and the 8 mV limit on the trimmed offset are balanced
+   there; the spread itself comes from the divider's and CB pair's area
+   draws, two and four instances a side.
+

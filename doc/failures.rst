@@ -490,3 +490,72 @@ committed bench.
    The comparator's unit deck prints its measures once a trial, which
    signoff gives as a range, and tools/records.py read only single numbers.
    Fix: a range is kept as its least and greatest value, with tests.
+
+9 Overload mode
+---------------
+
+9.1 Steered pair at 6.47 GHz
+   A second, degenerated gain pair on the collector nodes, off with GAIN
+   high, took the high-gain bandwidth at slow_hot from 8.08 to 6.47 GHz,
+   because its off devices' collector junctions load CP and CN through the
+   gain pair's Miller gain. One device a side gave 7.22 GHz and a cascode
+   7.40 GHz (design review 2.18). Fix: the input divider, whose off devices
+   sit on the low-impedance inputs, at 7.92 GHz.
+
+9.2 Low-gain offset beyond the DAC's reach
+   With the divider on, each input's current splits by the area draws of
+   the CB and divider devices, and the low-gain offset at code 32 spread
+   55 to 70 mV sigma over ten typ samples, against a range of about
+   +-30 mV for the DAC at the emitters, of whose current only a fifth
+   reaches the CB collector (design review 2.19). Doubling the DAC's unit
+   with GAIN low reached +-60 mV. Fix: with GAIN low the DAC's buses feed
+   the divider bases through 150 ohm, for 5.7 to 7.3 mV a code.
+
+9.3 Low-gain operating point lost at 0.75 mA
+   The op bench took each photocurrent's operating point afresh, and at
+   slow_hot the one at 0.75 mA with GAIN low failed to converge. Fix: a DC
+   sweep from dark to 1 mA, which starts each point from the last.
+
+9.4 Gain step of 11.5 dB
+   With the DAC's mean current of 40 uA a side on the 150 ohm base
+   resistors the divider bases sat about 8 mV under VBCB, and the divider
+   took less than its share: 11.5 to 11.9 dB instead of 13 to 14 dB (ac
+   bench, schematic of the divider). Fix: the fixed sink of the VBD line
+   carries 0.41 mA, so that with the DAC's current the bases sit at VBCB,
+   for 13.0 to 13.8 dB.
+
+9.5 Model eye stopped with timestep too small
+   With w0 chosen by GAIN through an analog conditional, OpenVAF turned
+   ddt(V(response))/w0 into an implicit equation, and the model's eye
+   stopped at 1.85 ns. Fix: ddt(V(response)/w0), exact while w0 is fixed
+   during a run, with a test that runs the model's eye source.
+
+9.6 Tester fused run with GAIN undriven, then driven twice
+   With GAIN on the model's pins the tester's fused run left it at 0 V, so
+   the model ran in its low-gain mode and the fused offset read +29.4 mV.
+   The fix was made twice, once with the field sources and once with the
+   fuse pins, and the merged deck had two sources on GAIN and stopped on a
+   singular matrix. Fix: the fuse pins strap GAIN once.
+
+9.7 Noise sweep short of 50 GHz
+   .noise from 1 MHz at 40 points a decade asked to stop at 50 GHz ends at
+   47.3 GHz, where .ac ends at 50 GHz. Fix: the model bench's noise runs
+   sweep to 100 GHz and integrate to 50 GHz.
+
+9.8 Testbench stopped by its watchdog
+   With every search case run in both modes the controller's testbench
+   needed more than its 400,000-clock watchdog. Fix: 800,000 clocks, a
+   bound on a hung run and not a design limit.
+
+9.9 Search transient and eyes slower for a larger step
+   With no step limit ngspice takes the print step as the limit and the
+   search doubled its iterations; .option trtol=7 did nothing, because
+   ngspice lowers trtol to 1 whenever XSPICE devices are present; a 10 ps
+   eye step widened the crossing spread by 0.02 UI. Fix: a 1 ns limit with
+   xtrtol=7 for the search, and 5 ps for the eyes.
+
+9.10 Recorded testbench patch no longer applies
+   The patch that keeps the testbench of the record
+   logic_phases_before_synchronisers applies to the testbench before the
+   controller took FUSE_CODE_LOW and GAIN, not to the present one. Fix:
+   the record names that testbench's commit, 90b1501.

@@ -33,30 +33,32 @@ def finish(figure, axes, output):
 
 def transimpedance(runs, output):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    for corner in CORNERS:
-        data = np.loadtxt(existing(runs / "ac" / corner / "zt.txt"), ndmin=2)
-        axes.semilogx(data[:, 0], data[:, 1], label=corner)
+    for index, corner in enumerate(CORNERS):
+        for name, style, mode in (("zt", "-", "GAIN high"), ("zt_low", "--", "GAIN low")):
+            data = np.loadtxt(existing(runs / "ac" / corner / f"{name}.txt"), ndmin=2)
+            axes.semilogx(data[:, 0], data[:, 1], style, color=f"C{index}", label=f"{corner}, {mode}")
     axes.set_xlim(1e6, 50e9)
-    axes.set_ylim(40, 70)
+    axes.set_ylim(30, 70)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBohm)")
-    axes.set_title("Differential transimpedance into 100 ohm, extracted core")
+    axes.set_title("Differential transimpedance into 100 ohm in both modes, extracted core")
+    axes.legend(ncol=2, fontsize="small")
     axes.legend()
     finish(figure, axes, output)
 
 
-def worst_eye(runs):
-    """Corner of the lowest eye, with its waveform and figures."""
+def worst_eye(runs, bench="eye"):
+    """Corner of the lowest eye of a bench, with its waveform and figures."""
     start = prbs.DARK + prbs.EDGE + prbs.PREROLL
     eyes = []
     for corner in CORNERS:
-        time, value = eye.load(existing(runs / "eye" / corner / "eye.txt"))
+        time, value = eye.load(existing(runs / bench / corner / "eye.txt"))
         eyes.append((eye.measure(time, value, prbs.prbs7(127 * prbs.PERIODS), start), corner, time, value))
     return min(eyes, key=lambda item: item[0]["height"])
 
 
-def eye_diagram(runs, output):
-    result, corner, time, value = worst_eye(runs)
+def eye_diagram(runs, output, bench="eye", drive="100 uA peak to peak"):
+    result, corner, time, value = worst_eye(runs, bench)
     start = prbs.DARK + prbs.EDGE + prbs.PREROLL
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for k in range(8, 127 * prbs.PERIODS - 2):
@@ -66,7 +68,7 @@ def eye_diagram(runs, output):
     axes.axhline(result["level"] * 1e3, color="grey", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"10 Gb/s PRBS7 eye at {corner}, the lowest, 100 uA peak to peak, extracted core")
+    axes.set_title(f"10 Gb/s PRBS7 eye at {corner}, the lowest, {drive}, extracted core", fontsize="medium")
     finish(figure, axes, output)
     return corner
 
@@ -149,6 +151,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     transimpedance(args.runs, args.out / "transimpedance.png")
     print(f"plots: the lowest eye is at {eye_diagram(args.runs, args.out / 'eye_worst.png')}")
+    lowest = eye_diagram(args.runs, args.out / "eye_low_worst.png", "eye_low", "GAIN low, 267 to 533 uA")
+    print(f"plots: the lowest low-gain eye is at {lowest}")
     noise_density(args.runs, args.out / "input_noise.png")
     residuals(args.runs, args.out / "trim_residuals.png")
     model_against_transistors(args.runs, args.out / "model.png")
