@@ -18,7 +18,10 @@ alike. A degenerated gain pair, emitter followers and a
 back-terminated CML stage deliver the difference into 100 ohm differential.
 A six-bit current-steering DAC nulls the dark output offset. Its code is
 found on the tester by an on-chip two-pass successive-approximation search
-and is then fused and applied through FUSE_CODE and FUSE_SEL.
+and is then fused and applied through FUSE_CODE and FUSE_SEL. The pin GAIN
+selects an overload mode with about 13.5 dB less transimpedance for mean
+optical powers up to 0 dBm, which has a trim code of its own,
+FUSE_CODE_LOW.
 
 The block diagram below shows the signal path and the trim loop.
 
@@ -27,8 +30,10 @@ The block diagram below shows the signal path and the trim loop.
     VPD -+- PD cathode (board bias)                             VCC
          |       |                                               | 50 ohm rppd
          |   [photodiode] - IN -> [CB p] --+                     |
-         |                                 +-> [gain pair] -> [EF] -> [CML] -> OUTP/OUTN -> 100 ohm
+         |                   |             +-> [gain pair] -> [EF] -> [CML] -> OUTP/OUTN -> 100 ohm
          +- [150 fF + 50 ohm dummy] -> [CB n] -+  RE || CE   [EF]    RE || CE
+                             |   |                                 |
+                 [input divider, on with GAIN low] <- VBD <- [bias] <- GAIN
                                  ^                                 |
                  [trim DAC, 6 bit + half cell] <- D[5:0], DH - [trim_ctrl] <- [comparator, cross switch]
                                  ^                      ^   ^
@@ -103,10 +108,20 @@ The macro has the following pins.
      - VDDL
      - input
      - fused trim code
+   * - FUSE_CODE_LOW[5:0]
+     - VDDL
+     - input
+     - fused trim code of the low-gain mode
    * - FUSE_SEL
      - VDDL
      - input
-     - high: the DAC takes FUSE_CODE, with no clock needed
+     - high: the DAC takes FUSE_CODE with GAIN high and FUSE_CODE_LOW with
+       GAIN low, with no clock needed
+   * - GAIN
+     - VDDL
+     - input
+     - static mode select: high for the high-gain mode of the
+       specification, low for the overload mode
 
 3 Operating conditions
 ----------------------
@@ -139,10 +154,14 @@ range.
      -
      - 100 uA
      -
-   * - Photocurrent
+   * - Photocurrent, GAIN high
      - 0
      -
      - 100 uA
+   * - Photocurrent, GAIN low
+     - 0
+     -
+     - 1 mA
    * - CLK, during trim only
      -
      - 100 MHz
@@ -196,6 +215,29 @@ and VPD under the vpd_ripple_limit of section 4, the amplitude that leaves
 frequency up to 10 GHz. Ordinary decoupling of the photodiode bias meets it.
 Section 10 draws both transfers at the four corners.
 
+5.1 Overload mode
+~~~~~~~~~~~~~~~~~
+
+In the high-gain mode the mean photocurrent moves the output by about
+1.7 mV/uA, and at a 3 dB extinction ratio the top of the signal sits at
+twice the peak-to-peak current, so the CML stage leaves its linear range
+near 73 uA peak to peak. With GAIN low an input divider takes four fifths
+of each input's current: four Nx=4 npn13G2 a side, emitters on IN and EN,
+collectors on VCC, bases on a line VBD that the bias block sets equal to
+the common-base base voltage. The common-base stage then carries a fifth
+of the signal, and the transimpedance falls by 13.0 to 13.8 dB, while the
+input's total transconductance, and with it the input pole that the CML
+zero cancels, stays as it is. With GAIN high VBD sits 0.48 V under the
+common-base base, and the divider is off with no reverse bias on its
+emitters. GAIN switches only bias lines: the sink that lowers VBD and the
+trim DAC's output selector of section 6.1.
+
+GAIN is static. Switch it with the photodiode at any level, then wait for
+the VBD line to settle (its rsil and 4 pF put the corner near 40 MHz) and
+apply the mode's own trim code through FUSE_SEL.
+
+.. include:: dynamic_range.rst
+
 6 Offset trim
 -------------
 
@@ -205,7 +247,12 @@ Section 10 draws both transfers at the four corners.
 Code c of the trim DAC sinks (2c - 63) times 1.25 uA differentially at the
 two common-base emitters, so one code is 2.5 uA at the input, 4.5 to
 4.9 mV at the output at the four corners (model cards), and the range is
-79 uA either way. The code is found at one temperature and fused, and
+79 uA either way. With GAIN low an output selector steers the same
+currents to the divider bases, each through 150 ohm from VBD, where a code
+moves the split of each input's current. A code is then 5.7 to 7.3 mV at
+the output, because the divider's own area draws spread the low-gain offset
+about twice as far as the high-gain one (design review R26). Each mode is
+searched and fused on its own. The code is found at one temperature and fused, and
 section 4 gives the offset with that code held at -40 C and 95 C. A higher
 code lowers OUTP - OUTN. A half cell of 0.625 uA (DH) sits on its final side
 except during the first pass of a search.
@@ -245,9 +292,10 @@ sign-off run of commit 16a08e2).
      - 0.20 ns
      - 0.14 ns
 
-With FUSE_SEL high the DAC takes FUSE_CODE through a multiplexer and the
-half cell stays on its final side, whatever CLK, RST_N and the search are
-doing, so a fused part needs no clock.
+With FUSE_SEL high the DAC takes FUSE_CODE with GAIN high and
+FUSE_CODE_LOW with GAIN low, through gates alone, and the half cell stays
+on its final side, whatever CLK, RST_N and the search are doing, so a
+fused part needs no clock.
 
 6.2 Procedure
 ~~~~~~~~~~~~~
@@ -258,16 +306,19 @@ The tester trims each part as follows.
    FUSE_SEL low.
 2. Hold RST_N low, then release it. CODE reads 32 and the DAC runs at 32.
 3. Run CLK at 100 MHz.
-4. Raise TRIM_START, at any phase of CLK after RST_N has risen. It may
-   stay high until TRIM_DONE.
+4. Set GAIN high. Raise TRIM_START, at any phase of CLK after RST_N has
+   risen. It may stay high until TRIM_DONE.
 5. Wait for TRIM_DONE, at most 30 clocks after TRIM_START rose. A part
    whose TRIM_DONE stays low is rejected.
 6. Read CODE[5:0], and check that it holds for some clocks. A part whose
    code moves after TRIM_DONE is rejected.
-7. Stop CLK, drive FUSE_CODE with the code read, and raise FUSE_SEL.
-8. Measure the dark offset OUTP - OUTN, with RST_N low and high. A part
-   over 8 mV is rejected.
-9. Fuse the code, with FUSE_SEL tied high in the application.
+7. Set GAIN low, reset and release RST_N, and repeat steps 4 to 6 with
+   GAIN low for the low-gain code.
+8. Stop CLK, drive FUSE_CODE and FUSE_CODE_LOW with the two codes read,
+   and raise FUSE_SEL.
+9. Measure the dark offset OUTP - OUTN in each mode, with RST_N low and
+   high. A part over 8 mV in either mode is rejected.
+10. Fuse both codes, with FUSE_SEL tied high in the application.
 
 ``tools/tester.py --model CARD --corner CORNER`` runs these steps on the
 model of section 7 with the controller's RTL in ngspice (d_cosim) and an
@@ -302,8 +353,10 @@ log.
 model/deserfront.va is the macro's Verilog-A model for link simulation,
 compiled by ``make model`` with OpenVAF into build/model/deserfront.osdi
 (ngspice: ``pre_osdi`` in .control). Its module is ``deserfront`` with the
-pins IN, OUTP, OUTN, D5 to D0, DH, VCC, VDDL and GND. It obeys the
-following equations.
+pins IN, OUTP, OUTN, D5 to D0, DH, GAIN, VCC, VDDL and GND. It obeys the
+following equations, in which zt, f0, q, in_rms, offset0 and lsb take
+their values of the mode that GAIN, read against VDDL/2, selects (the low
+values carry the suffix _low).
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +393,12 @@ Every parameter is fitted per corner by the model bench from the
 transistors with the extracted core: zt from the ac run at 100 MHz, f0 and
 q to |Zt| from 100 MHz to 1.5 times the bandwidth, in_rms from .noise over
 1 MHz to 7 GHz, offset0 and lsb from operating points at codes 16, 32 and
-48, and vin, rin and vcm_drop from operating points dark and at 100 uA.
+48, and vin, rin and vcm_drop from operating points dark and at 100 uA,
+in each mode. The Q factor of section 4 combines the model's 2^15-bit
+PRBS15 eye (100 uA peak to peak with GAIN high, 267 to 533 uA with GAIN
+low) with the transistors' own rms output noise from .noise integrated
+from 1 MHz to 50 GHz; the model's own white noise gives a higher Q, which
+the model bench prints beside it.
 The cards are model/cards/CORNER.mod, copied from the sign-off run of
 section 4 by ``make docs``.
 
@@ -407,6 +465,8 @@ The curves are drawn from the sign-off run of section 4 by ``make docs``.
 .. image:: img/transimpedance.png
 
 .. image:: img/eye_worst.png
+
+.. image:: img/eye_low_worst.png
 
 .. image:: img/input_noise.png
 

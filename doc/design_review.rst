@@ -262,7 +262,7 @@ wire loads or from the extracted core.
      - high
      - The input divider and a steered second pair were each run once at
        slow_hot in both modes (section 2.18). The steered pair's off devices
-       load the collector nodes and took the high-gain mode to 6.47 GHz;
+       load the collector nodes and took the high-gain mode to 6.43 GHz;
        the divider kept 7.92 GHz with a flat low-gain response, and was
        chosen. Its mode switches act on bias lines only (VBD, the DAC's
        output selector), all thick oxide.
@@ -664,8 +664,8 @@ Each run below was made once with the command given, from the project root.
    base 0.5 V under VBCB with GAIN high) gave 7.92 GHz and 0.60 dB with
    GAIN high and 7.88 GHz, 0.56 dB and 50.7 dBohm with GAIN low. A steered
    second pair of two Nx=1 a side with 355 ohm of degeneration, on the
-   gain pair's loads, gave 6.47 GHz with GAIN high and 8.43 GHz, 51.3
-   dBohm with GAIN low. One device a side gave 7.22 GHz, and two a side
+   gain pair's loads, gave 6.43 GHz with GAIN high and 8.43 GHz, 51.3
+   dBohm with GAIN low. One device a side gave 7.19 GHz, and two a side
    under a cascode 7.40 GHz, both under the 7.5 GHz that the high-gain
    mode must keep at slow_hot. The divider was chosen.
 

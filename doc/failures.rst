@@ -496,9 +496,9 @@ committed bench.
 
 9.1 Steered pair at 6.47 GHz
    A second, degenerated gain pair on the collector nodes, off with GAIN
-   high, took the high-gain bandwidth at slow_hot from 8.08 to 6.47 GHz,
+   high, took the high-gain bandwidth at slow_hot from 8.08 to 6.43 GHz,
    because its off devices' collector junctions load CP and CN through the
-   gain pair's Miller gain. One device a side gave 7.22 GHz and a cascode
+   gain pair's Miller gain. One device a side gave 7.19 GHz and a cascode
    7.40 GHz (design review 2.18). Fix: the input divider, whose off devices
    sit on the low-impedance inputs, at 7.92 GHz.
 
