@@ -31,10 +31,12 @@ def sensitivity(in_rms, q=Q):
 
 
 def overload(points, height_min=HEIGHT_MIN, width_min=WIDTH_MIN):
-    """Largest mean current of a rising sweep below which every eye meets both limits.
+    """Largest mean current of the first run of eyes that meet both limits.
 
-    points holds (mean current, height, width); the answer is None when the
-    smallest mean already fails."""
+    points holds (mean current, height, width). Small currents give eyes too
+    low to pass, so the run starts at the first eye that passes and ends at
+    the last one before an eye fails again. The answer is None when no eye
+    passes."""
     points = sorted(points)
     means = [mean for mean, _, _ in points]
     if len(points) < 2 or len(set(means)) != len(means):
@@ -43,9 +45,11 @@ def overload(points, height_min=HEIGHT_MIN, width_min=WIDTH_MIN):
         raise OverloadError("a sweep point is not a number")
     good = None
     for mean, height, width in points:
-        if height < height_min or width < width_min:
+        passed = height >= height_min and width >= width_min
+        if passed:
+            good = mean
+        elif good is not None:
             break
-        good = mean
     return good
 
 

@@ -78,3 +78,16 @@ def test_document_gives_the_worst_search_sample_in_either_order(tmp_path):
     assert "none, the modes do not overlap" in text
     assert "120 uA (-5.2 dBm)" in text
     assert "192.0 uA" in text
+    assert "800 uA (+3.0 dBm), the sweep's end" in text
+
+
+def test_document_says_when_no_eye_passes(tmp_path):
+    for corner in dynamic_range.SWEEP_CORNERS:
+        write_sweep(tmp_path, corner, sweep_figures(overload_high=0.0, overlap=-192.0, switch=0.0))
+    for corner in dynamic_range.SEARCH_CORNERS:
+        write_search(tmp_path, corner, [(1.0, 0.5, 32, 32)])
+    data = {"commit": "abc1234", "changed": ["cells/bias.spice"], "date": "2026-12-20",
+            "sweep": dynamic_range.read_sweep(tmp_path), "search": dynamic_range.read_search(tmp_path)}
+    text = dynamic_range.render(data)
+    assert "no eye of the sweep passes" in text
+    assert "with cells/bias.spice changed" in text

@@ -29,10 +29,11 @@ def test_sensitivity_is_twice_q_times_the_noise():
         overload.sensitivity(0.0)
 
 
-SWEEP = [(25e-6, 0.15, 0.95), (50e-6, 0.14, 0.94), (100e-6, 0.09, 0.80), (200e-6, 0.05, 0.70), (400e-6, 0.02, 0.3)]
+SWEEP = [(25e-6, 0.03, 0.97), (50e-6, 0.07, 0.96), (100e-6, 0.09, 0.80), (200e-6, 0.05, 0.70),
+         (400e-6, 0.02, 0.3)]
 
 
-def test_overload_is_the_last_point_that_meets_both_limits_in_either_order():
+def test_overload_is_the_last_point_of_the_passing_run_in_either_order():
     assert overload.overload(SWEEP) == 100e-6
     assert overload.overload(SWEEP[::-1]) == 100e-6
 
@@ -40,7 +41,8 @@ def test_overload_is_the_last_point_that_meets_both_limits_in_either_order():
 def test_overload_fails_on_width_alone_and_stops_at_the_first_miss():
     sweep = [(25e-6, 0.2, 0.9), (50e-6, 0.2, 0.6), (100e-6, 0.2, 0.9)]
     assert overload.overload(sweep) == 25e-6
-    assert overload.overload([(25e-6, 0.05, 0.9), (50e-6, 0.2, 0.9)]) is None
+    assert overload.overload([(25e-6, 0.05, 0.9), (50e-6, 0.2, 0.9)]) == 50e-6
+    assert overload.overload([(25e-6, 0.05, 0.9), (50e-6, 0.2, 0.5)]) is None
 
 
 @pytest.mark.parametrize("points", [[(25e-6, 0.1, 0.9)], [(25e-6, 0.1, 0.9), (25e-6, 0.1, 0.9)],

@@ -124,8 +124,8 @@ def render(data):
                  "every block but the drawn core, which is extracted. Sensitivity is the peak-to-peak current at "
                  "which the transistors' own input noise from .noise (1 MHz to 7 GHz) leaves a Q factor of 7, "
                  "given as the mean current of a 3 dB extinction ratio. Overload is the largest mean current of "
-                 "the sweep below which every PRBS7 eye is at least 60 mV high and 0.65 UI wide. Powers are "
-                 "mean optical powers at 0.4 A/W.")
+                 "the sweep up to which the PRBS7 eyes, from the first that passes, are at least 60 mV high and "
+                 "0.65 UI wide. Powers are mean optical powers at 0.4 A/W.")
     lines.append("")
     rows = []
     for corner in SWEEP_CORNERS:
@@ -133,8 +133,11 @@ def render(data):
         for mode, name in (("high", "GAIN high"), ("low", "GAIN low")):
             sensitivity = figures[f"sensitivity_{mode}_ua"] * 1.5
             reach = figures[f"overload_{mode}_ua"]
-            rows.append([corner, name, f"{sensitivity:.1f} uA ({dbm(sensitivity):+.1f} dBm)",
-                         f"{reach:.0f} uA ({dbm(reach):+.1f} dBm)" if reach > 0 else "below the sweep"])
+            if reach <= 0:
+                shown = "no eye of the sweep passes"
+            else:
+                shown = f"{reach:.0f} uA ({dbm(reach):+.1f} dBm)" + (", the sweep's end" if reach >= MEANS_UA[-1] else "")
+            rows.append([corner, name, f"{sensitivity:.1f} uA ({dbm(sensitivity):+.1f} dBm)", shown])
     lines.append("The dynamic range of each mode is given in the following table.")
     lines.append("")
     lines += table(["Corner", "Mode", "Sensitivity", "Overload"], rows)
