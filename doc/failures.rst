@@ -559,3 +559,20 @@ committed bench.
    logic_phases_before_synchronisers applies to the testbench before the
    controller took FUSE_CODE_LOW and GAIN, not to the present one. Fix:
    the record names that testbench's commit, 90b1501.
+
+9.11 Thermal shelf, attempts 2 and 3
+   ``signoff sim signoff/deserfront.toml ac --schematic`` at fast_cold and
+   slow_hot on copies of the cells of commit fb294d1. With self-heating
+   switched off (selft=0) in one stage at a time, the shelf at fast_cold
+   went from -0.90 dB to -0.48 dB without the gain pair's and to -0.37 dB
+   without the CML stage's, while the followers' heating moves it the
+   other way by 0.05 dB and the CB stage's not at all. Attempt 2, eight
+   gain-pair instances a side instead of four, gave -0.73 dB at fast_cold
+   and took slow_hot from 8.72 to 5.85 GHz. Attempt 3, eight gain-pair
+   and six CML instances a side, gave -0.59 dB and 5.65 GHz. With attempt
+   1 (six CML instances, 0.56 dB and 0.6 GHz less at slow_hot, the figure
+   that the pending list has carried since it was run, whose deck was not
+   kept) no split of the hot devices that keeps the bandwidth
+   reaches 0.5 dB, because halving each stage's share doubles the
+   capacitance on the node that sets its pole. Not fixed; the row stays
+   on the pending list with these runs.
