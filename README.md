@@ -13,7 +13,11 @@ the photodiode's cathode bias, so that ripple on VCC or on that bias reaches
 both inputs alike. A six-bit current-steering DAC at the two common-base
 emitters trims the dark output offset, run by a two-pass
 successive-approximation controller through an HBT-input latched comparator
-and a cross switch, so that the comparator's own offset cancels.
+and a cross switch, so that the comparator's own offset cancels. The pin
+GAIN selects an overload mode for mean optical powers up to 0 dBm: an input
+divider of four times the common-base pair's area a side takes four fifths
+of each input's current, so the transimpedance falls by about 13.5 dB
+before the gain pair, and the mode has its own trim code.
 
 ```
   VPD ─┬─ PD cathode (board bias)                             VCC
@@ -21,6 +25,8 @@ and a cross switch, so that the comparator's own offset cancels.
        │  [photodiode] ─ IN ─► [CB p] ──┐                      │
        │                                ├─► [gain pair] ─► [EF] ─► [CML] ─► OUTP/OUTN ─► 100 ohm
        └ [150 fF + 50 ohm dummy] ► [CB n] ┘  RE || CE      [EF]    RE || CE
+                          │   │                                  │
+          [input divider, on with GAIN low] ◄─ VBD ◄─ [bias] ◄─ GAIN
                               ▲                                  │
                  [trim DAC, 6 bit] ◄─ D[5:0] ─ [trim_ctrl] ◄─ [comparator, cross switch]
                               ▲                    ▲ CLK 100 MHz
@@ -147,8 +153,9 @@ blocks are listed below, one file each.
 | tia_core | cells/tia_core.spice, layout/tia_core.py | common-base pair with nMOS sinks, the photodiode dummy, gain pair with RE || CE; drawn |
 | followers | cells/followers.spice | emitter followers and their sinks |
 | cml_driver | cells/cml_driver.spice | CML pair with RE || CE, rppd back-termination and common-mode resistor |
-| bias | cells/bias.spice | IREF mirror, bias lines, common-base base voltage |
-| trim_dac | cells/trim_dac.spice | six binary cells and a half cell of cascoded sinks, steering switches and level-shifting drivers |
+| bias | cells/bias.spice | IREF mirror, bias lines, common-base base voltage, the divider's base line VBD switched by GAIN |
+| divider | cells/divider.spice | overload-mode input divider on IN and EN, and its base resistors, on with GAIN low |
+| trim_dac | cells/trim_dac.spice | six binary cells and a half cell of cascoded sinks, steering switches, level-shifting drivers, and the output selector that feeds the divider bases with GAIN low |
 | comparator | cells/comparator.spice | cross switch, HBT preamplifier, latch at VDDL levels |
 | trim_ctrl | rtl/trim_ctrl.sv, flow/ | two-pass successive-approximation controller with the fuse multiplexer, and its OpenROAD flow |
 | deserfront | cells/deserfront.spice | top subcircuit, included by the decks |
@@ -180,7 +187,11 @@ with `make gds`, and `make test` compiles the model with `make model`.
 curves from the last sign-off run, and refuses an empty RUN. `make records`
 reruns the recorded benches that no row uses (benches/records/cases.toml)
 and writes doc/records.rst with the commit, corner and figures of each
-run, keeping the runs made before a fix.
+run, keeping the runs made before a fix. `make overload` runs the eyes of
+both modes over the mean photocurrent at typ and slow_hot, their noise and
+the DC photocurrent that thin oxide survives, and the low-gain search at
+typ and slow_cold, and writes the datasheet's dynamic range
+(doc/dynamic_range.rst).
 
 The project needs the machine's sign-off command `signoff`, with ngspice 45
 (XSPICE and d_cosim), Icarus Verilog 13, OpenVAF for the model,
