@@ -249,8 +249,9 @@ two common-base emitters, so one code is 2.5 uA at the input, 4.5 to
 4.9 mV at the output at the four corners (model cards), and the range is
 79 uA either way. With GAIN low an output selector steers the same
 currents to the divider bases, each through 150 ohm from VBD, where a code
-moves the split of each input's current. A code is then 5.7 to 7.3 mV at
-the output, because the divider's own area draws spread the low-gain offset
+moves the split of each input's current. A code is then 4.6 to 7.5 mV at
+the output over the four corners (trim_low bench at slow_hot and fast_cold,
+make overload at typ and slow_cold), because the divider's own area draws spread the low-gain offset
 about twice as far as the high-gain one (design review R26). Each mode is
 searched and fused on its own. The code is found at one temperature and fused, and
 section 4 gives the offset with that code held at -40 C and 95 C. A higher

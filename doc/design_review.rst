@@ -277,8 +277,9 @@ wire loads or from the extracted core.
      - high
      - A second search and fused code for GAIN low (FUSE_CODE_LOW). With
        GAIN low the DAC's output selector steers its current to the
-       divider bases through 150 ohm, where a code moves the output by 5.7
-       to 7.3 mV, so the range is about +-200 mV (section 2.19).
+       divider bases through 150 ohm, where a code moves the output by 4.6
+       to 7.5 mV over the corners, a range of +-145 to +-236 mV (section
+       2.19).
      - trim_low bench, offset_trimmed_low row on every sample at slow_hot
        and fast_cold; typ and slow_cold in make overload; logic bench in
        both modes; tools/tester.py with both codes

@@ -509,7 +509,8 @@ committed bench.
    +-30 mV for the DAC at the emitters, of whose current only a fifth
    reaches the CB collector (design review 2.19). Doubling the DAC's unit
    with GAIN low reached +-60 mV. Fix: with GAIN low the DAC's buses feed
-   the divider bases through 150 ohm, for 5.7 to 7.3 mV a code.
+   the divider bases through 150 ohm, for 4.6 to 7.5 mV a code over the
+   corners.
 
 9.3 Low-gain operating point lost at 0.75 mA
    The op bench took each photocurrent's operating point afresh, and at
