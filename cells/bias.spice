@@ -70,11 +70,10 @@ XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 * Input divider base
 * ---------------------------------------------------------------------------
 
-* A copy of the VBCB network, so that with GAIN low VBD sits at VBCB and
-* the divider takes its share by area alone. With GAIN low the trim DAC's
-* whole current, 79 uA, also comes through XRD, so the fixed sink carries
-* the rest of VBCB's 0.5 mA. With GAIN high the switched
-* sink doubles the drop and VBD falls 0.48 V under VBCB, which turns the
+* A copy of the VBCB network. With GAIN low the trim DAC's 79 uA also flows
+* through XRD, so the fixed sink carries the rest of VBCB's 0.5 mA, VBD sits
+* at VBCB and the divider takes its share by area alone. With GAIN high the
+* switched sink adds 0.5 mA and VBD falls 0.39 V under VBCB, which turns the
 * divider off without reverse bias on its emitter junctions.
 XMDX   VBD VBNH GND GND  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
 XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u

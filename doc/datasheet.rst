@@ -227,7 +227,7 @@ collectors on VCC, bases on a line VBD that the bias block sets equal to
 the common-base base voltage. The common-base stage then carries a fifth
 of the signal, and the transimpedance falls by 13.0 to 13.8 dB, while the
 input's total transconductance, and with it the input pole that the CML
-zero cancels, stays as it is. With GAIN high VBD sits 0.48 V under the
+zero cancels, stays as it is. With GAIN high VBD sits 0.39 V under the
 common-base base, and the divider is off with no reverse bias on its
 emitters. GAIN switches only bias lines: the sink that lowers VBD and the
 trim DAC's output selector of section 6.1.
