@@ -575,5 +575,6 @@ committed bench.
    that the pending list has carried since it was run, whose deck was not
    kept) no split of the hot devices that keeps the bandwidth
    reaches 0.5 dB, because halving each stage's share doubles the
-   capacitance on the node that sets its pole. Not fixed; the row stays
-   on the pending list with these runs.
+   capacitance on the node that sets its pole. Not fixed; the row carries
+   the three attempts as out_of_reach records (doc/attempts) and stays on
+   the pending list, printed as unmet.
