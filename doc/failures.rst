@@ -578,3 +578,16 @@ committed bench.
    capacitance on the node that sets its pole. Not fixed; the row carries
    the three attempts as out_of_reach records (doc/attempts) and stays on
    the pending list, printed as unmet.
+
+9.12 Operating points lost at slow_hot with the divider
+   With the divider's emitter selectors at 2 um, the model bench's first
+   operating point (code 16) and the stress bench's transient after IREF
+   returned to 10 uA both stopped at slow_hot with timestep too small on
+   an npn13G2 of the core, where the same decks had run with 1 um
+   selectors. The divider sits nearly off with GAIN high (VBD 0.21 V under
+   VBCB at slow_hot, about 2 uA), and with its self-heating switched off
+   in a copy of the run the operating point converged, so the near-off
+   devices' thermal nodes make the solution fragile. Fix: the sign-off's
+   spice options add rshunt=1e12, a 1 Tohm conductance from every node to
+   ground, with which every op, model and stress run of the four corners
+   converged; its current is under a picoampere a node.
