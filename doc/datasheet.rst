@@ -227,9 +227,9 @@ collectors on VCC, bases on a line VBD that the bias block sets equal to
 the common-base base voltage. The common-base stage then carries a fifth
 of the signal, and the transimpedance falls by 13.0 to 13.8 dB, while the
 input's total transconductance, and with it the input pole that the CML
-zero cancels, stays as it is. With GAIN high VBD sits 0.39 V under the
-common-base base, and the divider is off with no reverse bias on its
-emitters. GAIN switches only bias lines: the sink that lowers VBD and the
+zero cancels, stays as it is. With GAIN high VBD sits about 0.2 V under
+the common-base base (0.21 V at slow_hot), and the divider carries a few
+uA, with no reverse bias on its emitters. GAIN switches only bias lines: the sink that lowers VBD and the
 trim DAC's output selector of section 6.1.
 
 GAIN is static. Switch it with the photodiode at any level, then wait for
