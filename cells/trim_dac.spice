@@ -96,8 +96,8 @@ XCF IBIAS GND cap_cmim w=26u l=26u   $ 1.0 pF, corner at 3.1 MHz with XRB
 * the buses feed the divider bases instead, where a unit moves the CB
 * collector current about seven times as far as at the emitter. The
 * selectors carry up to 79 uA with VCC on the gate.
-XSIP  SINKP gate_emitter outp GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 0.1 k, 8 mV at the full current; 1 um cost the cell 5 units 54 mV of headroom at slow_hot
-XSIN  SINKN gate_emitter outn GND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ same
+XSIP  SINKP gate_emitter outp GND sg13_hv_nmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.17 k, 13 mV at the full current; 1 um left the cell 5 units 47 mV over saturation at slow_hot
+XSIN  SINKN gate_emitter outn GND sg13_hv_nmos w=1.2u l=0.45u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same
 XSBP  BASEP gate_base    outp GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ the bases sit near 1.9 V, so 16 mV is no loss
 XSBN  BASEN gate_base    outn GND sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ same
 XDG   GAIN gate_emitter gate_base VCC VDDL GND trim_dac_driver

@@ -580,14 +580,16 @@ committed bench.
    the pending list, printed as unmet.
 
 9.12 Operating points lost at slow_hot with the divider
-   With the divider's emitter selectors at 2 um, the model bench's first
-   operating point (code 16) and the stress bench's transient after IREF
-   returned to 10 uA both stopped at slow_hot with timestep too small on
-   an npn13G2 of the core, where the same decks had run with 1 um
-   selectors. The divider sits nearly off with GAIN high (VBD 0.21 V under
-   VBCB at slow_hot, about 2 uA), and with its self-heating switched off
-   in a copy of the run the operating point converged, so the near-off
-   devices' thermal nodes make the solution fragile. Fix: the sign-off's
-   spice options add rshunt=1e12, a 1 Tohm conductance from every node to
-   ground, with which every op, model and stress run of the four corners
-   converged; its current is under a picoampere a node.
+   With the divider in place, single operating points and transients at
+   slow_hot and typ stopped now and then with timestep too small on an
+   npn13G2 of the core, each time in another run: the model bench's first
+   operating point and the stress bench's transient after IREF returned
+   with the DAC's emitter selectors at 2 um, then, with rshunt=1e12 added,
+   the power bench's low-gain operating point and one trim search, and,
+   with 1.2 um selectors, the op bench's point at 200 uA. Each failing run
+   had ended in ngspice's transient operating point, whose nodes with no
+   capacitance of their own stop its steps. Fix: the sign-off's spice
+   options add cshunt=1e-17, 0.01 fF from every node to ground, with which
+   the op, power and model benches of the four corners and the failing
+   trim search converged. The emitter-side selectors are 1.2 um, for
+   0.067 V of headroom on the cell 5 units at slow_hot (1 um left 0.047 V).
