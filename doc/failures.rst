@@ -588,8 +588,12 @@ committed bench.
    the power bench's low-gain operating point and one trim search, and,
    with 1.2 um selectors, the op bench's point at 200 uA. Each failing run
    had ended in ngspice's transient operating point, whose nodes with no
-   capacitance of their own stop its steps. Fix: the sign-off's spice
-   options add cshunt=1e-17, 0.01 fF from every node to ground, with which
-   the op, power and model benches of the four corners and the failing
-   trim search converged. The emitter-side selectors are 1.2 um, for
+   capacitance of their own stop its steps, and cshunt=1e-17 in the
+   options moved the failure to a trim search at typ. Fix: the options
+   keep cshunt=1e-17, 0.01 fF from every node to ground, and ngspice's
+   last resort, the transient operating point, takes 10 ns steps with the
+   supplies ramped over 1 us (optran 1 1 1 10n 10u 1u in the sign-off's
+   spice init) instead of 100 ns steps at full supply. Newton, gmin and
+   source stepping still run first. The failing trim search, model
+   operating point and power operating point then converged. The emitter-side selectors are 1.2 um, for
    0.067 V of headroom on the cell 5 units at slow_hot (1 um left 0.047 V).
