@@ -591,9 +591,12 @@ committed bench.
    capacitance of their own stop its steps, and cshunt=1e-17 in the
    options moved the failure to a trim search at typ. Fix: the options
    keep cshunt=1e-17, 0.01 fF from every node to ground, and ngspice's
-   last resort, the transient operating point, takes 10 ns steps with the
-   supplies ramped over 1 us (optran 1 1 1 10n 10u 1u in the sign-off's
-   spice init) instead of 100 ns steps at full supply. Newton, gmin and
-   source stepping still run first. The failing trim search, model
-   operating point and power operating point then converged. The emitter-side selectors are 1.2 um, for
+   last resort, the transient operating point, takes 10 ns steps for 30 us
+   with the supplies ramped over 2 us (optran 1 1 1 10n 30u 2u in the
+   sign-off's spice init) instead of 100 ns steps at full supply for
+   10 us. Newton, gmin and source stepping still run first. With a ramp of
+   1 us over 10 us the trim search of typ sample 7 settled in a state with
+   no output offset at all, which the trim bench's check against its own
+   operating point caught (0.00 against 23.16 mV); with 2 us over 30 us it
+   reads 23.78 mV, and the ten typ samples pass. The emitter-side selectors are 1.2 um, for
    0.067 V of headroom on the cell 5 units at slow_hot (1 um left 0.047 V).
