@@ -84,6 +84,43 @@ every row with its source.
 | large-signal gain at DC against 100 MHz | printed | +0.20 to +0.69 dB | all | extracted |
 | wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | | missed, extracted |
 
+The table above has not been redrawn since the overload mode was added.
+The clean-clone `.ci/run` of commit a85906d, with the divider and every
+row of the overload mode, gave the figures below (every block but the core
+on its schematic, the core extracted). One trim sample, typ sample 7, gave
+no value in that run, because its search's operating point settled in a
+state with no output offset; commit 76d2b5a mends the operating point's
+last resort, and `signoff sim signoff/deserfront.toml trim --corner typ`
+on it gave 3.53 mV worst after trim, at most one code from the model and
+4.97 mV held, over the ten typ samples. Of that run's high-gain figures,
+these moved from the table above: 7.93 GHz at slow_hot, -20.14 dB of VCC
+ripple at slow_cold, 61.7 mW, 0.067 V of tail margin and 1.46 V of VCE
+(the divider's, off, at slow_hot and 2.625 V), all met, and the held
+offset, now 13.1 mV at slow_hot sample 4 (pending).
+
+| Row, GAIN low | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| -3 dB bandwidth | at least 7 GHz | 7.90 GHz | slow_hot | met, extracted |
+| peaking | at most 1.5 dB | 0.81 dB | slow_cold | met, extracted |
+| transimpedance at 100 MHz | printed | 50.4 to 51.9 dBohm | all | extracted |
+| PRBS7 eye height at 267 to 533 uA | at least 60 mV | 79.9 mV | fast_cold | met, extracted |
+| PRBS7 eye width at 267 to 533 uA | at least 0.65 UI | 0.944 UI | slow_hot | met, extracted |
+| largest VCE, dark to 1 mA, both supply ends | at most 1.5 V | 1.41 V | fast_cold, 2.375 V | met, extracted |
+| power at typical, 400 uA mean | at most 70 mW | 60.2 mW | typ | met, extracted |
+| dark offset after the low-gain search | at most 8 mV | 2.93 mV | slow_hot sample 5 | met, extracted |
+| dark offset before the low-gain search | printed | -81.3 to +103.1 mV | slow_hot, fast_cold | extracted |
+| input-referred noise, 1 MHz to 7 GHz | printed | 8.5 to 9.5 uA | all | extracted |
+| model bandwidth against the transistors, worse mode | at most 10 % | 2.26 % | slow_hot | met, model and extracted |
+| Q factor, transistors' noise to 50 GHz | printed | 14.8 to 18.9 | all | model and extracted |
+
+The dynamic range of the two modes, their overlap and the switching point
+are in doc/dynamic_range.rst, written by `make overload` on commit
+fb294d1: the high-gain mode receives 35 to 200 uA of mean photocurrent
+(-10.6 to -3.0 dBm at 0.4 A/W) and the low-gain mode 193 uA to at least
+800 uA (-3.2 to +3.0 dBm) at typ, so the modes overlap by 7 uA at typ and
+22 uA at slow_hot. The whole of that `.ci/run` took 1376 s of wall time
+and 134 CPU minutes (user time) on eight cores.
+
 Three rows are missed and stand in `signoff/pending` with their reasons:
 the held offset, where one sample's own drift over 135 K is about 6 mV
 and no temperature coefficient of the DAC reaches it (doc/failures.rst,
