@@ -77,10 +77,10 @@ XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 * slow_hot, where XMDS's drop leaves XMDH 0.26 mA. The divider then carries
 * about 2 uA, with no reverse bias on its emitter junctions.
 XMDX   VBD VBNH GND GND  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
-XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
+XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u       $ a copy of XMHX, switched in with GAIN high
 XMDS   SDH GAIN GND GND  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=83u pd=83u       $ on with GAIN high; its 79 mV at slow_hot takes XMDH down to 0.26 mA
-XRD    VCC VBD GND  rsil w=1u l=134u b=0
-XCD    VBD GND  cap_cmim w=51.6u l=51.6u
+XRD    VCC VBD GND  rsil w=1u l=134u b=0                                                      $ as XRX, so VBD follows VBCB over corners
+XCD    VBD GND  cap_cmim w=51.6u l=51.6u                                                 $ as XCX, corner near 40 MHz
 
 * wire loads, estimated
 XCWBN  VBN  GND  cparasitic c=20f
