@@ -600,3 +600,9 @@ committed bench.
    operating point caught (0.00 against 23.16 mV); with 2 us over 30 us it
    reads 23.78 mV, and the ten typ samples pass. The emitter-side selectors are 1.2 um, for
    0.067 V of headroom on the cell 5 units at slow_hot (1 um left 0.047 V).
+
+   Not yet fixed in full: in the clean-clone run of b5c19c2 every row's
+   runs converged, but under the planted fault cml_re_long the model
+   bench's first operating point at slow_hot stopped again, so the fault's
+   row gave no value and the faults check failed. A defined standby
+   current in the near-off divider is the next attempt.
