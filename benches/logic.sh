@@ -31,18 +31,20 @@ fi
 failures=$(grep -E '^failures = [0-9]+$' "$log" | tail -n 1)
 unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$log" | tail -n 1)
 held=$(grep -E '^held_start_failures = [0-9]+$' "$log" | tail -n 1)
+chain=$(grep -E '^start_chain_failures = [0-9]+$' "$log" | tail -n 1)
 fuse=$(grep -E '^fuse_failures = [0-9]+$' "$log" | tail -n 1)
 noisy=$(grep -E '^noisy_past_three_quarters_pct = [0-9]+(\.[0-9]+)?$' "$log" | tail -n 1)
-if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ] || [ -z "$fuse" ] ||
-        [ -z "$noisy" ]; then
+if [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$held" ] || [ -z "$chain" ] ||
+        [ -z "$fuse" ] || [ -z "$noisy" ]; then
     echo "logic.sh: figures missing from $log" >&2
     exit 1
 fi
 
 grep '^FAIL' "$log" >&2
-grep -E '^(searches|noiseless|worst|mean|decision|noisy cases|phase cases|fuse cases)' "$log"
+grep -E '^(searches|noiseless|worst|mean|decision|noisy cases|phase cases|start chain|fuse cases)' "$log"
 echo "$noisy"
 echo "$failures"
 echo "$unknown"
 echo "$held"
+echo "$chain"
 echo "$fuse"

@@ -13,7 +13,7 @@ module trim_ctrl_tb;
     localparam real LSB_VOLTS_HIGH     = 4.2e-3;
     localparam real LSB_VOLTS_LOW      = 0.85e-3;
     localparam real PERIOD             = 10.0;
-    localparam int  DONE_LIMIT         = 30;
+    localparam int  DONE_EDGE          = 28;
     localparam int  START_LIMIT        = 8;
     localparam int  TIMEOUT            = 40;
     localparam int  HOLD_CLOCKS        = 50;
@@ -83,6 +83,8 @@ module trim_ctrl_tb;
     localparam int  FALL_STRIDE        = 129;
     localparam int  RETRIM_STRIDE      = 133;
     localparam int  RETRIM_FALL_STRIDE = 89;
+    localparam int  SHORT_RESET_STRIDE = 43;
+    localparam int  SHORT_FALL_STRIDE  = 151;
 
     // A register whose data or reset release moves within this window of
     // its clock edge takes either value at random. The window is wider than
@@ -90,6 +92,16 @@ module trim_ctrl_tb;
     localparam real WINDOW_BEFORE      = 0.5;
     localparam real WINDOW_AFTER       = 0.5;
     localparam int  CAPTURE_SEED       = 4057;
+
+    // Shortest high or low time of TRIM_START, one period plus this window
+    // in place of the setup and hold
+    localparam real SHORTEST_LEVEL     = PERIOD + WINDOW_BEFORE + WINDOW_AFTER;
+
+    // Start chain cases, one for each state of its four flops
+    localparam int  CHAIN_STATES       = 16;
+    localparam int  CHAIN_WATCH        = 40;
+    localparam real CHAIN_NULL_FIRST   = 5.7;
+    localparam real CHAIN_NULL_STEP    = 3.3;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -197,8 +209,11 @@ module trim_ctrl_tb;
     int  phase_failures   = 0;
     int  side_failures    = 0;
     int  busy_done        = 0;
-    int  late_searches    = 0;
+    int  done_misses      = 0;
     int  held_failures    = 0;
+    int  chain_failures   = 0;
+    int  chain_cases      = 0;
+    int  chain_starts [4] = '{0, 0, 0, 0};
     int  fuse_failures    = 0;
     int  fuse_checks      = 0;
     int  fuse_cases       = 0;
@@ -207,6 +222,11 @@ module trim_ctrl_tb;
     int  phase_count      = 0;
     int  max_cycles       = 0;
     bit  monitor_on       = 1'b0;
+
+    // Edges by which the capture of the tester inputs moved the last judged
+    // rise of trim_start, -1 where an edge before the rise took it and 1
+    // where the first edge after it missed it
+    int  start_shift      = 0;
 
     int  reach_count      = 0;
     int  range_end_count  = 0;
@@ -459,13 +479,16 @@ module trim_ctrl_tb;
     task automatic run_search(input real x, input real comparator_lsb,
                               input bit hold_start, input bit poke_midway);
         set_case(x, comparator_lsb);
+        start_shift = 0;
         @(negedge clk) trim_start = 1'b0;
         @(negedge clk) trim_start = 1'b1;
         judge_search(hold_start, poke_midway);
     endtask
 
     // Runs from a rising edge of trim_start to the end of the search and
-    // judges it. Clocks count the rising edges from the start edge, and
+    // judges it. Clocks count the rising edges from the start edge, the
+    // first edge after it as one, and trim_done must rise on edge 28, or one
+    // edge either side where the capture took the rise early or late.
     // trim_done ends the search only once it has been seen low, so a result
     // left high from the last search cannot end this one.
     task automatic judge_search(input bit hold_start, input bit poke_midway);
@@ -500,14 +523,14 @@ module trim_ctrl_tb;
         end
 
         if (!finished) begin
-            late_searches++;
+            done_misses++;
             fail($sformatf("x %0.3f: no done within %0d clocks of the start edge", x, TIMEOUT));
             return;
         end
-        if (cycles > DONE_LIMIT) begin
-            late_searches++;
-            fail($sformatf("x %0.3f: done %0d clocks after the start edge, %0d at most",
-                           x, cycles, DONE_LIMIT));
+        if (cycles != DONE_EDGE + start_shift) begin
+            done_misses++;
+            fail($sformatf("x %0.3f: done on edge %0d after the start edge, edge %0d expected",
+                           x, cycles, DONE_EDGE + start_shift));
         end
         if (cycles > max_cycles) max_cycles = cycles;
 
@@ -561,6 +584,7 @@ module trim_ctrl_tb;
 
     task automatic reset_mid_search();
         int waited;
+        int earlier;
         null_code        = 38.8;
         comparator_codes = 0.0;
         comparator_volts = 0.0;
@@ -578,15 +602,86 @@ module trim_ctrl_tb;
         #2 rst_n = 1'b0;
         #0.5 check_reset_values("reset mid-search");
 
-        // trim_start stays high through the reset, so no search may follow
+        // trim_start stays high through the reset, so no search may follow.
+        // This is a start chain case with CLK running.
+        earlier = failures;
+        chain_cases++;
         @(negedge clk);
         @(negedge clk) rst_n = 1'b1;
         strobe_count = 0;
-        repeat (10) @(posedge clk);
+        repeat (CHAIN_WATCH) @(posedge clk);
         #1;
         check_reset_values("trim_start high after reset");
         if (strobe_count != 0)
             fail("a search started after reset without a trim_start edge");
+        if (failures != earlier) chain_failures++;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Start chain through a reset
+    // ------------------------------------------------------------------------
+
+    // Icarus starts every flop at x, which hides the power-up state of the
+    // start chain, so each of its 16 states is deposited just before RST_N
+    // falls. TRIM_START stays low, or high from before the reset until after
+    // the watch, and CLK is stopped or running while RST_N is low and
+    // released. No search may start until TRIM_START rises, and that rise
+    // must then start one.
+    task automatic chain_case(input logic [3:0] state, input bit stopped, input logic level);
+        int    earlier;
+        string where;
+        bit    started;
+
+        earlier = failures;
+        chain_cases++;
+        where = $sformatf("start chain %b%b%b%b (start_meta to start_pulse), CLK %s in reset",
+                          state[3], state[2], state[1], state[0], stopped ? "stopped" : "running");
+        if (level) where = {where, ", TRIM_START high"};
+        else where = {where, ", TRIM_START low"};
+
+        // Level and state
+        @(negedge clk) trim_start = level;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        #1 if (stopped) clock_on = 1'b0;
+        dut.start_meta  = state[3];
+        dut.start_sync  = state[2];
+        dut.start_last  = state[1];
+        dut.start_pulse = state[0];
+
+        // Reset
+        #1 rst_n = 1'b0;
+        #0.5 check_reset_values({where, ", in reset"});
+        if (stopped) begin
+            #20 rst_n = 1'b1;
+            #20 check_reset_values({where, ", released"});
+            #(7.5 - ($realtime - 5.0 * $floor($realtime / 5.0))) clock_on = 1'b1;
+        end else begin
+            repeat (3) @(posedge clk);
+            @(negedge clk) rst_n = 1'b1;
+        end
+
+        // Watch for a search that no edge asked for
+        strobe_count   = 0;
+        decision_count = 0;
+        started        = 1'b0;
+        repeat (CHAIN_WATCH) begin
+            @(posedge clk);
+            #1;
+            if (trim_done !== 1'b0 || code !== 6'd32 || dac !== 6'd32 || half !== 1'b1)
+                started = 1'b1;
+        end
+        if (strobe_count != 0) started = 1'b1;
+        if (started) begin
+            chain_starts[2 * stopped + level]++;
+            fail($sformatf("%s: a search with no TRIM_START edge, %0d strobes, done %b, code %0d",
+                           where, strobe_count, trim_done, code));
+        end
+
+        // The first edge after the reset
+        run_search(CHAIN_NULL_FIRST + CHAIN_NULL_STEP * state, 0.0, 1'b0, 1'b0);
+
+        if (failures != earlier) chain_failures++;
     endtask
 
     // ------------------------------------------------------------------------
@@ -598,13 +693,17 @@ module trim_ctrl_tb;
     // or the release of rst_n straight from the pin therefore takes one of
     // the two at random whenever the pin moves within the window of its edge.
     // A move planned just after an edge is announced before that edge.
+    // Rises and falls are announced apart, so that a fall planned at a rise
+    // leaves the rise's own edges in its window.
     integer  capture_seed    = CAPTURE_SEED;
-    realtime start_moved     = -1.0e9;
+    realtime rise_moved      = -1.0e9;
+    realtime fall_moved      = -1.0e9;
     realtime release_moved   = -1.0e9;
     int      start_hazards   = 0;
     int      release_hazards = 0;
 
-    always @(trim_start) start_moved = $realtime;
+    always @(posedge trim_start) rise_moved = $realtime;
+    always @(negedge trim_start) fall_moved = $realtime;
     always @(posedge rst_n) release_moved = $realtime;
 
     function automatic bit near_edge(input realtime moved, input realtime rise);
@@ -615,22 +714,33 @@ module trim_ctrl_tb;
         return $random(capture_seed) & 1;
     endfunction
 
-    // start_meta is the one register that samples trim_start, and reset_meta
-    // the one whose data moves at the release of rst_n. reset_n takes
-    // reset_meta, which is still low at that edge, so it keeps its value.
+    // start_meta is the one register that samples trim_start. At the release
+    // of rst_n reset_meta's data moves, and so does start_meta's where its
+    // reset value differs from trim_start, so start_meta may keep that value
+    // for one more edge. reset_n takes reset_meta, which is still low at that
+    // edge, so it keeps its value. The controller's own assignments for the
+    // edge are still pending after the #0, so dut.start_meta reads the value
+    // from before the edge.
     always @(posedge clk) begin : capture
         realtime rise;
+        bit      rising;
         rise = $realtime;
 
         // After the controller's own assignments for this edge
         #0;
-        if (near_edge(start_moved, rise)) begin
+        rising = near_edge(rise_moved, rise);
+        if (rising || near_edge(fall_moved, rise)) begin
             start_hazards++;
-            if (coin()) dut.start_meta <= ~trim_start;
+            if (coin()) begin
+                dut.start_meta <= ~trim_start;
+                if (rising) start_shift = trim_start ? 1 : -1;
+            end
         end
         if (near_edge(release_moved, rise)) begin
             release_hazards++;
             dut.reset_meta <= coin();
+            if (dut.start_meta !== trim_start && coin())
+                dut.start_meta <= dut.start_meta;
         end
     end
 
@@ -645,10 +755,19 @@ module trim_ctrl_tb;
         return (slot * SLOT_PS + $dist_uniform(phase_seed, 1, SLOT_PS - 1)) / 1000.0;
     endfunction
 
+    task automatic start_after(input real delay, input logic level);
+        if (level) begin
+            start_shift = 0;
+            rise_moved  = $realtime + delay;
+        end else begin
+            fall_moved = $realtime + delay;
+        end
+        #(delay) trim_start = level;
+    endtask
+
     task automatic start_at(input real phase, input logic level);
         @(negedge clk);
-        start_moved = $realtime + PERIOD / 2.0 + phase;
-        #(PERIOD / 2.0 + phase) trim_start = level;
+        start_after(PERIOD / 2.0 + phase, level);
     endtask
 
     task automatic release_at(input real phase);
@@ -707,7 +826,35 @@ module trim_ctrl_tb;
         set_case(phase_null(null_code + RETRIM_NULL_SHIFT), 0.0);
         phase_search(k, case_phase(k, RETRIM_STRIDE), case_phase(k, RETRIM_FALL_STRIDE));
 
+        shortest_levels(k);
         if (failures != earlier) phase_failures++;
+    endtask
+
+    // After a reset released at a phase, TRIM_START rises the shortest low
+    // time later and stays high through the search. It then falls at a
+    // phase, and rises the shortest low time later for the shortest high
+    // time. Each rise must start exactly one search.
+    task automatic shortest_levels(input int k);
+        // Reset
+        @(negedge clk);
+        rst_n      = 1'b0;
+        trim_start = 1'b0;
+        repeat (2) @(posedge clk);
+        release_at(case_phase(k, SHORT_RESET_STRIDE));
+
+        // Search after the shortest low time from the release
+        set_case(phase_null(null_code + RETRIM_NULL_SHIFT), 0.0);
+        start_after(SHORTEST_LEVEL, 1'b1);
+        judge_search(1'b1, 1'b0);
+
+        // Shortest low and high times
+        set_case(phase_null(null_code + RETRIM_NULL_SHIFT), 0.0);
+        start_at(case_phase(k, SHORT_FALL_STRIDE), 1'b0);
+        start_after(SHORTEST_LEVEL, 1'b1);
+        fork
+            start_after(SHORTEST_LEVEL, 1'b0);
+        join_none
+        judge_search(1'b1, 1'b0);
     endtask
 
     // ------------------------------------------------------------------------
@@ -1089,6 +1236,12 @@ module trim_ctrl_tb;
         if (strobe_count != 0)
             fail("a search started after reset without a trim_start edge");
 
+        // Start chain from every state, CLK stopped and then running
+        for (int stopped = 1; stopped >= 0; stopped--)
+            for (int level = 0; level <= 1; level++)
+                for (int state = 0; state < CHAIN_STATES; state++)
+                    chain_case(state[3:0], stopped[0], level[0]);
+
         // Every search case in the high-gain mode, then in the low-gain mode
         for (int mode = 1; mode >= 0; mode--) begin
             gain = mode[0];
@@ -1162,12 +1315,18 @@ module trim_ctrl_tb;
                  noisy_end_count, worst_noisy_end);
         $display("phase cases %0d, trim_start within %0.1f ns of an edge %0d times, rst_n released within it %0d times",
                  phase_count, WINDOW_BEFORE, start_hazards, release_hazards);
-        $display("phase cases failed %0d, strobes with the half cell on the wrong side %0d, strobes with trim_done high %0d, searches not done within %0d clocks %0d",
-                 phase_failures, side_failures, busy_done, DONE_LIMIT, late_searches);
+        $display("phase cases failed %0d, strobes with the half cell on the wrong side %0d, strobes with trim_done high %0d, searches with trim_done off edge %0d or the edge the capture moved it to %0d",
+                 phase_failures, side_failures, busy_done, DONE_EDGE, done_misses);
+        $display("start chain cases %0d, failed %0d", chain_cases, chain_failures);
+        $display("start chain states that started a search with CLK stopped in reset, %0d of %0d with TRIM_START low and %0d of %0d with it held high",
+                 chain_starts[2], CHAIN_STATES, chain_starts[3], CHAIN_STATES);
+        $display("start chain states that started a search with CLK running in reset, %0d of %0d with TRIM_START low and %0d of %0d with it held high",
+                 chain_starts[0], CHAIN_STATES, chain_starts[1], CHAIN_STATES);
         $display("fuse cases %0d, fuse checks %0d", fuse_cases, fuse_checks);
         $display("noisy_past_three_quarters_pct = %0.2f", noisy_pct);
         $display("failures = %0d", failures);
         $display("held_start_failures = %0d", held_failures);
+        $display("start_chain_failures = %0d", chain_failures);
         $display("fuse_failures = %0d", fuse_failures);
         $display("unknown_outputs = %0d", int'(unknown_dac) + int'(unknown_half) +
                  int'(unknown_swap) + int'(unknown_strobe) + int'(unknown_done) +
