@@ -79,14 +79,23 @@ module trim_ctrl (
     // Start synchroniser and edge detector
     // trim_start comes from the tester at any phase of the clock, so only
     // start_meta samples it and the search starts from the registered pulse.
-    // The chain keeps running through a reset, so a start held high through
-    // it has passed before the sequencer leaves reset, and one raised after
-    // RST_N is never lost.
-    always_ff @(posedge clk) begin
-        start_meta  <= trim_start;
-        start_sync  <= start_meta;
-        start_last  <= start_sync;
-        start_pulse <= start_sync & ~start_last;
+    // rst_n sets the chain as if trim_start had long been high, so that a
+    // start held high through a reset is not an edge. The chain is released
+    // by rst_n, not reset_n, so that a start raised just after the release
+    // is still seen, and only start_meta, the first synchroniser flop, can
+    // change at that release.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_meta  <= 1'b1;
+            start_sync  <= 1'b1;
+            start_last  <= 1'b1;
+            start_pulse <= 1'b0;
+        end else begin
+            start_meta  <= trim_start;
+            start_sync  <= start_meta;
+            start_last  <= start_sync;
+            start_pulse <= start_sync & ~start_last;
+        end
     end
 
     // Search sequencer
