@@ -293,6 +293,27 @@ sign-off run of commit 16a08e2).
      - 0.20 ns
      - 0.14 ns
 
+RST_N sets the synchroniser and the edge detector as if TRIM_START had
+long been high, so only a rising edge of TRIM_START after the release
+starts a search, and a TRIM_START held high through a reset starts none.
+Each level of TRIM_START must last one clock period plus its setup and
+hold, so that a rising edge of CLK takes it cleanly. TRIM_START must be
+low when RST_N is released, and stay low after the release for one period
+plus the release's setup and TRIM_START's hold. The table below gives
+these times at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRIM_START
+     - Minimum
+   * - high
+     - 10.49 ns
+   * - low
+     - 10.49 ns
+   * - low after the release of RST_N
+     - 10.52 ns
+
 With FUSE_SEL high the DAC takes FUSE_CODE with GAIN high and
 FUSE_CODE_LOW with GAIN low, through gates alone, and the half cell stays
 on its final side, whatever CLK, RST_N and the search are doing, so a
@@ -305,16 +326,17 @@ The tester trims each part as follows.
 
 1. Apply VCC, VDDL and the 100 uA IREF, keep the photodiode dark, and hold
    FUSE_SEL low.
-2. Hold RST_N low, then release it. CODE reads 32 and the DAC runs at 32.
-3. Run CLK at 100 MHz.
-4. Set GAIN high. Raise TRIM_START, at any phase of CLK after RST_N has
-   risen. It may stay high until TRIM_DONE.
+2. Run CLK at 100 MHz.
+3. Hold RST_N low with TRIM_START low, then release RST_N. CODE reads 32
+   and the DAC runs at 32.
+4. Set GAIN high. Raise TRIM_START at any phase of CLK, no sooner after
+   the release than section 6.1 allows. It may stay high until TRIM_DONE.
 5. Wait for TRIM_DONE, at most 30 clocks after TRIM_START rose. A part
    whose TRIM_DONE stays low is rejected.
 6. Read CODE[5:0], and check that it holds for some clocks. A part whose
    code moves after TRIM_DONE is rejected.
-7. Set GAIN low, reset and release RST_N, and repeat steps 4 to 6 with
-   GAIN low for the low-gain code.
+7. Set GAIN low, lower TRIM_START, reset and release RST_N, and repeat
+   steps 4 to 6 with GAIN low for the low-gain code.
 8. Stop CLK, drive FUSE_CODE and FUSE_CODE_LOW with the two codes read,
    and raise FUSE_SEL.
 9. Measure the dark offset OUTP - OUTN in each mode, with RST_N low and

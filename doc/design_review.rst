@@ -294,6 +294,30 @@ wire loads or from the extracted core.
        107 CPU s, height within 0.003 mV, width within 0.001 UI). The
        low-gain search runs at two corners.
      - wall and CPU time of the clean-clone run in the README
+   * - R30
+     - The four flops of the start chain had no reset, and the datasheet
+       released RST_N before CLK ran. With CLK stopped through the reset,
+       4 of the chain's 16 power-up states started a whole search that no
+       TRIM_START asked for, so a tester would reject a good part. Icarus
+       starts every flop at x, which hid it.
+     - high
+     - RST_N sets the chain as if TRIM_START had long been high. The
+       datasheet's power-up runs CLK before the release, with TRIM_START
+       low, and gives TRIM_START's shortest high and low times.
+     - logic bench, start_chain_failures over every state of the chain
+       deposited before RST_N falls, with CLK stopped and running;
+       tests/cases/logic/start_chain_unreset.patch
+   * - R39
+     - A start chain cleared to zero reads a TRIM_START held high through
+       a reset as an edge, so a search starts a few clocks after the
+       release, and a tester that then sets GAIN and raises its own start
+       reads a stale TRIM_DONE.
+     - medium
+     - The reset sets the chain to its high state and clears the pulse, so
+       only a rising edge after the release starts a search.
+     - logic bench, start_chain_failures with TRIM_START held high through
+       a reset from every state of the chain and in the middle of a search;
+       tests/cases/logic/start_chain_cleared.patch
 
 2 Recorded runs
 ---------------

@@ -491,6 +491,27 @@ committed bench.
    signoff gives as a range, and tools/records.py read only single numbers.
    Fix: a range is kept as its least and greatest value, with tests.
 
+8.20 Searches after a reset that no TRIM_START asked for
+   The four flops of the start chain (start_meta, start_sync, start_last
+   and start_pulse) had no reset, so with RST_N released while CLK was
+   stopped they kept their power-up state. Icarus starts every flop at x,
+   which hid this until the logic bench deposited each of the 16 states
+   before RST_N fell. ``signoff sim signoff/deserfront.toml logic`` on
+   commit 1e09be0, the new bench with the old controller, gave
+   start_chain_failures = 16 and failures = 16. With CLK stopped through
+   the reset, 4 of the 16 states started a whole search with TRIM_START
+   low, and 12 with TRIM_START held high, while with CLK running no state
+   failed. Fix: RST_N sets start_meta, start_sync and start_last and
+   clears start_pulse, as if TRIM_START had long been high, and the same
+   command on commit c9f4179 gives 0 and 0. The same command on working
+   copies of c9f4179 tried two other resets. Cleared to zero, the chain
+   read a TRIM_START held high through a reset as an edge, and 34 of the
+   66 start chain cases failed. Released by the synchronised reset_n, it
+   missed a TRIM_START that rose before its first edge out of reset, and
+   399 of 400 phase cases failed, so the chain is released by RST_N
+   itself. tests/cases/logic keeps the unreset and the cleared chain as
+   patches.
+
 9 Overload mode
 ---------------
 
