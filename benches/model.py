@@ -40,12 +40,26 @@ print vdiff_light vin_light
 alter IPH dc=0
 ac dec 40 1meg 50g
 wrdata zt_transistors{suffix}.txt v(outp) - v(outn)
+.endc
+.end
+"""
+
+# ngspice runs .noise on its sparse solver only, which loses this circuit's
+# operating point now and then (design failures 9.13), so the noise run is
+# a deck of its own, tried again with other pivot limits when it fails.
+# The pivots change the path to the point, not the point.
+TRANSISTOR_NOISE = """
+.option sparse{pivots}
+.control
+{mode}
+{code32}
 noise v(outp, outn) IPH dec 40 1meg 100g
 setplot previous
 wrdata onoise_transistors{suffix}.txt onoise_spectrum
 .endc
 .end
 """
+PIVOTS = ("", " pivtol=1e-20", " pivrel=1e-6")
 
 MODEL = """* model {what} at {corner}
 .param vdd={vdd} vdd_logic={vdd_logic}
@@ -120,6 +134,7 @@ def transistor_points(folder, shared, name):
             + TRANSISTORS.format(mode=decks.set_gain(mode["gain"]), points="\n".join(points),
                                  code32=decks.set_code(32), light=LIGHT, suffix=mode["suffix"]))
     log = decks.run(deck, folder, f"transistors{mode['suffix']}")
+    transistor_noise(folder, shared, name)
     figures = {name: decks.printed(log, name) for name in
                ("vin_dark", "vcm_dark", "vcc_dark", "gain_pin", "vdiff_light", "vin_light")}
     figures["offsets"] = {code: decks.printed(log, f"offset_{code}") for code in trim.MODEL_CODES}
@@ -127,6 +142,22 @@ def transistor_points(folder, shared, name):
     # a mode that never reached the pin would fit the other mode twice
     model.check_gain(figures["gain_pin"], shared["vdd_logic"], mode["gain"])
     return figures
+
+
+def transistor_noise(folder, shared, name):
+    """Output noise of the transistors at code 32 in one mode, on the sparse solver."""
+    mode = MODES[name]
+    failures = []
+    for attempt, pivots in enumerate(PIVOTS, start=1):
+        deck = (decks.COMMON.format(what=f"transistor noise, GAIN {name}", **shared) + decks.static_sources()
+                + TRANSISTOR_NOISE.format(pivots=pivots, mode=decks.set_gain(mode["gain"]), code32=decks.set_code(32),
+                                          suffix=mode["suffix"]))
+        try:
+            decks.run(deck, folder, f"noise_transistors{mode['suffix']}_{attempt}")
+            return
+        except decks.BenchError as error:
+            failures.append(str(error))
+    raise decks.BenchError("; ".join(failures))
 
 
 def fit_mode(folder, shared, name):

@@ -7,6 +7,9 @@
 .include fixture.spice
 .include static_code.spice
 
+* .noise runs on the sparse solver only, not on the sign-off's KLU
+.option sparse
+
 IPH    PDK PDJ dc 0 ac 1
 
 .control

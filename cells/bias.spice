@@ -73,12 +73,14 @@ XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 * A copy of the VBCB network. With GAIN low the trim DAC's 79 uA also flows
 * through XRD, so the fixed sink carries the rest of VBCB's 0.5 mA, VBD sits
 * at VBCB and the divider takes its share by area alone. With GAIN high the
-* switched sink adds its current and VBD falls under VBCB, 0.21 V at
-* slow_hot, where XMDS's drop leaves XMDH 0.26 mA. The divider then carries
-* about 2 uA, with no reverse bias on its emitter junctions.
+* switched sink adds its current and VBD falls 0.34 V (fast_cold) to
+* 0.53 V (slow_hot) under VBCB, so the divider is off, under 1 nA a device,
+* with no reverse bias on its emitter junctions. Held only 0.21 V under, it
+* carried about 2 uA that moved with every corner and code, and the
+* operating point missed now and then (design failures 9.13).
 XMDX   VBD VBNH GND GND  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
-XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u       $ a copy of XMHX, switched in with GAIN high
-XMDS   SDH GAIN GND GND  sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=83u pd=83u       $ on with GAIN high; its 79 mV at slow_hot takes XMDH down to 0.26 mA
+XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=150u l=1u ng=15 as=51p ad=51p ps=310u pd=310u       $ 1.5 x XMHX, 0.51 to 0.63 mA with GAIN high
+XMDS   SDH GAIN GND GND  sg13_hv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=249u pd=249u   $ on with GAIN high, wide because its drop degenerates XMDH
 XRD    VCC VBD GND  rsil w=1u l=134u b=0                                                      $ as XRX, so VBD follows VBCB over corners
 XCD    VBD GND  cap_cmim w=51.6u l=51.6u                                                 $ as XCX, corner near 40 MHz
 

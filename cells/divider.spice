@@ -7,9 +7,9 @@
 * Four times the CB pair's area a side, collectors on VCC. With VBD at VBCB
 * (GAIN low) they take four fifths of each input's current, so the CB
 * stage's current and Zt fall to a fifth while the input's total gm, and so
-* the input pole, stay. With VBD about 0.2 V under VBCB (GAIN high) they
-* carry a few uA with no reverse bias on their emitters, and their
-* junctions cost 0.18 GHz at slow_hot.
+* the input pole, stay. With VBD 0.34 V to 0.53 V under VBCB (GAIN high)
+* they are off, with no reverse bias on their emitters, and their junctions
+* cost about 0.2 GHz at slow_hot.
 XQDP1  VCC BASEP IN GND  npn13G2 Nx=4
 XQDP2  VCC BASEP IN GND  npn13G2 Nx=4
 XQDP3  VCC BASEP IN GND  npn13G2 Nx=4

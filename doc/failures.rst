@@ -626,4 +626,30 @@ committed bench.
    runs converged, but under the planted fault cml_re_long the model
    bench's first operating point at slow_hot stopped again, so the fault's
    row gave no value and the faults check failed. A defined standby
-   current in the near-off divider is the next attempt.
+   current in the near-off divider is the next attempt (9.13).
+
+9.13 Operating points lost on the sparse solver
+   The model bench's deck of the failed fault run (cml_re_long, slow_hot)
+   was rerun by hand on its own and with one change at a time. Its
+   operating point at code 48 failed in every run that kept ngspice's
+   default sparse solver and options: the first Newton solve reported a
+   singular matrix at a middle node of the extracted core's split loads
+   (two r3_cmc strips in series, whose model warns of V(i2,c) beyond vmax
+   in the first iterations), gmin and source stepping took about 4 min and
+   failed, and the transient operating point stopped on a gain pair HBT.
+   A transient operating point alone, with a 2 us or a 20 us supply ramp,
+   failed the same way. Raising XMDH so that the divider is off let that
+   point converge, but the unfaulted circuit at code 32 with GAIN high then
+   failed in its place at slow_hot. Other pivot limits on the sparse
+   solver (pivtol=1e-20 or pivrel=1e-6) each lost one of 20 points, and
+   rshunt=1e9 moved the offsets by 1%. With KLU every one of 18 points
+   converged, through dynamic gmin stepping in 4 s to 7 s, to the sparse
+   solver's offsets within 1 uV: both modes at typ, slow_hot, slow_cold
+   and fast_cold, the fault's code 48 and its whole model deck. ngspice
+   runs .noise on the sparse solver only. Fix: klu joins the sign-off's
+   spice options. The noise bench selects the sparse solver, and the model
+   bench runs the transistors' .noise as a deck of its own that is tried
+   again with pivtol=1e-20 and then pivrel=1e-6 when its operating point
+   is lost. VBD is held well under VBCB with GAIN high (XMDH 150 um, XMDS
+   120 um), so the divider is off, under 1 nA a device, rather than
+   carrying a few uA that moved with every corner and code.
