@@ -2,7 +2,7 @@
 * bias.spice    reference mirror, bias lines and common-base base voltage
 * ---------------------------------------------------------------------------
 
-.subckt bias IREF VBN VBT VBCB VBD IBDAC IBCMP GAIN VCC GND
+.subckt bias IREF VBN VBT VBCB VBD IBDAC IBCMP GAIN VCC VPD VSS
 
 * ---------------------------------------------------------------------------
 * Reference
@@ -16,11 +16,11 @@
 * reference strip is 8.7 um, longer than the width ratios ask, because the
 * sinks' short strips carry more head resistance and their drains sit lower;
 * the sinks then carry 95% to 99% of their share rather than 92%.
-XMREF  IREF IREF SREF GND  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRREF  SREF GND GND  rppd w=1u l=8.7u b=0
+XMREF  IREF IREF SREF VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRREF  SREF VSS VSS  rppd w=1u l=8.7u b=0
 * 5 kohm and 0.6 pF filter the reference's noise above 50 MHz
-XRFN   IREF VBN GND  rppd w=1u l=19u b=0
-XCBN   VBN GND  cap_cmim w=20u l=20u
+XRFN   IREF VBN VSS  rppd w=1u l=19u b=0
+XCBN   VBN VSS  cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * pMOS line
@@ -28,8 +28,8 @@ XCBN   VBN GND  cap_cmim w=20u l=20u
 
 * a 100 uA copy into a pMOS diode, its drain on VBP within 0.3 V of the
 * reference diode's
-XMN1   VBP VBN SN1 GND  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRN1   SN1 GND GND  rppd w=1u l=8.7u b=0
+XMN1   VBP VBN SN1 VSS  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRN1   SN1 VSS VSS  rppd w=1u l=8.7u b=0
 XMPD   VBP VBP VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=40.7u pd=40.7u
 XCBP   VCC VBP  cap_cmim w=10u l=10u
 
@@ -39,7 +39,7 @@ XCBP   VCC VBP  cap_cmim w=10u l=10u
 
 * 100 uA into VBT, where the CML stage's replica loop sets the tail gates
 XMPT   VBT VBP VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=40.7u pd=40.7u
-XCBT   VBT GND  cap_cmim w=20u l=20u
+XCBT   VBT VSS  cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * Currents for the trim DAC and comparator
@@ -57,14 +57,14 @@ XMPCMP IBCMP VBP VCC VCC  sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u
 * load and the collector-base junction stays 34 mV to 51 mV reverse biased
 * over the corners; the sink is hv because VBCB sits near 2 V
 XMPH   VBNH VBP VCC VCC  sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMHD   VBNH VBNH GND GND  sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMHX   VBCB VBNH GND GND  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
-XRX    VCC VBCB GND  rsil w=1u l=134u b=0
+XMHD   VBNH VBNH VSS VSS  sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMHX   VBCB VBNH VSS VSS  sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=207u pd=207u
+XRX    VCC VBCB VSS  rsil w=1u l=134u b=0
 * 4 pF puts the base network's pole near 36 MHz; both CB bases share the
 * node, so its noise reaches the output only as common mode. It returns to
-* GND, because a base that follows VCC ripple drives the two unequal input
-* networks unequally.
-XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
+* VPD, the photodiode's and the dummy's own return, because bases that
+* follow VCC or VSS ripple drive the two unequal input networks unequally.
+XCX    VBCB VPD  cap_cmim w=51.6u l=51.6u
 
 * ---------------------------------------------------------------------------
 * Input divider base
@@ -78,24 +78,24 @@ XCX    VBCB GND  cap_cmim w=51.6u l=51.6u
 * with no reverse bias on its emitter junctions. Held only 0.21 V under, it
 * carried about 2 uA that moved with every corner and code, and the
 * operating point missed now and then (design failures 9.13).
-XMDX   VBD VBNH GND GND  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
-XMDH   VBD VBNH SDH GND  sg13_hv_nmos w=150u l=1u ng=15 as=51p ad=51p ps=310u pd=310u       $ 1.5 x XMHX, 0.51 to 0.63 mA with GAIN high
-XMDS   SDH GAIN GND GND  sg13_hv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=249u pd=249u   $ on with GAIN high, wide because its drop degenerates XMDH
-XRD    VCC VBD GND  rsil w=1u l=134u b=0                                                      $ as XRX, so VBD follows VBCB over corners
-XCD    VBD GND  cap_cmim w=51.6u l=51.6u                                                 $ as XCX, corner near 40 MHz
+XMDX   VBD VBNH VSS VSS  sg13_hv_nmos w=82u l=1u ng=12 as=27.9p ad=27.9p ps=188u pd=188u       $ 0.41 mA; with the DAC's 79 uA and its 6 mV on XRBP and XRBN the bases sit at VBCB
+XMDH   VBD VBNH SDH VSS  sg13_hv_nmos w=150u l=1u ng=15 as=51p ad=51p ps=310u pd=310u       $ 1.5 x XMHX, 0.51 to 0.63 mA with GAIN high
+XMDS   SDH GAIN VSS VSS  sg13_hv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=249u pd=249u   $ on with GAIN high, wide because its drop degenerates XMDH
+XRD    VCC VBD VSS  rsil w=1u l=134u b=0                                                      $ as XRX, so VBD follows VBCB over corners
+XCD    VBD VPD  cap_cmim w=51.6u l=51.6u                                                 $ as XCX, corner near 40 MHz
 
 * wire loads, estimated
-XCWBN  VBN  GND  cparasitic c=20f
-XCWBC  VBCB GND  cparasitic c=20f
-XCWBD  VBD  GND  cparasitic c=20f
-XCWSD  SDH  GND  cparasitic c=5f
-XCWBP  VBP  GND  cparasitic c=20f
-XCWBT  VBT  GND  cparasitic c=20f
-XCWBH  VBNH GND  cparasitic c=5f
-XCWDA  IBDAC GND cparasitic c=20f
-XCWCO  IBCMP GND cparasitic c=20f
-XCWRF  IREF GND  cparasitic c=5f
-XCWS1  SN1  GND  cparasitic c=1f
-XCWSR  SREF GND  cparasitic c=1f
+XCWBN  VBN  VSS  cparasitic c=20f
+XCWBC  VBCB VSS  cparasitic c=20f
+XCWBD  VBD  VSS  cparasitic c=20f
+XCWSD  SDH  VSS  cparasitic c=5f
+XCWBP  VBP  VSS  cparasitic c=20f
+XCWBT  VBT  VSS  cparasitic c=20f
+XCWBH  VBNH VSS  cparasitic c=5f
+XCWDA  IBDAC VSS cparasitic c=20f
+XCWCO  IBCMP VSS cparasitic c=20f
+XCWRF  IREF VSS  cparasitic c=5f
+XCWS1  SN1  VSS  cparasitic c=1f
+XCWSR  SREF VSS  cparasitic c=1f
 
 .ends bias

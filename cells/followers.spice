@@ -2,31 +2,31 @@
 * followers.spice    emitter followers between gain pair and CML
 * ---------------------------------------------------------------------------
 
-.subckt followers AP AN FP FN VBN VCC GND
+.subckt followers AP AN FP FN VBN VCC VSS
 
 * two Nx=1 instances a side at 0.75 mA each (fT 275 GHz), separate so that
 * their Vbe draws average; each dissipates about 0.8 mW
-XQFP1  VCC AP FP GND  npn13G2 Nx=1
-XQFP2  VCC AP FP GND  npn13G2 Nx=1
-XQFN1  VCC AN FN GND  npn13G2 Nx=1
-XQFN2  VCC AN FN GND  npn13G2 Nx=1
+XQFP1  VCC AP FP VSS  npn13G2 Nx=1
+XQFP2  VCC AP FP VSS  npn13G2 Nx=1
+XQFN1  VCC AN FN VSS  npn13G2 Nx=1
+XQFN2  VCC AN FN VSS  npn13G2 Nx=1
 
 * sinks, 1.5 mA each with 0.2 V degeneration, thick oxide because the
 * outputs rise to VCC less a Vbe without IREF; 0.3 V of series rsil hides
 * the sink's capacitance
-XMFP   DP VBN RFP GND  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-XMFN   DN VBN RFN GND  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-XRFP   RFP GND GND  rppd w=4u l=2u b=0
-XRFN   RFN GND GND  rppd w=4u l=2u b=0
-XRSP   FP DP GND  rsil w=3u l=86u b=0
-XRSN   FN DN GND  rsil w=3u l=86u b=0
+XMFP   DP VBN RFP VSS  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XMFN   DN VBN RFN VSS  sg13_hv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XRFP   RFP VSS VSS  rppd w=4u l=2u b=0
+XRFN   RFN VSS VSS  rppd w=4u l=2u b=0
+XRSP   FP DP VSS  rsil w=3u l=86u b=0
+XRSN   FN DN VSS  rsil w=3u l=86u b=0
 
 * wire loads, estimated
-XCWFP  FP GND  cparasitic c=8f
-XCWFN  FN GND  cparasitic c=8f
-XCWDP  DP GND  cparasitic c=3f
-XCWDN  DN GND  cparasitic c=3f
-XCWRP  RFP GND cparasitic c=2f
-XCWRN  RFN GND cparasitic c=2f
+XCWFP  FP VSS  cparasitic c=8f
+XCWFN  FN VSS  cparasitic c=8f
+XCWDP  DP VSS  cparasitic c=3f
+XCWDN  DN VSS  cparasitic c=3f
+XCWRP  RFP VSS cparasitic c=2f
+XCWRN  RFN VSS cparasitic c=2f
 
 .ends followers

@@ -170,7 +170,7 @@ CE_GAP = 2.5
 X_EDGE = 36.0
 X_EN_PIN = 28.0
 X_IN_STUB = 22.5
-X_GND = 28.4
+X_VSS = 28.4
 X_RH = 33.5
 X_RISER_IN, X_RISER_OUT = 31.3, 34.2
 X_RDUM = 9.7
@@ -329,14 +329,14 @@ def build(gdstk, cells, name):
         d.via(x, emitter_y, "m2", "m5")
         bus.add("IN" if side == "P" else "EN", "m5", emitter_y, x, width=INPUT_BUS)
     base = q.pin("m1", 0)
-    d.rect("m1", -X_GND - 1.5, base[1], base[2], base[3])
-    d.label("VBCB", "m1", -X_GND - 1.3, (base[1] + base[3]) / 2)
+    d.rect("m1", -X_VSS - 1.5, base[1], base[2], base[3])
+    d.label("VBCB", "m1", -X_VSS - 1.3, (base[1] + base[3]) / 2)
 
     # emitter sinks and tails with their rppd, ABBA
     for x, side in zip(CB_X, CB_ORDER):
         gate_y, source_y, _ = mos(d, c["nmos_sink"], x - 2.79, Y_SINK, 6, 5.0)
         head = degeneration(d, c["rppd_sink"], x, source_y)
-        bus.add("GND", "m1", head[1], x)
+        bus.add("VSS", "m1", head[1], x)
         net_y = source_y if side == "P" else source_y - 1.2
         d.via(x, source_y, "m1", "m3")
         d.wire("m3", x, source_y, x, net_y, BUS)
@@ -366,7 +366,7 @@ def build(gdstk, cells, name):
         d.rect("tgo", left + oxide[0], Y_TAIL + oxide[1], right + oxide[2], Y_TAIL + oxide[3])
 
     # gate lines and the bias pin
-    left = -X_GND - 2.1
+    left = -X_VSS - 2.1
     (sink_key,) = [k for k in bus.taps if k[:2] == ("VBN", "m3")]
     (tail_key,) = [k for k in bus.taps if k[:2] == ("VBN", "m1")]
     bus.taps[sink_key].append(left)
@@ -430,9 +430,9 @@ def build(gdstk, cells, name):
             d.rect("m1", x - 0.15, high, x + 0.15, mid_y + 0.145)
             d.via(x, mid_y, "m1", "m3")
             bus.add(middle, "m3", mid_y, x)
-    d.wire("m3", -X_GND - 1.1, Y_VCC, X_GND + 1.1, Y_VCC, 1.0)
+    d.wire("m3", -X_VSS - 1.1, Y_VCC, X_VSS + 1.1, Y_VCC, 1.0)
     d.via(0.0, Y_VCC, "m3", "tm1")
-    d.label("VCC", "m3", -X_GND, Y_VCC)
+    d.label("VCC", "m3", -X_VSS, Y_VCC)
 
     # VCC strap down the axis to the heads of the collector loads
     d.wire("tm1", 0.0, Y_VCC, 0.0, rc_top, 1.64)
@@ -491,20 +491,20 @@ def build(gdstk, cells, name):
     # substrate ties and ground
     rail_top = rail_y + 0.15
     for sign in (-1, 1):
-        d.rect("m1", sign * (RC_PITCH * 2.5 + 2.0), rail_top - 1.6, sign * (X_GND + 0.3), rail_top)
+        d.rect("m1", sign * (RC_PITCH * 2.5 + 2.0), rail_top - 1.6, sign * (X_VSS + 0.3), rail_top)
     for x in (-26.0, -18.5, -11.5, 11.5, 18.5, 26.0):
         Device(d, c["ptap"], x - 0.39, rail_top - 1.4)
-    (gnd,) = [k for k in bus.taps if k[0] == "GND"]
+    (vss,) = [k for k in bus.taps if k[0] == "VSS"]
     for sign in (-1, 1):
-        x = sign * X_GND
+        x = sign * X_VSS
         d.wire("m4", x, rail_top - 0.8, x, 2.0, STRAP)
         d.via(x, rail_top - 0.8, "m1", "m4")
         for y in (2.0, Y_CB, Y_SINK + 4.0, Y_TAIL + 4.5):
             Device(d, c["ptap"], x - 0.39, y - 0.39)
             d.via(x, y, "m1", "m4")
-        bus.taps[gnd].append(x)
-        d.via(x, gnd[2], "m1", "m4")
-    d.label("GND", "m1", -X_GND, rail_top - 0.8)
+        bus.taps[vss].append(x)
+        d.via(x, vss[2], "m1", "m4")
+    d.label("VSS", "m1", -X_VSS, rail_top - 0.8)
 
     # pins at the edges
     bus.add("IN", "m5", Y_IN, -X_EDGE, X_IN_STUB, width=INPUT_BUS)

@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, GND);
+module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, VSS);
 
-    inout IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, GND;
-    electrical IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, GND;
+    inout IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, VSS;
+    electrical IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, VSS;
 
     // scaled photocurrent, and the response's state and its derivative
     electrical signal, response, slope;
@@ -43,10 +43,10 @@ module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, G
     real iin, code, half, offset, vdiff, vcm;
 
     analog begin
-        threshold = V(VDDL, GND) / 2;
+        threshold = V(VDDL, VSS) / 2;
 
         // mode at half the logic supply
-        if (V(GAIN, GND) > threshold) begin
+        if (V(GAIN, VSS) > threshold) begin
             gain          = zt;
             w0            = 2 * `M_PI * f0;
             quality       = q;
@@ -63,8 +63,8 @@ module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, G
         end
 
         // photocurrent into IN
-        I(IN, GND) <+ (V(IN, GND) - vin) / rin;
-        iin = (V(IN, GND) - vin) / rin;
+        I(IN, VSS) <+ (V(IN, VSS) - vin) / rin;
+        iin = (V(IN, VSS) - vin) / rin;
 
         // transimpedance and input noise, in volts at a 1 ohm node
         I(signal) <+ V(signal) - gain * (iin - idark);
@@ -76,23 +76,23 @@ module deserfront(IN, OUTP, OUTN, D5, D4, D3, D2, D1, D0, DH, GAIN, VCC, VDDL, G
 
         // trim code and half cell at half the logic supply
         code = 0;
-        if (V(D5, GND) > threshold) code = code + 32;
-        if (V(D4, GND) > threshold) code = code + 16;
-        if (V(D3, GND) > threshold) code = code + 8;
-        if (V(D2, GND) > threshold) code = code + 4;
-        if (V(D1, GND) > threshold) code = code + 2;
-        if (V(D0, GND) > threshold) code = code + 1;
+        if (V(D5, VSS) > threshold) code = code + 32;
+        if (V(D4, VSS) > threshold) code = code + 16;
+        if (V(D3, VSS) > threshold) code = code + 8;
+        if (V(D2, VSS) > threshold) code = code + 4;
+        if (V(D1, VSS) > threshold) code = code + 2;
+        if (V(D0, VSS) > threshold) code = code + 1;
         half = 0;
-        if (V(DH, GND) > threshold) half = 1;
+        if (V(DH, VSS) > threshold) half = 1;
 
         // DH low puts the half cell on the first pass's side, half a code low
         offset = offset_mid + step * (code - 32 - (1 - half) / 2);
 
         // back-terminated outputs, open-circuit swing twice the loaded one
         vdiff = V(response) + offset;
-        vcm = V(VCC, GND) - vcm_drop;
-        I(OUTP, GND) <+ (V(OUTP, GND) - vcm - vdiff) / rout;
-        I(OUTN, GND) <+ (V(OUTN, GND) - vcm + vdiff) / rout;
+        vcm = V(VCC, VSS) - vcm_drop;
+        I(OUTP, VSS) <+ (V(OUTP, VSS) - vcm - vdiff) / rout;
+        I(OUTN, VSS) <+ (V(OUTN, VSS) - vcm + vdiff) / rout;
     end
 
 endmodule

@@ -33,12 +33,12 @@ def test_missing_subcircuit_fails():
 
 
 def test_schematic_without_wiring_fails():
-    schematic = ".subckt tia_core IN EN\nX7 IN VBN srp GND sg13_lv_nmos w=5u l=0.5u\n.ends tia_core\n"
+    schematic = ".subckt tia_core IN EN\nX7 IN VBN srp VSS sg13_lv_nmos w=5u l=0.5u\n.ends tia_core\n"
     with pytest.raises(wiring.WiringError):
         wiring.net_capacitance(schematic, "tia_core", ["IN", "EN"])
 
 
 def test_garbled_value_fails():
-    garbled = CASE.replace("Cw2 EN GND 3f", "Cw2 EN GND three")
+    garbled = CASE.replace("Cw2 EN VSS 3f", "Cw2 EN VSS three")
     with pytest.raises(wiring.WiringError):
         wiring.net_capacitance(garbled, "tia_core", ["IN", "EN"])

@@ -52,7 +52,7 @@ BD4 d4 0 v={vdd_logic}*v(b4)
 BD5 d5 0 v={vdd_logic}*v(b5)
 BDH dh 0 v={vdd_logic}*v(bh)
 
-XDUT sinkp sinkn basep basen d5 d4 d3 d2 d1 d0 dh ibias vddl vcc vddl 0 trim_dac
+XDUT sinkp sinkn basep basen d5 d4 d3 d2 d1 d0 dh ibias vddl vcc vcc vddl 0 trim_dac
 RBP  basep vcc 1meg
 RBN  basen vcc 1meg
 

@@ -44,7 +44,7 @@ VD0 d0 0 pwl(0 {vdd_logic} {up} {vdd_logic} {up+edge} 0 {down} 0 {down+edge} {vd
 * half cell on its final side
 VDH dh 0 {vdd_logic}
 
-XDUT sinkp sinkn basep basen d5 d4 d3 d2 d1 d0 dh ibias vddl vcc vddl 0 trim_dac
+XDUT sinkp sinkn basep basen d5 d4 d3 d2 d1 d0 dh ibias vddl vcc vcc vddl 0 trim_dac
 RBP  basep vcc 1meg
 RBN  basen vcc 1meg
 

@@ -20,8 +20,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-CORE = ".subckt tia_core IN EN AP AN VBCB VBN VPD VCC GND"
-INSTANCE = "XCORE  IN EN AP AN VBCB VBN VPD VCC GND  tia_core"
+CORE = ".subckt tia_core IN EN AP AN VBCB VBN VPD VCC VSS"
+INSTANCE = "XCORE  IN EN AP AN VBCB VBN VPD VCC VSS  tia_core"
 TAILS = ("tp", "tn", "trp", "trn")
 
 
@@ -42,7 +42,7 @@ def core_with_ports(cells):
 
 def divider(high):
     """Four Nx=4 devices a side on each input, collectors on VCC, base at VBCB or 0.5 V under it."""
-    lines = [f"XQD{side}{index} VCC VBD {node} GND npn13G2 Nx=4"
+    lines = [f"XQD{side}{index} VCC VBD {node} VSS npn13G2 Nx=4"
              for side, node in (("P", "IN"), ("N", "EN")) for index in range(4)]
     return lines + ["EVBD VBD VOFF VBCB 0 1", f"VOFFS VOFF 0 {-0.5 if high else 0}", "VBGTX VBGT VBN 0"]
 
@@ -52,15 +52,15 @@ def steered(high, devices=2, cascode=False):
     lines = []
     for side, base, load in (("P", "CP", "AP"), ("N", "CN", "AN")):
         collector = f"K{side}" if cascode else load
-        lines += [f"XQS{side}{index} {collector} {base} GS{side} GND npn13G2 Nx=1" for index in range(devices)]
+        lines += [f"XQS{side}{index} {collector} {base} GS{side} VSS npn13G2 Nx=1" for index in range(devices)]
         if cascode:
-            lines += [f"XQK{side} {load} VBK K{side} GND npn13G2 Nx=1", f"RK{side} K{side} 0 1meg"]
+            lines += [f"XQK{side} {load} VBK K{side} VSS npn13G2 Nx=1", f"RK{side} K{side} 0 1meg"]
         for index in range(2):
-            lines += [f"XMS{side}{index} TS{side} VBS TRS{side}{index} GND sg13_hv_nmos w=50u l=0.5u ng=8 "
+            lines += [f"XMS{side}{index} TS{side} VBS TRS{side}{index} VSS sg13_hv_nmos w=50u l=0.5u ng=8 "
                       "as=9.5p ad=8.3p ps=71.5u pd=62.1u",
-                      f"XRS{side}{index} TRS{side}{index} GND GND rppd w=3u l=1.8u b=0"]
-        lines += [f"XRH{side} GS{side} TS{side} GND rsil w=4u l=34u b=0", f"RG{side} GS{side} 0 1meg"]
-    lines.append("XRE2 GSP GSN GND rsil w=2u l=96u b=0")
+                      f"XRS{side}{index} TRS{side}{index} VSS VSS rppd w=3u l=1.8u b=0"]
+        lines += [f"XRH{side} GS{side} TS{side} VSS rsil w=4u l=34u b=0", f"RG{side} GS{side} 0 1meg"]
+    lines.append("XRE2 GSP GSN VSS rsil w=2u l=96u b=0")
     if cascode:
         lines.append("VBKX VBK 0 {vdd-0.3}")
     return lines + (["VBGTX VBGT VBN 0", "VBSX VBS 0 0"] if high else ["VBGTX VBGT 0 0", "VBSX VBS VBN 0"])
