@@ -15,6 +15,8 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 HBT = ("npn13g2",)
 GROUND = ("0", "gnd")
 TERMINALS = ("d", "g", "s", "b")
+LOGIC_SUPPLY = "vddl"
+LOGIC_SOURCE = "vddls"
 
 
 class StressError(Exception):
@@ -124,6 +126,19 @@ def flatten(files):
 
     expand(top, "", {}, 0)
     return devices
+
+
+def logic_domain(devices, supply=LOGIC_SUPPLY):
+    """The devices whose channel reaches the logic supply through thin-oxide channels, never through ground."""
+    reached, grown = {supply}, True
+    while grown:
+        grown = False
+        for device in devices:
+            ends = {device.nodes[0], device.nodes[2]} - set(GROUND)
+            if ends & reached and not ends <= reached:
+                reached |= ends
+                grown = True
+    return [device for device in devices if {device.nodes[0], device.nodes[2]} & reached]
 
 
 def select(devices, models, terminals):
@@ -237,6 +252,22 @@ def largest_terminal_voltage(devices, vectors, names=TERMINALS):
     return worst
 
 
+def largest_over_supply(devices, vectors, supply):
+    """Largest excess of a terminal voltage over the supply at the same point, over every point."""
+    level = np.atleast_1d(voltage(vectors, supply))
+    worst = None
+    for device in devices:
+        levels = [np.atleast_1d(voltage(vectors, node)) for node in device.nodes]
+        for (first, a), (second, b) in itertools.combinations(zip(TERMINALS, levels), 2):
+            excess = np.abs(a - b) - level
+            index = int(np.argmax(excess))
+            if worst is None or excess[index] > worst.value:
+                worst = Worst(float(excess[index]), device.path, f"{first}-{second}", index)
+    if worst is None:
+        raise StressError("no device to judge")
+    return worst
+
+
 def largest_vce(devices, vectors):
     """Largest collector-emitter voltage of any npn13G2; a reversed device counts as negative."""
     worst = None
@@ -274,22 +305,36 @@ def saves(devices):
 # ---------------------------------------------------------------------------
 
 def run_lv(folder):
-    """lv_stress_v over the dark and lit transients of the stress bench, in both modes."""
+    """lv_stress_v of the thin-oxide devices off the logic supply, and
+    lv_stress_vddl_margin_mv of those on it, judged against the supply as set,
+    over the dark and lit transients of the stress bench in both modes."""
     devices = select(flatten([Path(folder) / "run.sp"]), THIN_OXIDE, 4)
-    results = []
+    logic = logic_domain(devices)
+    rest = [device for device in devices if device not in logic]
+    if not logic or not rest:
+        raise StressError(f"{len(logic)} thin-oxide devices on {LOGIC_SUPPLY} and {len(rest)} off it; both groups must hold some")
+    found, over = [], []
     for state in ("dark", "light", "dark_low", "light_low"):
         vectors = read_raw(Path(folder) / f"stress_{state}.raw")
         if "time" not in vectors:
             raise StressError(f"stress_{state}.raw is not a transient")
-        worst = largest_terminal_voltage(devices, vectors)
-        results.append((worst.value, state, worst, vectors["time"][worst.index]))
-    value, state, worst, time = max(results, key=lambda result: result[0])
-    # Printed to 1 mV. The logic devices sit exactly at VDDL, 1.32 V at
-    # fast_cold, and kickback from the latch inputs moves their nodes by tens
-    # of microvolts, which is below the simulator's tolerance (reltol 1e-4).
-    print(f"lv_stress_v = {value:.3f}")
-    print(f"worst thin-oxide device {worst.device}, {worst.between}, {state}, at {time * 1e6:.3f} us "
-          f"of {len(devices)} devices")
+        worst = largest_terminal_voltage(rest, vectors)
+        found.append((worst.value, state, worst, vectors["time"][worst.index]))
+        worst = largest_over_supply(logic, vectors, LOGIC_SOURCE)
+        over.append((worst.value, state, worst, vectors["time"][worst.index]))
+
+    value, state, worst, time = max(found, key=lambda result: result[0])
+    print(f"lv_stress_v = {value:.4f}")
+    print(f"worst thin-oxide device off {LOGIC_SUPPLY} {worst.device}, {worst.between}, {state}, "
+          f"at {time * 1e6:.3f} us of {len(rest)} devices")
+
+    # The logic devices sit at their own supply by construction. They are
+    # held to the supply as set, not to the macro's VDDL node, so that kickback
+    # above that node cannot hide and no corner is looser than 1.32 V.
+    value, state, worst, time = max(over, key=lambda result: result[0])
+    print(f"lv_stress_vddl_margin_mv = {-value * 1e3:.3f}")
+    print(f"closest device on {LOGIC_SUPPLY} {worst.device}, {worst.between}, {state}, "
+          f"at {time * 1e6:.3f} us of {len(logic)} devices")
 
 
 def run_op(folder):

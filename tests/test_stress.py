@@ -182,37 +182,95 @@ def test_vce_keeps_its_sign_and_picks_the_worst_in_both_orders():
 
 STATES = ("dark", "light", "dark_low", "light_low")
 
+LOGIC_NETLIST = """* a follower from the analog side into a logic inverter
+.subckt stage IN OUT VCC VDDL GND
+XMF  VCC IN LAT GND  sg13_lv_nmos w=1u l=0.13u
+XMN  OUT LAT GND GND  sg13_lv_nmos w=1u l=0.13u
+XMP  OUT LAT VDDL VDDL  sg13_lv_pmos w=2u l=0.13u
+.ends stage
+XDUT  in out vcc vddl 0  stage
+"""
 
-def lv_folder(tmp_path, stressed, state="light"):
-    """Four quiet transients, one of which reaches `stressed` on the thin-oxide device."""
-    (tmp_path / "run.sp").write_text(NETLIST)
-    names = ["time", "v(out)", "v(xdut.mid)", "v(xdut.xi.s)", "v(in)", "v(vcc)"]
-    quiet = [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, 0.6, 0.4, 0.1, 1.0, 1.2]]
+LOGIC_NAMES = ["time", "v(vcc)", "v(in)", "v(xdut.lat)", "v(out)", "v(vddl)", "v(vddls)"]
+
+
+def logic_devices(tmp_path):
+    netlist = tmp_path / "run.sp"
+    netlist.write_text(LOGIC_NETLIST)
+    return stress.select(stress.flatten([netlist]), stress.THIN_OXIDE, 4)
+
+
+def test_logic_domain_follows_channels_but_not_ground(tmp_path):
+    devices = logic_devices(tmp_path)
+    assert [device.path for device in stress.logic_domain(devices)] == ["xdut.xmn", "xdut.xmp"]
+
+
+def test_excess_over_supply_is_a_known_answer_in_both_orders(tmp_path):
+    logic = stress.logic_domain(logic_devices(tmp_path))
+    # xmn sees out to ground, 1.3203 V against 1.32 V of supply
+    levels = voltages(out=[1.3199, 1.3203], xdut_lat=[0.4, 0.4], vddl=[1.3199, 1.3199], vddls=[1.32, 1.32])
+    for order in (logic, logic[::-1]):
+        worst = stress.largest_over_supply(order, levels, "vddls")
+        assert worst.value == pytest.approx(0.0003)
+        assert (worst.device, worst.between, worst.index) == ("xdut.xmn", "d-s", 1)
+
+
+def test_excess_over_an_unsaved_supply_fails(tmp_path):
+    logic = stress.logic_domain(logic_devices(tmp_path))
+    with pytest.raises(stress.StressError):
+        stress.largest_over_supply(logic, voltages(out=[1.32], xdut_lat=[0.4], vddl=[1.32]), "vddls")
+
+
+def lv_folder(tmp_path, state="light", vcc=1.2, out=1.3199):
+    """Four quiet transients; in one of them the follower's drain reaches vcc and the inverter's output out."""
+    (tmp_path / "run.sp").write_text(LOGIC_NETLIST)
+    quiet = [0, 1.2, 1.0, 0.4, 1.3199, 1.3199, 1.32]
     for name in STATES:
-        rows = [[0, 0.5, 0.4, 0.1, 1.0, 1.2], [1e-6, stressed, 0.4, 0.1, 1.0, 1.2]] if name == state else quiet
-        write_raw(tmp_path / f"stress_{name}.raw", names, rows)
+        second = [1e-6, vcc, 1.0, 0.4, out, 1.3199, 1.32] if name == state else [1e-6, *quiet[1:]]
+        write_raw(tmp_path / f"stress_{name}.raw", LOGIC_NAMES, [quiet, second])
     return tmp_path
 
 
-def test_lv_prints_the_worst_state(tmp_path, capsys):
-    assert stress.main(["lv", str(lv_folder(tmp_path, 1.45))]) == 0
+def test_lv_prints_both_figures(tmp_path, capsys):
+    assert stress.main(["lv", str(lv_folder(tmp_path, vcc=1.2345))]) == 0
     printed = capsys.readouterr().out
-    assert "lv_stress_v = 1.450" in printed
-    assert "xdut.xi.xm1" in printed and "light," in printed
+    assert "lv_stress_v = 1.2345" in printed
+    assert "lv_stress_vddl_margin_mv = 0.100" in printed
+    assert "xdut.xmf, d-b, light," in printed
 
 
-@pytest.mark.parametrize("state", ["dark_low", "light_low"])
-def test_lv_covers_the_low_gain_mode(tmp_path, capsys, state):
-    assert stress.main(["lv", str(lv_folder(tmp_path, 1.45, state))]) == 0
+@pytest.mark.parametrize("state", STATES)
+def test_lv_picks_the_worst_state(tmp_path, capsys, state):
+    assert stress.main(["lv", str(lv_folder(tmp_path, state, vcc=1.3012, out=1.3205))]) == 0
     printed = capsys.readouterr().out
-    assert "lv_stress_v = 1.450" in printed
-    assert f"{state}," in printed
+    assert "lv_stress_v = 1.3012" in printed
+    assert "lv_stress_vddl_margin_mv = -0.500" in printed
+    assert printed.count(f" {state},") == 2
 
 
 @pytest.mark.parametrize("state", STATES)
 def test_lv_without_a_raw_file_fails(tmp_path, state):
-    folder = lv_folder(tmp_path, 1.45)
+    folder = lv_folder(tmp_path)
     (folder / f"stress_{state}.raw").unlink()
+    assert stress.main(["lv", str(folder)]) == 1
+
+
+def test_lv_without_the_logic_source_fails(tmp_path):
+    folder = lv_folder(tmp_path)
+    rows = [[0, 1.2, 1.0, 0.4, 1.3199, 1.3199], [1e-6, 1.2, 1.0, 0.4, 1.3199, 1.3199]]
+    write_raw(folder / "stress_dark_low.raw", LOGIC_NAMES[:-1], rows)
+    assert stress.main(["lv", str(folder)]) == 1
+
+
+def test_lv_with_a_garbled_raw_file_fails(tmp_path):
+    folder = lv_folder(tmp_path)
+    (folder / "stress_light.raw").write_text("Title: test\nNo. Variables: 7\nNo. Points: 2\nVariables:\n\t0\ttime\n")
+    assert stress.main(["lv", str(folder)]) == 1
+
+
+def test_lv_needs_devices_on_and_off_the_logic_supply(tmp_path):
+    folder = lv_folder(tmp_path)
+    (folder / "run.sp").write_text(NETLIST)
     assert stress.main(["lv", str(folder)]) == 1
 
 
