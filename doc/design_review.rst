@@ -307,6 +307,27 @@ wire loads or from the extracted core.
      - logic bench, start_chain_failures over every state of the chain
        deposited before RST_N falls, with CLK stopped and running;
        tests/cases/logic/start_chain_unreset.patch
+   * - R33
+     - tail_margin was judged at each corner's own supply only, so typ and
+       fast_cold never met 2.375 V, and the replica loop's stability rested
+       on one filtered IREF step at 2.625 V read over 200 ns. Loop-gain runs
+       at 24 cases found 22 to 26 dB, 21 to 29 MHz and 86 to 89 degrees of
+       phase margin, so the loop is sound but was not shown.
+     - low
+     - Every op run takes the tail headroom at 2.375 V and at 2.625 V,
+       whatever its own supply, and breaks the replica loop at the gate of
+       XMRN2 to print its gain, unity-gain frequency and phase margin at
+       both ends, held to 60 degrees. The IREF step is read over 1 us
+       (13.2).
+     - op bench, tail_margin and loop_phase_margin at both supply ends;
+       stress bench, cml_bias_step
+   * - R34
+     - The fixture's photodiode has no junction, so with IREF absent under
+       light the anode rises to 5.6 V and the sinks' drains follow, where a
+       real photodiode clamps near VPD + 0.5 V.
+     - low
+     - The fixture's photodiode carries its junction diode (13.3).
+     - stress bench with light, lv_stress and lv_stress_vddl
    * - R39
      - A start chain cleared to zero reads a TRIM_START held high through
        a reset as an edge, so a search starts a few clocks after the
@@ -318,6 +339,19 @@ wire loads or from the extracted core.
      - logic bench, start_chain_failures with TRIM_START held high through
        a reset from every state of the chain and in the middle of a search;
        tests/cases/logic/start_chain_cleared.patch
+   * - R40
+     - Section 11's table asked for eight Nx=4 devices a side in the CML
+       stage, which has four, and for mirrored followers, which with two
+       devices a side leave each side's pair on one side of the axis, where
+       a 1 K gradient moves the output by about 3 mV after trim. Once the
+       CML stage is drawn, the replica loop's mirror gate is an inner net
+       that no deck can break.
+     - low
+     - Four a side in ABBA BAAB and the followers in a cross-quad (11). The
+       schematic breaks the loop with the zero-volt source VLOOP at the
+       gate of XMRN2, and once the stage is drawn the loop-gain run takes
+       that schematic and says so (13.2).
+     - LVS of each block; op bench, loop_phase_margin
 
 2 Recorded runs
 ---------------
