@@ -653,3 +653,30 @@ committed bench.
    is lost. VBD is held well under VBCB with GAIN high (XMDH 150 um, XMDS
    120 um), so the divider is off, under 1 nA a device, rather than
    carrying a few uA that moved with every corner and code.
+
+10 Supply ends and the reference
+--------------------------------
+
+10.1 Latch tail above VDDL with IREF absent
+   With the logic devices held to their own supply, the stress bench found
+   the comparator latch's tail node (the drain of XMLT) at 1.281 V against
+   1.2 V of VDDL at typ, and 119.7 mV above VDDL at slow_cold, in the lit
+   run with GAIN low shortly after IREF falls to zero. The latch inputs
+   themselves reach 16.4 mV above VDDL at typ when IREF returns at 10 uA.
+   The inputs are driven by the comparator's followers (XMFP, XMFN) from
+   the VCC side, which rise when the reference's sinks turn off, and the
+   idle latch's tail follows them less a threshold. No thin-oxide device
+   exceeds 1.32 V (lv_stress). Not fixed: the comparator is to be changed
+   so that its latch inputs stay under VDDL with IREF absent, and the row
+   lv_stress_vddl is unmet until then (stress bench at commit 1872375,
+   ``signoff sim signoff/deserfront.toml stress --corner
+   fast_cold,typ,slow_cold``).
+
+10.2 Logic devices 0.09 mV above VDDL at fast_cold
+   In the same runs the latch's reset drains (DRAINP, DRAINN), held at VDDL
+   by XMRDP and XMRDN, rise 26 to 90 uV above the 1.32 V supply at IREF's
+   edges (0.36 to 0.40 us and 23.7 us), by kickback from the latch inputs.
+   This is under the solver's tolerance at that level (reltol 1e-4), but
+   printed to 0.1 mV it would read over the thin-oxide limit, which the
+   former 1 mV print had hidden. Not fixed: lv_stress_vddl reads -0.090 mV
+   at fast_cold.
