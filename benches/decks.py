@@ -36,6 +36,14 @@ CCOMP  COMP 0 5f
 """
 
 
+# A deck whose operating point is still lost is tried again on the other
+# solver, and a noise deck, which runs on the sparse solver only, with other
+# pivot limits (design failures 9.13). The solver and pivots change the path
+# to the point, not the point. Every failed attempt keeps its log.
+RETRIES = ("", ".option sparse")
+SPARSE = (".option sparse", ".option sparse pivtol=1e-20", ".option sparse pivrel=1e-6")
+
+
 class BenchError(Exception):
     pass
 
@@ -62,7 +70,7 @@ def set_gain(high):
     return f"alterparam gain={int(bool(high))}\nreset"
 
 
-def run(deck, folder, name):
+def run_once(deck, folder, name):
     """Run a deck in batch mode; any error voids the run."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -72,6 +80,25 @@ def run(deck, folder, name):
     if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)|simulation\(s\) aborted|timestep too small", output):
         raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
     return done.stdout
+
+
+def run(deck, folder, name, retries=RETRIES):
+    """Run a deck with each option line of retries in turn until one converges; a failed attempt keeps its log."""
+    if ".control" not in deck:
+        raise BenchError(f"{name}: the deck has no .control section")
+    failures = []
+    for attempt, option in enumerate(retries, start=1):
+        try:
+            return run_once(deck.replace(".control", f"{option}\n.control", 1), folder,
+                            name if attempt == 1 else f"{name}_retry{attempt - 1}")
+        except BenchError as error:
+            failures.append(str(error))
+    raise BenchError("; ".join(failures))
+
+
+def run_sparse(deck, folder, name):
+    """Run a deck holding .noise on the sparse solver, trying the pivot limits and the shunt in turn."""
+    return run(deck, folder, name, SPARSE)
 
 
 def printed(log, name):

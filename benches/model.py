@@ -44,12 +44,7 @@ wrdata zt_transistors{suffix}.txt v(outp) - v(outn)
 .end
 """
 
-# ngspice runs .noise on its sparse solver only, which loses this circuit's
-# operating point now and then (design failures 9.13), so the noise run is
-# a deck of its own, tried again with other pivot limits when it fails.
-# The pivots change the path to the point, not the point.
 TRANSISTOR_NOISE = """
-.option sparse{pivots}
 .control
 {mode}
 {code32}
@@ -59,7 +54,6 @@ wrdata onoise_transistors{suffix}.txt onoise_spectrum
 .endc
 .end
 """
-PIVOTS = ("", " pivtol=1e-20", " pivrel=1e-6")
 
 MODEL = """* model {what} at {corner}
 .param vdd={vdd} vdd_logic={vdd_logic}
@@ -147,17 +141,9 @@ def transistor_points(folder, shared, name):
 def transistor_noise(folder, shared, name):
     """Output noise of the transistors at code 32 in one mode, on the sparse solver."""
     mode = MODES[name]
-    failures = []
-    for attempt, pivots in enumerate(PIVOTS, start=1):
-        deck = (decks.COMMON.format(what=f"transistor noise, GAIN {name}", **shared) + decks.static_sources()
-                + TRANSISTOR_NOISE.format(pivots=pivots, mode=decks.set_gain(mode["gain"]), code32=decks.set_code(32),
-                                          suffix=mode["suffix"]))
-        try:
-            decks.run(deck, folder, f"noise_transistors{mode['suffix']}_{attempt}")
-            return
-        except decks.BenchError as error:
-            failures.append(str(error))
-    raise decks.BenchError("; ".join(failures))
+    deck = (decks.COMMON.format(what=f"transistor noise, GAIN {name}", **shared) + decks.static_sources()
+            + TRANSISTOR_NOISE.format(mode=decks.set_gain(mode["gain"]), code32=decks.set_code(32), suffix=mode["suffix"]))
+    decks.run_sparse(deck, folder, f"noise_transistors{mode['suffix']}")
 
 
 def fit_mode(folder, shared, name):

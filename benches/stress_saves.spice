@@ -18,6 +18,7 @@
 .save v(strobe)
 .save v(swap)
 .save v(vddl)
+.save v(vss)
 .save v(xdut.xcmp.clock)
 .save v(xdut.xcmp.common)
 .save v(xdut.xcmp.drainn)

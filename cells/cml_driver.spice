@@ -61,7 +61,8 @@ XMD    VBT VBT VSS VSS  sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=
 XMRP1  PR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ wide, leaves the replica device 1 V of VCE
 XMRP2  NR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ same
 XMRN1  NR  NR  VSS VSS  sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ 4 fingers of 2 um
-XMRN2  VBT NR  VSS VSS  sg13_hv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u   $ 9 fingers, 2.25 times the replica current
+XMRN2  VBT NRG VSS VSS  sg13_hv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u  $ 9 fingers, 2.25 times the replica current
+VLOOP  NRG NR  dc 0                                                                       $ loop break, where the op bench injects for the loop gain
 
 * wire loads, estimated
 XCWOP  OUTP VSS  cparasitic c=20f

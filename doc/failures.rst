@@ -628,55 +628,60 @@ committed bench.
    row gave no value and the faults check failed. A defined standby
    current in the near-off divider is the next attempt (9.13).
 
-9.13 Operating points lost on the sparse solver
+9.13 Operating points lost on singular inner nodes
    The model bench's deck of the failed fault run (cml_re_long, slow_hot)
    was rerun by hand on its own and with one change at a time. Its
-   operating point at code 48 failed in every run that kept ngspice's
-   default sparse solver and options: the first Newton solve reported a
-   singular matrix at a middle node of the extracted core's split loads
-   (two r3_cmc strips in series, whose model warns of V(i2,c) beyond vmax
-   in the first iterations), gmin and source stepping took about 4 min and
-   failed, and the transient operating point stopped on a gain pair HBT.
-   A transient operating point alone, with a 2 us or a 20 us supply ramp,
-   failed the same way. Raising XMDH so that the divider is off let that
-   point converge, but the unfaulted circuit at code 32 with GAIN high then
-   failed in its place at slow_hot. Other pivot limits on the sparse
-   solver (pivtol=1e-20 or pivrel=1e-6) each lost one of 20 points, and
-   rshunt=1e9 moved the offsets by 1%. With KLU every one of 18 points
-   converged, through dynamic gmin stepping in 4 s to 7 s, to the sparse
-   solver's offsets within 1 uV: both modes at typ, slow_hot, slow_cold
-   and fast_cold, the fault's code 48 and its whole model deck. ngspice
-   runs .noise on the sparse solver only. Fix: klu joins the sign-off's
-   spice options. The noise bench selects the sparse solver, and the model
-   bench runs the transistors' .noise as a deck of its own that is tried
-   again with pivtol=1e-20 and then pivrel=1e-6 when its operating point
-   is lost. VBD is held well under VBCB with GAIN high (XMDH 150 um, XMDS
-   120 um), so the divider is off, under 1 nA a device, rather than
-   carrying a few uA that moved with every corner and code.
+   operating point at code 48 failed in every run on ngspice's default
+   sparse solver and options: the first Newton solve reported a singular
+   matrix at a middle node of the extracted core's split loads, gmin and
+   source stepping took about 4 min and failed, and the transient
+   operating point stopped on a gain pair HBT. Raising XMDH so that the
+   divider is off let that point converge, but the unfaulted circuit at
+   code 32 then failed in its place. KLU converged all 18 points tried and
+   joined the options, but the clean-clone run of 25be3d6 lost three more
+   on it at slow_hot (the fault's code 48, a DC point of trim sample 8 and
+   the start of a low-gain search), and with gmin=1e-9 the op bench's
+   points at typ fell to the transient operating point. A transient
+   operating point alone, with supply ramps of 2 us to 50 us and steps of
+   0.1 ns to 10 ns, failed on the trim sample's deck at its first step:
+   the matrix went singular at the inner noise node (NOI) of a PSP device
+   and at r3_cmc inner nodes, and ngspice reported that the HBTs'
+   temperature limiter received NaN, which is why every failure named a
+   gain pair HBT, the first npn13G2 in the netlist. Fix: rshunt=1e9 puts
+   1 Gohm from every node, inner ones included, to ground. With it (and
+   KLU and gmin=1e-9) every one of the seven failing decks converged
+   without gmin stepping, the noise deck on the sparse solver too, in 4 s
+   to 50 s; it moves the offsets by about 1% (typ, code 32: -3.454 mV
+   against -3.508 mV). ngspice runs .noise on the sparse solver only, so
+   the noise bench became a command whose decks select it, and every
+   command bench tries a failed deck again on the other solver or with
+   other pivot limits, keeping each failed attempt's log. VBD is held well
+   under VBCB with GAIN high (XMDH 150 um, XMDS 120 um), so the divider is
+   off, under 1 nA a device, rather than carrying a few uA that moved with
+   every corner and code.
 
-10 Supply ends and the reference
---------------------------------
-
-10.1 Latch tail above VDDL with IREF absent
-   With the logic devices held to their own supply, the stress bench found
-   the comparator latch's tail node (the drain of XMLT) at 1.281 V against
-   1.2 V of VDDL at typ, and 119.7 mV above VDDL at slow_cold, in the lit
-   run with GAIN low shortly after IREF falls to zero. The latch inputs
-   themselves reach 16.4 mV above VDDL at typ when IREF returns at 10 uA.
-   The inputs are driven by the comparator's followers (XMFP, XMFN) from
-   the VCC side, which rise when the reference's sinks turn off, and the
-   idle latch's tail follows them less a threshold. No thin-oxide device
-   exceeds 1.32 V (lv_stress). Not fixed: the comparator is to be changed
-   so that its latch inputs stay under VDDL with IREF absent, and the row
-   lv_stress_vddl is unmet until then (stress bench at commit 1872375,
-   ``signoff sim signoff/deserfront.toml stress --corner
-   fast_cold,typ,slow_cold``).
-
-10.2 Logic devices 0.09 mV above VDDL at fast_cold
-   In the same runs the latch's reset drains (DRAINP, DRAINN), held at VDDL
-   by XMRDP and XMRDN, rise 26 to 90 uV above the 1.32 V supply at IREF's
-   edges (0.36 to 0.40 us and 23.7 us), by kickback from the latch inputs.
-   This is under the solver's tolerance at that level (reltol 1e-4), but
-   printed to 0.1 mV it would read over the thin-oxide limit, which the
-   former 1 mV print had hidden. Not fixed: lv_stress_vddl reads -0.090 mV
-   at fast_cold.
+9.14 Ripple at the DAC's range ends
+   With the ground port renamed VSS (R29) and the supply bench run at
+   codes 0, 31, 32 and 63, the CB and divider base capacitors still on
+   VSS and the DAC drivers on VCC, ground ripple reached the output at
+   -18.2 dB (fast_cold, code 63) and -15.8 dB (slow_hot, code 0), and VCC
+   ripple at -12.3 dB (slow_hot, code 0); codes 31 and 32 held -34.8 dB
+   or better (records supply_ground_before_base_cap and, with the base
+   capacitors on VPD, supply_codes_before_driver_filter). Three causes
+   were found. First, a nominal part at code 0 sits 0.14 V off at the
+   output, and its CML stage turns its own common-mode ripple into a
+   differential one; a trimmed part reaches code 0 only to cancel an
+   offset of its own, so the bench now nulls the output at each code with
+   a DC current at IN (80 uA at code 0) before the ripple runs. Second, at
+   slow_hot the 1.2 um emitter selector dropped 0.35 V at code 0's full
+   current, which pushed cell 5's cascode into triode, so the DAC current
+   followed VCC and VSS below 10 MHz (-28.7 dB at 1 MHz); the selectors
+   are now 6 um (70 mV). Third, the drivers' supply filter returned to VPD
+   as planned let VPD and ground ripple reach the on gates above its
+   corner, -24.1 and -23.5 dB at slow_hot code 0 near 100 MHz; returned
+   to VSS it gave -26.2 and -25.7 dB, so it returns to VSS. With these,
+   psr_vcc holds -20.2 dB or better at every corner and code, but at
+   slow_hot codes 0 and 63 VPD and ground ripple still reach about -27
+   dB near 100 MHz (12 um selectors gave -27.4 and -26.8 dB), rising
+   20 dB a decade, where codes 31 and 32 give -41 dB. Both rows are on
+   the pending list with these attempts.
