@@ -58,7 +58,7 @@ XQR    PR  RB  RQ  VSS  npn13G2 Nx=1                                            
 XRRQ   RQ  RD  VSS  rppd w=1u l=5u b=0                                                   $ 1.4 kOhm, makes up its lower current density
 XMR    RD  VBT VSS VSS  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ one tail finger, 1/144
 XMD    VBT VBT VSS VSS  sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ small, so the loop rather than the diode sets VBT
-XMRP1  PR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ wide, leaves the replica device 1 V of VCE
+XMRP1  PR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ wide, leaves the replica device 0.9 V of VCE
 XMRP2  NR  PR  VCC VCC  sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   $ same
 XMRN1  NR  NR  VSS VSS  sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   $ 4 fingers of 2 um
 XMRN2  VBT NRG VSS VSS  sg13_hv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u  $ 9 fingers, 2.25 times the replica current

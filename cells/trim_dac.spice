@@ -30,7 +30,7 @@ XM1 D G VSS VSS sg13_hv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u   
 * ---------------------------------------------------------------------------
 
 * Level shifter from VDDL to VCC. With VCC on their gates the switches stay in
-* deep triode with SINKP/SINKN at 0.78 V, where VDDL gates would leave no room
+* deep triode with SINKP/SINKN down to 0.93 V, where VDDL gates would leave no room
 * for the cascode. The weak pull-ups turn each side on before the other turns
 * off, and the cell current is never interrupted during a code change.
 .subckt trim_dac_driver BIT GATEP GATEN VCC VDDL VSS

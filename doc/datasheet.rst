@@ -188,8 +188,8 @@ at 1.5 mA. The collector difference drives a gain pair whose RE || CE zero
 process and temperature. Emitter followers drive a CML stage whose own
 RE || CE zero (rppd and MIM) cancels the photodiode pole, back-terminated by
 50 ohm a side. Every bias current is a copy of IREF, and the common-base
-base voltage is an IREF-derived drop on rsil, 1.1 times the collector load
-drop. The CML tails are set by a replica tail that runs at their own drain
+base voltage is an IREF-derived drop on rsil, 34 to 51 mV more than the
+collector load drop, so the collector-base junction stays reverse biased. The CML tails are set by a replica tail that runs at their own drain
 voltage, so their current holds at both supply ends. Every sink and tail
 whose drain can rise when IREF is absent or low is thick oxide, so no
 thin-oxide device sees more than 1.32 V in any state of the reference.

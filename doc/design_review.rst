@@ -15,7 +15,10 @@ A third review read the first circuit as netlists and runs, with the plan
 for trim centring, the model, the layout and the logic, and added R9 to R16.
 A fourth review probed the complete macro in a receiver's surroundings with
 short runs on copies of its decks and added R17 to R22, and its reading of
-the overload mode added R23 to R27.
+the overload mode added R23 to R27. A fifth review probed the landed
+surroundings work with short runs (other trim codes, ripple on the ground,
+the loop broken at its mirror gate, every power-up state of the start
+chain) and added R28 to R40.
 The table below gives each failing case, its severity, the fix and the bench
 or recorded run that covers it. Section 2 gives the command that made each
 recorded figure, and says whether it is from the schematic with estimated
@@ -294,6 +297,33 @@ wire loads or from the extracted core.
        107 CPU s, height within 0.003 mV, width within 0.001 UI). The
        low-gain search runs at two corners.
      - wall and CPU time of the clean-clone run in the README
+   * - R28
+     - psr_vcc was met only at code 32, the supply bench's code. At code 31
+       the extracted core gave -15.6 dB at fast_cold, because the DAC's
+       switch gates are driven from VCC, and a trimmed part lands on any
+       code.
+     - high
+     - The drivers take VCC through 5 kOhm and 3.2 pF (13.1). The supply
+       bench runs at codes 0, 31, 32 and 63 with the output nulled by an
+       input offset current, as a trimmed part is; unnulled, code 0 sits
+       0.14 V off and its CML stage turns common-mode ripple into a
+       differential one. The emitter selectors grew to 6 um, because at
+       code 0 the 1.2 um ones left cell 5's cascode in triode at slow_hot
+       (design failures 9.14).
+     - supply bench, psr_vcc at four codes (met at every corner); record
+       supply_codes_before_driver_filter
+   * - R29
+     - The ground port was named GND, which ngspice joins to node 0 in
+       every subcircuit, so no bench could put ripple on it. Renamed, the
+       CB base capacitor on it let ground ripple reach the output.
+     - high
+     - The port is VSS in every cell, the core's layout label and every
+       bench; the CB base capacitor and the divider's base capacitor return
+       to VPD; the supply bench puts 1 V between VSS and the board and
+       holds it to -30 dB to 100 MHz, with the limit above 100 MHz printed.
+     - supply bench, psr_gnd and gnd_ripple_limit; record
+       supply_ground_before_base_cap; psr_gnd at slow_hot codes 0 and 63
+       is on the pending list
    * - R30
      - The four flops of the start chain had no reset, and the datasheet
        released RST_N before CLK ran. With CLK stopped through the reset,
@@ -307,6 +337,12 @@ wire loads or from the extracted core.
      - logic bench, start_chain_failures over every state of the chain
        deposited before RST_N falls, with CLK stopped and running;
        tests/cases/logic/start_chain_unreset.patch
+   * - R32
+     - input_wiring carried out_of_reach as three sentences, which signoff
+       cannot open, so the row could not stand at a release.
+     - medium
+     - Each attempt is a record file that the row names (9).
+     - doc/attempts/input_wiring_1.rst to _3.rst
    * - R33
      - tail_margin was judged at each corner's own supply only, so typ and
        fast_cold never met 2.375 V, and the replica loop's stability rested
@@ -328,6 +364,20 @@ wire loads or from the extracted core.
      - low
      - The fixture's photodiode carries its junction diode (13.3).
      - stress bench with light, lv_stress and lv_stress_vddl
+   * - R38
+     - The first DAC-driver filter returned to VSS, and the plan moved it
+       to VPD so that the on gates follow the inputs' own reference; the
+       drivers draw about 3 uA during a search, which an 80 kOhm filter
+       would drop by 0.2 V.
+     - medium
+     - The filter is 5 kOhm (15 mV at 3 uA). Returned to VPD it gave
+       -24.1 dB of VPD ripple and -23.5 dB of ground ripple at slow_hot
+       code 0 near 100 MHz, and returned to VSS -26.2 and -25.7 dB with the
+       output nulled, so it returns to VSS, against the plan (design
+       failures 9.14).
+     - supply bench at four codes with ripple on VCC, VPD and VSS; trim
+       rows; psr_vpd and psr_gnd at slow_hot codes 0 and 63 are on the
+       pending list
    * - R39
      - A start chain cleared to zero reads a TRIM_START held high through
        a reset as an edge, so a search starts a few clocks after the

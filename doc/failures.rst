@@ -447,9 +447,9 @@ committed bench.
 8.13 CML tails 14 % low at 2.375 V
    Thick-oxide tails on a plain diode-fed mirror lost 14 % of their current
    at the low supply (schematic), and a resistor-shifted replica fixed the low end but
-   gave 7.2 mA at 2.625 V. Fix: a replica tail 1/60 of a tail runs under a
-   replica CML device at the tails' own drain voltage, and a loop of two
-   mirrors sets VBT where the replica carries 100 uA. The first loop failed
+   gave 7.2 mA at 2.625 V. Fix: a replica tail, one finger of a tail's 144,
+   runs under a replica CML device at the tails' own drain voltage, and a
+   loop of two mirrors sets VBT where the replica carries 42 uA. The first loop failed
    its operating point at typ, because VBT was a high-impedance node (fix:
    a small diode on VBT); its replica npn saturated under a narrow pMOS
    mirror (fix: 20/1 um mirror); and its drain sat 60 to 100 mV above the

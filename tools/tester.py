@@ -514,6 +514,11 @@ def parse(argv):
 def main(argv=None):
     arguments = parse(argv)
     try:
+        # ngspice splits an .include or a d_cosim argument at white space
+        for name, path in (("model card", arguments.model), ("RTL", arguments.rtl), ("run folder", arguments.out),
+                           ("compiled model", decks.OSDI)):
+            if path is not None and any(character.isspace() for character in str(Path(path).resolve())):
+                raise TesterError(f"the {name} path {str(path)!r} holds white space, which ngspice cannot include")
         read_card(arguments.model, arguments.corner)
         vdd, vdd_logic = corner_supplies(arguments.corner)
         osdi = decks.osdi()
@@ -531,10 +536,10 @@ def main(argv=None):
         codes, trimmed = procedure(arguments, vdd, vdd_logic, osdi, folder)
     except DeviceFail as fail:
         print(f"FAIL  {fail}", flush=True)
-        print(f"tester: {fail} (run folder {folder})", file=sys.stderr)
+        print(f"tester: {fail} (run folder {folder}, kept)", file=sys.stderr)
         return 1
     except (TesterError, decks.BenchError, trim.TrimError, OSError) as error:
-        print(f"tester: {error}", file=sys.stderr)
+        print(f"tester: {error} (run folder {folder}, kept)", file=sys.stderr)
         return 2
     print(f"PASS  code {codes[True]}, trimmed offset {trimmed[True] * 1e3:+.3f} mV; "
           f"low-gain code {codes[False]}, trimmed offset {trimmed[False] * 1e3:+.3f} mV")
