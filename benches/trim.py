@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -60,6 +61,7 @@ option klu
 set xtrtol=7
 save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(comp) v(strobe) v(swap)
 tran 20p {stop} 0 1n
+rusage all
 let vdiff = v(outp) - v(outn)
 wrdata {name}.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
@@ -151,6 +153,12 @@ def search_result(folder, name, vdd_logic):
     return data[:, 0], data[:, 1], end[0] > vdd_logic / 2, trim.code_from_bits(list(end[1:]), vdd_logic)
 
 
+def cpu_seconds():
+    """CPU time of this bench and every simulation that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim search on the transistors and on the model")
     parser.add_argument("--gain", choices=["high", "low"], default="high",
@@ -173,7 +181,10 @@ def main(argv=None):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
     deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller()
             + SEARCH.format(stop=STOP, name="search"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     decks.run(deck, folder, "search")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    search_cpu = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
     time, vdiff, done, code = search_result(folder, "search", vdd_logic)
     before = trim.window_mean(time, vdiff, *BEFORE)
     after = trim.window_mean(time, vdiff, *SETTLED)
@@ -210,6 +221,8 @@ def main(argv=None):
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_offset_after_mv = {abs(model_vdiff[-1]) * 1e3:.4f}")
     print(f"trim_done = {int(done)}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     if high_gain:
         for temperature, offset in held.items():
             print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
