@@ -22,6 +22,14 @@ BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
 HELD_TEMPERATURES = (-40, 95)
+TESTER_TEMPERATURE = 27
+NULL_ROUNDS = 6
+
+# The held DC point of the found code at the corner's own temperature must
+# match the end of the search within 0.1 mV (2.5 % of a code). The search has
+# settled to a few microvolts by then, so a larger gap means that the two runs
+# differ in sample, mode or code, and no held figure can be trusted.
+OWN_TOLERANCE = 0.1e-3
 
 TESTER = """
 * tester: clock, reset, a start edge that stays high and the mode
@@ -134,14 +142,46 @@ def held_name(temperature):
     return f"held_{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}"
 
 
-def held_deck(shared, code, temperatures):
-    """DC points of the fused code at each temperature, on the same sample."""
-    points = [decks.set_code(code)]
-    for temperature in temperatures:
-        name = held_name(temperature)
-        points.append(f"dc temp {temperature} {temperature} 1\nlet {name} = v(outp) - v(outn)\nprint {name}")
-    return (decks.COMMON.format(what="held code", **shared) + decks.static_sources()
-            + ".control\n" + "\n".join(points) + "\n.endc\n.end\n")
+def point_name(code, temperature):
+    """c31_held_m40: the name of one DC point of the held deck."""
+    return f"c{code}_{held_name(temperature)}"
+
+
+def held_deck(shared, points):
+    """DC points of each code at its temperatures, on the same sample, from
+    {code: temperatures}."""
+    lines = []
+    for code, temperatures in points.items():
+        lines.append(decks.set_code(code))
+        for temperature in temperatures:
+            name = point_name(code, temperature)
+            lines.append(f"dc temp {temperature} {temperature} 1\nlet {name} = v(outp) - v(outn)\nprint {name}")
+    return (decks.COMMON.format(what="held codes", **shared) + decks.static_sources()
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+def held_points(shared, folder, name, wanted, held):
+    """Run the DC points of {code: temperatures} that `held` lacks, and add them to it."""
+    points = {code: [t for t in temperatures if t not in held.get(code, {})] for code, temperatures in wanted.items()}
+    points = {code: temperatures for code, temperatures in points.items() if temperatures}
+    if not points:
+        return
+    log = decks.run(held_deck(shared, points), folder, name)
+    for code, temperatures in points.items():
+        for temperature in temperatures:
+            held.setdefault(code, {})[temperature] = decks.printed(log, point_name(code, temperature))
+
+
+def fused_null(shared, folder, held):
+    """The codes on either side of the null at the tester's temperature, found by
+    DC points added to `held` one round at a time."""
+    for attempt in range(1, NULL_ROUNDS + 1):
+        at_tester = {code: points[TESTER_TEMPERATURE] for code, points in held.items() if TESTER_TEMPERATURE in points}
+        codes = trim.next_codes(at_tester)
+        if not codes:
+            return trim.straddle(at_tester)
+        held_points(shared, folder, f"null_{attempt}", {code: (TESTER_TEMPERATURE,) for code in codes}, held)
+    raise trim.TrimError(f"no two adjacent codes straddle the null at {TESTER_TEMPERATURE} C after {NULL_ROUNDS} rounds")
 
 
 def search_result(folder, name, vdd_logic):
@@ -194,13 +234,22 @@ def main(argv=None):
         raise trim.TrimError(f"the offset at code 32 is {offsets[32] * 1e3:.2f} mV in the operating point and "
                              f"{before * 1e3:.2f} mV in the search run, so the two runs are not the same sample")
 
-    # the code held over temperature, as a fused part is
+    # the found code held over temperature, and the production case: the
+    # codes on either side of the null at the tester's temperature, held
     if high_gain:
         own_temperature = float(os.environ["SIGNOFF_TEMP"])
-        temperatures = tuple(dict.fromkeys((*HELD_TEMPERATURES, own_temperature)))
-        log = decks.run(held_deck(shared, code, temperatures), folder, "held")
-        held = {temperature: decks.printed(log, held_name(temperature)) for temperature in HELD_TEMPERATURES}
-        own = decks.printed(log, held_name(own_temperature))
+        held = {}
+        if own_temperature == TESTER_TEMPERATURE:
+            held = {code: {TESTER_TEMPERATURE: offset} for code, offset in offsets.items()}
+        guess = trim.null_codes(offsets)
+        wanted = {code: (TESTER_TEMPERATURE, *HELD_TEMPERATURES) for code in guess}
+        wanted.setdefault(code, ())
+        wanted[code] = tuple(dict.fromkeys((*wanted[code], *HELD_TEMPERATURES, own_temperature)))
+        held_points(shared, folder, "held", wanted, held)
+        pair = fused_null(shared, folder, held)
+        held_points(shared, folder, "fused", {fused: HELD_TEMPERATURES for fused in pair}, held)
+        own = held[code][own_temperature]
+        at_tester = {fused: held[fused][TESTER_TEMPERATURE] for fused in held if TESTER_TEMPERATURE in held[fused]}
 
     # the same search on the model of this sample
     card = folder / "deserfront.mod"
@@ -224,12 +273,20 @@ def main(argv=None):
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
     if high_gain:
-        for temperature, offset in held.items():
-            print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
+        for temperature in HELD_TEMPERATURES:
+            print(f"offset_{held_name(temperature)}_mv = {held[code][temperature] * 1e3:.4f}")
         print(f"offset_held_own_mv = {own * 1e3:.4f}")
-        print(f"offset_held_mv = {max(abs(offset) for offset in held.values()) * 1e3:.4f}")
+        print(f"offset_held_mv = {trim.fused_offset(held, (code,), HELD_TEMPERATURES) * 1e3:.4f}")
+        print(f"fused_code_low = {pair[0]}")
+        print(f"fused_code_high = {pair[1]}")
+        print(f"fused_null_code = {trim.null_position(at_tester, pair):.4f}")
+        print(f"offset_fused_mv = {trim.fused_offset(held, pair, HELD_TEMPERATURES) * 1e3:.4f}")
     if not done:
         raise trim.TrimError("TRIM_DONE never rose on the transistors")
+    if high_gain and abs(own - after) > OWN_TOLERANCE:
+        raise trim.TrimError(f"the found code {code} reads {own * 1e3:.4f} mV in a DC point and {after * 1e3:.4f} mV "
+                             f"at the end of the search, {abs(own - after) * 1e3:.4f} mV apart against "
+                             f"{OWN_TOLERANCE * 1e3:.2f} mV, so the search had not settled or ran another circuit")
     if not model_done:
         raise trim.TrimError("TRIM_DONE never rose on the model")
     return 0

@@ -56,3 +56,74 @@ def residual_codes(offset, offsets):
     if not np.isfinite(offset):
         raise TrimError(f"the trimmed offset {offset!r} is not a number")
     return float(offset / abs(linear_model(offsets)[1]))
+
+
+def null_codes(offsets):
+    """The two adjacent codes around the null of the fitted offsets, within the range."""
+    offset32, slope = linear_model(offsets)
+    low = int(min(CODES - 2, max(0, np.floor(32 - offset32 / slope))))
+    return low, low + 1
+
+
+def straddle(offsets):
+    """(low, high), adjacent codes whose offsets lie on either side of zero, from
+    {code: offset} at one temperature; (end, end) where the null lies beyond an end
+    code; None while the points do not show either."""
+    for code, offset in offsets.items():
+        if not np.isfinite(offset) or not 0 <= code < CODES:
+            raise TrimError(f"offset {offset!r} at code {code!r} is not a point of the DAC's range")
+    slope = linear_model(offsets)[1]
+    codes = sorted(offsets)
+    for low, high in zip(codes, codes[1:]):
+        if high == low + 1 and offsets[low] * offsets[high] <= 0:
+            return low, high
+
+    # the code that would need a step out of the range
+    for end, outward in ((0, -1), (CODES - 1, 1)):
+        if end in offsets and np.sign(-offsets[end] * slope) == outward:
+            return end, end
+    return None
+
+
+def next_codes(offsets):
+    """Codes to run next in the search for the null, none once straddle() has it."""
+    if straddle(offsets):
+        return []
+    wanted = [code for code in null_codes(offsets) if code not in offsets]
+    if wanted:
+        return wanted
+
+    # the fit points at codes already run: step from the nearest towards the null
+    slope = linear_model(offsets)[1]
+    nearest = min(offsets, key=lambda code: abs(offsets[code]))
+    step = 1 if offsets[nearest] * slope < 0 else -1
+    code = nearest + step
+    while code in offsets:
+        code += step
+    if not 0 <= code < CODES:
+        raise TrimError(f"the offsets {offsets} show no null and no code is left towards it")
+    return [code]
+
+
+def null_position(offsets, pair):
+    """The null as a fractional code, interpolated between the straddling pair."""
+    low, high = pair
+    if low == high:
+        return float(low)
+    return low + offsets[low] / (offsets[low] - offsets[high])
+
+
+def fused_offset(held, pair, temperatures):
+    """Largest |offset| of either code of the pair at each temperature, from
+    {code: {temperature: offset}}."""
+    worst = 0.0
+    for code in dict.fromkeys(pair):
+        for temperature in temperatures:
+            try:
+                offset = held[code][temperature]
+            except KeyError:
+                raise TrimError(f"no held offset of code {code} at {temperature} C") from None
+            if not np.isfinite(offset):
+                raise TrimError(f"the held offset of code {code} at {temperature} C is {offset!r}")
+            worst = max(worst, abs(offset))
+    return worst

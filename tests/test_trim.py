@@ -72,3 +72,102 @@ def test_residual_of_a_garbled_offset_fails():
         trim.residual_codes(float("nan"), offsets)
     with pytest.raises(trim.TrimError):
         trim.residual_codes(0.001, {32: 0.01})
+
+
+# ---------------------------------------------------------------------------
+# Null at the tester's temperature and the fused codes
+# ---------------------------------------------------------------------------
+
+# 4 mV a code, falling, null at 29.3 at 27 C; the drift moves the null up
+# at -40 C and down at 95 C
+def table(temperature):
+    shift = {-40: 0.0030, 27: 0.0, 95: -0.0020}[temperature]
+    return {code: shift + 0.0040 * (29.3 - code) for code in range(64)}
+
+
+def test_straddle_of_a_falling_offset():
+    offsets = {code: table(27)[code] for code in (28, 29, 30, 31)}
+    assert trim.straddle(offsets) == (29, 30)
+    assert trim.null_position(offsets, (29, 30)) == pytest.approx(29.3)
+
+
+def test_straddle_of_a_rising_offset():
+    offsets = {code: -table(27)[code] for code in (28, 29, 30, 31)}
+    assert trim.straddle(offsets) == (29, 30)
+
+
+def test_straddle_needs_adjacent_codes():
+    offsets = {code: table(27)[code] for code in (16, 32, 48)}
+    assert trim.straddle(offsets) is None
+
+
+def test_straddle_at_an_exact_zero():
+    assert trim.straddle({30: 0.004, 31: 0.0, 32: -0.004}) in ((30, 31), (31, 32))
+
+
+def test_null_beyond_the_range_holds_the_end_code():
+    assert trim.straddle({62: 0.008, 63: 0.004}) == (63, 63)
+    assert trim.straddle({0: -0.004, 1: -0.008}) == (0, 0)
+    assert trim.straddle({62: -0.004, 63: -0.008}) is None
+
+
+def test_next_codes_reach_the_null_from_the_model_points():
+    offsets = {code: table(27)[code] for code in trim.MODEL_CODES}
+    assert trim.next_codes(offsets) == [29, 30]
+    for _ in range(3):
+        for code in trim.next_codes(offsets):
+            offsets[code] = table(27)[code]
+    assert trim.straddle(offsets) == (29, 30)
+    assert trim.next_codes(offsets) == []
+
+
+def test_next_codes_step_past_a_bent_fit():
+    # the fit's null lies between codes already run, which do not straddle it
+    assert trim.next_codes({30: 0.004, 31: 0.0001, 32: 0.0002}) == [33]
+    assert trim.next_codes({30: -0.004, 31: -0.0001, 32: -0.0002}) == [33]
+    assert trim.next_codes({30: 0.0002, 31: 0.0001, 32: 0.004}) == [29]
+
+
+def held_table(pair):
+    return {code: {temperature: table(temperature)[code] for temperature in (-40, 95)} for code in pair}
+
+
+def test_fused_offset_takes_the_worst_of_both_codes_and_temperatures():
+    # code 29 at -40 C gives +4.2 mV and code 30 at 95 C -4.8 mV; a signed
+    # maximum, half or twice the value, or either pair of neighbours, would not
+    held = held_table((29, 30))
+    assert held[29][-40] == pytest.approx(0.0042)
+    assert held[30][95] == pytest.approx(-0.0048)
+    assert trim.fused_offset(held, (29, 30), (-40, 95)) == pytest.approx(0.0048)
+    assert trim.fused_offset(held_table((28, 29)), (28, 29), (-40, 95)) == pytest.approx(0.0082)
+    assert trim.fused_offset(held_table((30, 31)), (30, 31), (-40, 95)) == pytest.approx(0.0088)
+    assert trim.fused_offset(held, (29,), (-40, 95)) == pytest.approx(0.0042)
+
+
+@pytest.mark.parametrize("order", [(29, 30), (30, 29)])
+def test_fused_offset_whichever_code_or_temperature_is_worse(order):
+    for low, high in ((0.002, -0.005), (-0.005, 0.002)):
+        held = {order[0]: {-40: low, 95: 0.001}, order[1]: {-40: 0.001, 95: high}}
+        assert trim.fused_offset(held, order, (-40, 95)) == pytest.approx(0.005)
+        held = {order[0]: {-40: 0.001, 95: low}, order[1]: {-40: high, 95: 0.001}}
+        assert trim.fused_offset(held, order, (-40, 95)) == pytest.approx(0.005)
+
+
+def test_fused_offset_of_missing_or_garbled_points_fails():
+    held = held_table((29, 30))
+    with pytest.raises(trim.TrimError):
+        trim.fused_offset({29: held[29]}, (29, 30), (-40, 95))
+    with pytest.raises(trim.TrimError):
+        trim.fused_offset({29: held[29], 30: {-40: held[30][-40]}}, (29, 30), (-40, 95))
+    held[30][95] = float("nan")
+    with pytest.raises(trim.TrimError):
+        trim.fused_offset(held, (29, 30), (-40, 95))
+
+
+def test_straddle_of_garbled_points_fails():
+    with pytest.raises(trim.TrimError):
+        trim.straddle({29: 0.001, 30: float("nan")})
+    with pytest.raises(trim.TrimError):
+        trim.straddle({29: 0.001, 64: -0.003})
+    with pytest.raises(trim.TrimError):
+        trim.straddle({30: 0.001})
