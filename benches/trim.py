@@ -16,14 +16,23 @@ from benches import decks  # noqa: E402
 from measure import trim  # noqa: E402
 
 ROOT = decks.ROOT
-STOP = 430e-9
-SETTLED = (400e-9, 425e-9)
+STOP = 360e-9
+SETTLED = (335e-9, 355e-9)
 BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
 HELD_TEMPERATURES = (-40, 95)
+START_POINT = "code32.raw"
+STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
 TESTER_TEMPERATURE = 27
 NULL_ROUNDS = 6
+
+# Each held code is swept from 27 C out to -40 C and to 95 C in 16 steps, each
+# point starting from the last. Taken afresh, a point at 95 C missed every
+# stepping method at slow_hot and ended 0.27 mV off in the transient operating
+# point. The sweep's stop lies 0.01 K past the end, so that rounding in the
+# sweep cannot drop the last point.
+SWEEP_STEPS = 16
 
 # The held DC point of the found code at the corner's own temperature must
 # match the end of the search within 0.1 mV (2.5 % of a code). The search has
@@ -59,16 +68,18 @@ AOUT   [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 .model to_analog dac_bridge(out_low=0 out_high={{vdd_logic}} out_undef={{vdd_logic/2}} t_rise=50p t_fall=50p)
 """
 
-# The clock and bridge edges are breakpoints, so a 1 ns step limit costs
-# nothing between them. ngspice drops trtol from 7 to 1 when a circuit has
-# A devices; xtrtol keeps 7, because the bridges and the controller hold no
-# charge of their own, and the steps after each edge then fall by 40 %.
+# The clock and bridge edges are breakpoints, and ngspice starts small after
+# each, so the steps are set by the edges and not by the truncation error.
+# ngspice drops trtol to 1 when a circuit has A devices, and xtrtol=100
+# lifts the truncation limit almost entirely, with a 5 ns limit between
+# edges. Every decision falls 15 ns after its trial, on a settled output,
+# and the trimmed offset is read 20 ns after TRIM_DONE.
 SEARCH = """
 .control
 option klu
-set xtrtol=7
-save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(comp) v(strobe) v(swap)
-tran 20p {stop} 0 1n
+set xtrtol=100
+save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 20p {stop} 0 5n
 rusage all
 let vdiff = v(outp) - v(outn)
 wrdata {name}.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -147,41 +158,52 @@ def point_name(code, temperature):
     return f"c{code}_{held_name(temperature)}"
 
 
-def held_deck(shared, points):
-    """DC points of each code at its temperatures, on the same sample, from
-    {code: temperatures}."""
+def held_deck(shared, codes):
+    """DC points of each code at -40, 27 and 95 C, on the same sample."""
     lines = []
-    for code, temperatures in points.items():
+    for code in codes:
         lines.append(decks.set_code(code))
-        for temperature in temperatures:
-            name = point_name(code, temperature)
-            lines.append(f"dc temp {temperature} {temperature} 1\nlet {name} = v(outp) - v(outn)\nprint {name}")
+        for temperature in HELD_TEMPERATURES:
+            step = (temperature - TESTER_TEMPERATURE) / SWEEP_STEPS
+            beyond = temperature + np.sign(step) * 0.01
+            lines.append(f"dc temp {TESTER_TEMPERATURE} {beyond} {step}\n"
+                         f"let sweep = v(outp) - v(outn)\n"
+                         f"let {point_name(code, TESTER_TEMPERATURE)} = sweep[0]\n"
+                         f"let {point_name(code, temperature)} = sweep[{SWEEP_STEPS}]\n"
+                         f"print {point_name(code, temperature)}")
+        lines.append(f"print {point_name(code, TESTER_TEMPERATURE)}")
     return (decks.COMMON.format(what="held codes", **shared) + decks.static_sources()
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
 
 
-def held_points(shared, folder, name, wanted, held):
-    """Run the DC points of {code: temperatures} that `held` lacks, and add them to it."""
-    points = {code: [t for t in temperatures if t not in held.get(code, {})] for code, temperatures in wanted.items()}
-    points = {code: temperatures for code, temperatures in points.items() if temperatures}
-    if not points:
+def held_points(shared, folder, name, codes, held):
+    """Run the codes that `held` lacks at every held temperature, and add them to
+    it as {code: {temperature: offset}}."""
+    codes = [code for code in dict.fromkeys(codes) if code not in held]
+    if not codes:
         return
-    log = decks.run(held_deck(shared, points), folder, name)
-    for code, temperatures in points.items():
-        for temperature in temperatures:
-            held.setdefault(code, {})[temperature] = decks.printed(log, point_name(code, temperature))
+    log = decks.run(held_deck(shared, codes), folder, name)
+    for code in codes:
+        held[code] = {temperature: decks.printed(log, point_name(code, temperature))
+                      for temperature in (TESTER_TEMPERATURE, *HELD_TEMPERATURES)}
 
 
 def fused_null(shared, folder, held):
     """The codes on either side of the null at the tester's temperature, found by
     DC points added to `held` one round at a time."""
     for attempt in range(1, NULL_ROUNDS + 1):
-        at_tester = {code: points[TESTER_TEMPERATURE] for code, points in held.items() if TESTER_TEMPERATURE in points}
+        at_tester = {code: points[TESTER_TEMPERATURE] for code, points in held.items()}
         codes = trim.next_codes(at_tester)
         if not codes:
             return trim.straddle(at_tester)
-        held_points(shared, folder, f"null_{attempt}", {code: (TESTER_TEMPERATURE,) for code in codes}, held)
+        held_points(shared, folder, f"null_{attempt}", codes, held)
     raise trim.TrimError(f"no two adjacent codes straddle the null at {TESTER_TEMPERATURE} C after {NULL_ROUNDS} rounds")
+
+
+def nodeset(voltages):
+    """The search's first operating point, started from the static deck's."""
+    lines = [f"+ v({node})={value:.9g}" for node, value in voltages.items()]
+    return "\n* start from the operating point at code 32\n.nodeset\n" + "\n".join(lines) + "\n"
 
 
 def search_result(folder, name, vdd_logic):
@@ -210,6 +232,7 @@ def main(argv=None):
 
     # operating points at the model's codes
     points = "\n".join(f"{decks.set_code(code)}\nop\nlet offset_{code} = v(outp) - v(outn)\nprint offset_{code}"
+                       + (f"\nset filetype=ascii\nwrite {START_POINT}" if code == 32 else "")
                        for code in trim.MODEL_CODES)
     deck = (decks.COMMON.format(what="trim points", **shared) + decks.static_sources()
             + f".control\n{decks.set_gain(high_gain)}\n{points}\n.endc\n.end\n")
@@ -219,7 +242,8 @@ def main(argv=None):
 
     # search on the transistors
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
-    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller()
+    start = trim.node_voltages((folder / START_POINT).read_text(), STATIC_NODES)
+    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller() + nodeset(start)
             + SEARCH.format(stop=STOP, name="search"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     decks.run(deck, folder, "search")
@@ -239,17 +263,12 @@ def main(argv=None):
     if high_gain:
         own_temperature = float(os.environ["SIGNOFF_TEMP"])
         held = {}
-        if own_temperature == TESTER_TEMPERATURE:
-            held = {code: {TESTER_TEMPERATURE: offset} for code, offset in offsets.items()}
-        guess = trim.null_codes(offsets)
-        wanted = {code: (TESTER_TEMPERATURE, *HELD_TEMPERATURES) for code in guess}
-        wanted.setdefault(code, ())
-        wanted[code] = tuple(dict.fromkeys((*wanted[code], *HELD_TEMPERATURES, own_temperature)))
-        held_points(shared, folder, "held", wanted, held)
+        held_points(shared, folder, "held", (code, *trim.null_codes(offsets)), held)
         pair = fused_null(shared, folder, held)
-        held_points(shared, folder, "fused", {fused: HELD_TEMPERATURES for fused in pair}, held)
+        if own_temperature not in held[code]:
+            raise trim.TrimError(f"the corner's temperature {own_temperature} C is none of the held temperatures")
         own = held[code][own_temperature]
-        at_tester = {fused: held[fused][TESTER_TEMPERATURE] for fused in held if TESTER_TEMPERATURE in held[fused]}
+        at_tester = {fused: points[TESTER_TEMPERATURE] for fused, points in held.items()}
 
     # the same search on the model of this sample
     card = folder / "deserfront.mod"

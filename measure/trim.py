@@ -127,3 +127,25 @@ def fused_offset(held, pair, temperatures):
                 raise TrimError(f"the held offset of code {code} at {temperature} C is {offset!r}")
             worst = max(worst, abs(offset))
     return worst
+
+
+def node_voltages(raw, skip=()):
+    """{node: voltage} of the top and subcircuit nodes in an ASCII raw file of one
+    operating point; device-internal nodes (with #) and the nodes in `skip` are left out."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [line.split("\t") for line in lines[lines.index("Variables:") + 1:][:count]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:][:count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise TrimError(f"the operating point file is not an ASCII raw file of one point: {error}") from None
+    if len(names) != count or len(values) != count or any(len(name) != 4 for name in names):
+        raise TrimError(f"the operating point file holds {len(values)} values for {count} variables")
+    voltages = {}
+    for (_, _, name, kind), value in zip(names, values):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+            if name[2:-1] not in skip:
+                voltages[name[2:-1]] = value
+    if not voltages or not all(np.isfinite(list(voltages.values()))):
+        raise TrimError("the operating point file holds no finite node voltage")
+    return voltages

@@ -171,3 +171,42 @@ def test_straddle_of_garbled_points_fails():
         trim.straddle({29: 0.001, 64: -0.003})
     with pytest.raises(trim.TrimError):
         trim.straddle({30: 0.001})
+
+
+# ---------------------------------------------------------------------------
+# Operating point that starts the search
+# ---------------------------------------------------------------------------
+
+RAW = """Title: * trim points at typ, sample 1
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vccs)\tvoltage
+\t1\tv(d5s)\tvoltage
+\t2\tv(xdut.xcore.cp)\tvoltage
+\t3\tv(n.xdut.xmt.nsg13_hv_nmos#bi)\tvoltage
+\t4\tvcc#branch\tcurrent
+Values:
+ 0\t2.5
+\t1.2
+\t1.75
+\t0.3
+\t-0.024
+"""
+
+
+def test_node_voltages_keep_circuit_nodes_only():
+    assert trim.node_voltages(RAW, {"d5s"}) == {"vccs": 2.5, "xdut.xcore.cp": 1.75}
+
+
+def test_short_or_garbled_operating_point_fails():
+    with pytest.raises(trim.TrimError):
+        trim.node_voltages(RAW.replace("\t-0.024\n", ""))
+    with pytest.raises(trim.TrimError):
+        trim.node_voltages(RAW.replace("1.75", "1.75.0"))
+    with pytest.raises(trim.TrimError):
+        trim.node_voltages(RAW.replace("No. Variables: 5", ""))
+    with pytest.raises(trim.TrimError):
+        trim.node_voltages(RAW.replace("2.5", "nan").replace("1.75", "nan"))
