@@ -22,6 +22,17 @@ BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
 HELD_TEMPERATURES = (-40, 95)
+
+# Tester clock
+# The pulse crosses half the logic supply 5.05 ns into each period, rising,
+# and 5 ns later, falling. CLK reaches only the controller's input bridge,
+# which reads it at time points, so the search's clock crosses the threshold
+# by 1 uV at a vertex on each edge instead. The bridge switches exactly there,
+# and the long segments between vertices spare the short steps that ngspice
+# takes after each end of a 100 ps ramp.
+CLOCK_PERIOD = 10e-9
+CLOCK_EDGE = 5.05e-9
+PULSE_CLOCK = "VCLK   CLK    0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)"
 START_POINT = "code32.raw"
 STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
 TESTER_TEMPERATURE = 27
@@ -42,7 +53,7 @@ OWN_TOLERANCE = 0.1e-3
 
 TESTER = """
 * tester: clock, reset, a start edge that stays high and the mode
-VCLK   CLK    0  pulse(0 {{vdd_logic}} 5n 100p 100p 4.9n 10n)
+{clock}
 VGAIN  GAIN   0  {gain}
 VRST   RST_N  0  pwl(0 0 {reset} 0 {reset_end} {{vdd_logic}})
 VSTART START  0  pwl(0 0 {start} 0 {start_end} {{vdd_logic}})
@@ -142,10 +153,25 @@ def controller(fuse="0 0 0 0 0 0 0 0 0 0 0 0 0 GAIN", vvp="trim_ctrl.vvp"):
     return CONTROLLER.format(fuse=fuse, vvp=vvp)
 
 
-def tester(gain=True):
+def tester(gain=True, clock=PULSE_CLOCK):
     """Tester sources, with GAIN high (the high-gain mode) or low."""
     timing = dict(reset=RESET_END, reset_end=RESET_END + 50e-12, start=START_EDGE, start_end=START_EDGE + 50e-12)
-    return TESTER.format(gain="{vdd_logic}" if gain else 0, **timing)
+    return TESTER.format(clock=clock, gain="{vdd_logic}" if gain else 0, **timing)
+
+
+def vertex_clock(vdd_logic, stop):
+    """The tester's clock as a piecewise-linear wave that crosses half the logic
+    supply at a vertex on each edge, and peaks 2.5 ns either side."""
+    threshold, margin = vdd_logic / 2, 1e-6
+    points = [(0.0, 0.0)]
+    for period in range(int(stop / CLOCK_PERIOD) + 1):
+        start = period * CLOCK_PERIOD
+        if period:
+            points.append((start + CLOCK_EDGE - CLOCK_PERIOD / 2, threshold - margin))
+        points += [(start + CLOCK_EDGE - CLOCK_PERIOD / 4, 0.0), (start + CLOCK_EDGE, threshold + margin),
+                   (start + CLOCK_EDGE + CLOCK_PERIOD / 4, vdd_logic)]
+    wave = "\n".join(f"+ {time:.6g} {level:.9g}" for time, level in points)
+    return f"VCLK   CLK    0  pwl(\n{wave})"
 
 
 def held_name(temperature):
@@ -243,7 +269,8 @@ def main(argv=None):
     # search on the transistors
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
     start = trim.node_voltages((folder / START_POINT).read_text(), STATIC_NODES)
-    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller() + nodeset(start)
+    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain, vertex_clock(vdd_logic, STOP))
+            + controller() + nodeset(start)
             + SEARCH.format(stop=STOP, name="search"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     decks.run(deck, folder, "search")
