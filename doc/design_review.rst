@@ -307,6 +307,52 @@ wire loads or from the extracted core.
      - logic bench, start_chain_failures over every state of the chain
        deposited before RST_N falls, with CLK stopped and running;
        tests/cases/logic/start_chain_unreset.patch
+   * - R31
+     - offset_held is the production case only at typ. At the other corners
+       it holds a code found at -40 C or 95 C over 135 K, which no fused
+       part sees, and its misses (9.03 mV at fast_cold, 8.12 mV at
+       slow_cold) are that case. A trim at 27 C on the ss or ff models was
+       never run.
+     - medium
+     - offset_held stays as it is. A second row holds the codes on either
+       side of each sample's null at 27 C, found by DC points on the same
+       sample, at -40 C and 95 C.
+     - trim bench, offset_fused row at every corner and sample
+   * - R35
+     - Most of the CI run's CPU time went to the 40 trim searches, and the
+       low-gain searches add 20 more, so the 30-minute aim could not hold
+       by shortening the eyes alone.
+     - medium
+     - The search's own statistics showed its steps crowded after the
+       breakpoints of each edge. Its time step now follows the edges with
+       a 5 ns limit, its clock crosses the bridge threshold at a vertex,
+       and it stops 45 ns after TRIM_DONE. On eleven runs at typ and
+       slow_hot in both modes the Newton iterations fell by 55 % and the
+       search CPU from 659 to 298 s, with the same codes and the offsets
+       within 0.005 code (design failures 9.16).
+     - search_cpu_s and bench_cpu_s printed by the trim bench; wall and CPU
+       time of the clean-clone run in the README
+   * - R36
+     - With the low-gain searches and eyes, the search transients and the
+       eyes would cost about 317 CPU minutes, so a cut by half leaves 158
+       before anything else runs.
+     - medium
+     - A budget of 180 CPU minutes, with the search transients and the eyes
+       under 45 % of their cost, about 145 minutes. The searches now take
+       45 % of their former CPU time (R35). The eyes need a cut of their
+       own.
+     - CPU time of the clean-clone run
+   * - R37
+     - The first offset_fused held only the code nearest the null at 27 C,
+       while the controller's search fuses the farther neighbour in 12 % of
+       cases with a 0.7-code comparator offset (16 % with the decision
+       noise), which with sample 9's drift reaches 7.2 mV at -40 C against
+       6.1 mV for the nearest code.
+     - medium
+     - Both codes on either side of the null are held at -40 C and 95 C,
+       and the largest offset is judged. A null beyond the DAC's range
+       holds the end code alone.
+     - trim bench, offset_fused row; tests/test_trim.py
    * - R39
      - A start chain cleared to zero reads a TRIM_START held high through
        a reset as an edge, so a search starts a few clocks after the

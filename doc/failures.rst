@@ -653,3 +653,85 @@ committed bench.
    is lost. VBD is held well under VBCB with GAIN high (XMDH 150 um, XMDS
    120 um), so the divider is off, under 1 nA a device, rather than
    carrying a few uA that moved with every corner and code.
+
+9.14 Held point 0.27 mV off at slow_hot
+   Once the trim bench compared the held DC point of the found code at the
+   corner's own temperature with the end of the search, slow_hot sample 2
+   failed: code 31 read 1.2228 mV at 95 C in the DC point and 1.4935 mV at
+   the end of the search (the bench of commit 29ab3e1, ``signoff sim
+   signoff/deserfront.toml trim --corner slow_hot --samples 3``). That
+   point, taken afresh after the code was set, missed dynamic gmin, true
+   gmin and source stepping and ended in the transient operating point,
+   which left it short. The old bench printed it as offset_held_own_mv and
+   judged offset_held on it. Fix: each held code is swept in temperature
+   from 27 C out to -40 C and to 95 C in 16 steps, each point starting
+   from the last, and the same point reads 1.4933 mV (commit 2897fa0, same
+   command). A point at -40 C taken afresh and the same point reached by
+   the sweep differ by up to 40 uV, which is the spread of the DC points
+   under reltol=1e-4. The bench fails when the two readings of the found
+   code differ by more than 0.1 mV.
+
+9.15 Low-gain search without an operating point at slow_hot
+   ``signoff sim signoff/deserfront.toml trim_low --corner slow_hot
+   --samples 3`` on commit 7afd58a stopped at sample 3 with "Transient op
+   failed, timestep too small" on an npn13G2 of the core, after dynamic
+   gmin and source stepping, while the points deck of the same sample had
+   converged at code 32. Fix: the points deck writes its operating point
+   at code 32, and the search starts from it through .nodeset on every
+   circuit node. The sample then converges and ends at code 39 with
+   -1.01 mV (commit 2897fa0).
+
+9.16 Search transient of 50 to 70 CPU s
+   ngspice's statistics of the search (``rusage all``, added in commit
+   7afd58a) gave about 13,500 Newton iterations over 3,100 accepted and
+   750 rejected time points at typ and slow_hot, and matrix loading took
+   80 % of the time, so the cost follows the iterations. The time points
+   gathered after breakpoints: about 30 in each idle clock period, where
+   a 1 ns limit needs 10, and 40 to 55 after each trial code and each
+   strobe edge. ngspice cuts the step after every breakpoint, and each
+   100 ps edge of the clock, the DAC bits and the strobe is two of them.
+   Between edges the truncation error at xtrtol=7 kept the steps short.
+   Fix, in three steps:
+
+   * xtrtol=100 with a 5 ns limit lets the edges set the steps. Working
+     decks on typ sample 1, with the 5 ns limit and the shorter run and
+     not kept, cut the iterations by 36 % at xtrtol=30 and by 52 % at
+     xtrtol=100, and the output at the falling clock edges, where the
+     strobes rise, moved by at most 32 uV (0.007 code).
+   * The clock that feeds the controller's input bridge crosses the
+     threshold at a vertex, so each edge is one breakpoint with 2.5 ns on
+     either side (11 % fewer iterations on slow_hot sample 1).
+   * The run stops 45 ns after TRIM_DONE instead of 115 ns, and the
+     trimmed offset is read from 335 to 355 ns instead of 400 to 425 ns,
+     where it has settled to within 20 uV at slow_hot and 5 uV at typ.
+
+   The table below gives each figure as before / after on the same
+   samples. Before is the search deck of commits 7afd58a to 29ab3e1, that of
+   25be3d6 with the statistics added, run by ``signoff sim
+   signoff/deserfront.toml trim trim_low --corner typ,slow_hot --samples 3
+   -j 2``. After is commit 2897fa0, run by the same command one corner at a
+   time. CPU is the user and system time of the search's ngspice process,
+   with other runs sharing the machine, so the iterations are the steadier
+   measure.
+
+   ======== ========== ========= ================= ============== =================
+   Bench    Sample     Code      Offset (mV)       Search CPU (s) Newton iterations
+   ======== ========== ========= ================= ============== =================
+   trim     slow_hot 1 26 / 26   -1.0853 / -1.0651 65.1 / 26.9    13817 / 6281
+   trim     slow_hot 2 31 / 31   1.4935 / 1.4972   48.7 / 26.3    13521 / 6238
+   trim     slow_hot 3 31 / 31   -0.9268 / -0.9230 49.3 / 32.1    13372 / 6010
+   trim     typ 1      27 / 27   -1.3197 / -1.3166 71.3 / 23.3    13811 / 5602
+   trim     typ 2      31 / 31   0.5056 / 0.5101   69.7 / 23.3    13525 / 5487
+   trim     typ 3      31 / 31   -2.0886 / -2.0841 59.0 / 20.7    13291 / 5475
+   trim_low slow_hot 1 38 / 38   1.7827 / 1.7791   60.3 / 31.0    13228 / 6055
+   trim_low slow_hot 2 26 / 26   -0.3271 / -0.3138 63.9 / 34.0    13312 / 6591
+   trim_low slow_hot 3 none / 39 none / -1.0143    none / 32.3    (9.15) / 5795
+   trim_low typ 1      39 / 39   -0.1682 / -0.1662 58.7 / 24.1    13390 / 6178
+   trim_low typ 2      25 / 25   2.7291 / 2.7283   56.8 / 28.4    13549 / 6158
+   trim_low typ 3      39 / 39   -0.7025 / -0.7019 56.0 / 27.8    12908 / 5726
+   ======== ========== ========= ================= ============== =================
+
+   Every code is the same, and the offsets differ by at most 0.005 code
+   (20 uV at slow_hot sample 1). Over the eleven runs that both made, the
+   searches took 659 CPU s before and 298 CPU s after (-55 %), and 147,724
+   and 65,801 iterations (-55 %).
