@@ -16,12 +16,13 @@ from benches import decks  # noqa: E402
 from measure import trim  # noqa: E402
 
 ROOT = decks.ROOT
+
+# Search timing
 STOP = 360e-9
 SETTLED = (335e-9, 355e-9)
 BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
-HELD_TEMPERATURES = (-40, 95)
 
 # Tester clock
 # The pulse crosses half the logic supply 5.05 ns into each period, rising,
@@ -33,8 +34,13 @@ HELD_TEMPERATURES = (-40, 95)
 CLOCK_PERIOD = 10e-9
 CLOCK_EDGE = 5.05e-9
 PULSE_CLOCK = "VCLK   CLK    0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)"
+
+# Search start, and the static deck's own source nodes that it lacks
 START_POINT = "code32.raw"
 STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
+
+# Held and fused codes
+HELD_TEMPERATURES = (-40, 95)
 TESTER_TEMPERATURE = 27
 NULL_ROUNDS = 6
 
@@ -46,9 +52,10 @@ NULL_ROUNDS = 6
 SWEEP_STEPS = 16
 
 # The held DC point of the found code at the corner's own temperature must
-# match the end of the search within 0.1 mV (2.5 % of a code). The search has
-# settled to a few microvolts by then, so a larger gap means that the two runs
-# differ in sample, mode or code, and no held figure can be trusted.
+# match the end of the search within 0.1 mV, about 2 % of a code. The search
+# has settled to within about 20 uV by then, and DC points of one code spread
+# by about 40 uV with the path that Newton takes, so a larger gap means that
+# the two runs differ in sample, mode or code, and no held figure can be trusted.
 OWN_TOLERANCE = 0.1e-3
 
 TESTER = """
