@@ -44,11 +44,11 @@ HELD_TEMPERATURES = (-40, 95)
 TESTER_TEMPERATURE = 27
 NULL_ROUNDS = 6
 
-# Each held code is swept from 27 C out to -40 C and to 95 C in 16 steps, each
-# point starting from the last. Taken afresh, a point at 95 C missed every
-# stepping method at slow_hot and ended 0.27 mV off in the transient operating
-# point. The sweep's stop lies 0.01 K past the end, so that rounding in the
-# sweep cannot drop the last point.
+# Every DC point is swept in temperature from 27 C in 16 steps, each point
+# starting from the last. Taken afresh at slow_hot, some points missed every
+# stepping method, and either stopped the bench or ended 0.27 mV off in the
+# transient operating point. The sweep's stop lies 0.01 K past the end, so
+# that rounding in the sweep cannot drop the last point.
 SWEEP_STEPS = 16
 
 # The held DC point of the found code at the corner's own temperature must
@@ -191,18 +191,25 @@ def point_name(code, temperature):
     return f"c{code}_{held_name(temperature)}"
 
 
+def temperature_sweep(temperature):
+    """A DC sweep from 27 C to a temperature, and the index of its last point."""
+    if temperature == TESTER_TEMPERATURE:
+        return f"dc temp {TESTER_TEMPERATURE} {TESTER_TEMPERATURE} 1", 0
+    step = (temperature - TESTER_TEMPERATURE) / SWEEP_STEPS
+    return f"dc temp {TESTER_TEMPERATURE} {temperature + np.sign(step) * 0.01} {step}", SWEEP_STEPS
+
+
 def held_deck(shared, codes):
     """DC points of each code at -40, 27 and 95 C, on the same sample."""
     lines = []
     for code in codes:
         lines.append(decks.set_code(code))
         for temperature in HELD_TEMPERATURES:
-            step = (temperature - TESTER_TEMPERATURE) / SWEEP_STEPS
-            beyond = temperature + np.sign(step) * 0.01
-            lines.append(f"dc temp {TESTER_TEMPERATURE} {beyond} {step}\n"
+            sweep, last = temperature_sweep(temperature)
+            lines.append(f"{sweep}\n"
                          f"let sweep = v(outp) - v(outn)\n"
                          f"let {point_name(code, TESTER_TEMPERATURE)} = sweep[0]\n"
-                         f"let {point_name(code, temperature)} = sweep[{SWEEP_STEPS}]\n"
+                         f"let {point_name(code, temperature)} = sweep[{last}]\n"
                          f"print {point_name(code, temperature)}")
         lines.append(f"print {point_name(code, TESTER_TEMPERATURE)}")
     return (decks.COMMON.format(what="held codes", **shared) + decks.static_sources()
@@ -264,9 +271,15 @@ def main(argv=None):
     vdd_logic = shared["vdd_logic"]
 
     # operating points at the model's codes
-    points = "\n".join(f"{decks.set_code(code)}\nop\nlet offset_{code} = v(outp) - v(outn)\nprint offset_{code}"
-                       + (f"\nset filetype=ascii\nwrite {START_POINT}" if code == 32 else "")
-                       for code in trim.MODEL_CODES)
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    points = []
+    for code in trim.MODEL_CODES:
+        sweep, last = temperature_sweep(corner_temperature)
+        points += [decks.set_code(code), sweep]
+        if code == 32:
+            points.append(f"set filetype=ascii\nwrite {START_POINT}")
+        points.append(f"let offset_{code} = v(outp)[{last}] - v(outn)[{last}]\nprint offset_{code}")
+    points = "\n".join(points)
     deck = (decks.COMMON.format(what="trim points", **shared) + decks.static_sources()
             + f".control\n{decks.set_gain(high_gain)}\n{points}\n.endc\n.end\n")
     log = decks.run(deck, folder, "points")

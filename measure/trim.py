@@ -130,17 +130,19 @@ def fused_offset(held, pair, temperatures):
 
 
 def node_voltages(raw, skip=()):
-    """{node: voltage} of the top and subcircuit nodes in an ASCII raw file of one
-    operating point; device-internal nodes (with #) and the nodes in `skip` are left out."""
+    """{node: voltage} of the top and subcircuit nodes at the last point of an ASCII
+    raw file; device-internal nodes (with #) and the nodes in `skip` are left out."""
     lines = raw.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         names = [line.split("\t") for line in lines[lines.index("Variables:") + 1:][:count]]
-        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:][:count]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
     except (StopIteration, ValueError, IndexError) as error:
-        raise TrimError(f"the operating point file is not an ASCII raw file of one point: {error}") from None
-    if len(names) != count or len(values) != count or any(len(name) != 4 for name in names):
-        raise TrimError(f"the operating point file holds {len(values)} values for {count} variables")
+        raise TrimError(f"the operating point file is not an ASCII raw file: {error}") from None
+    if len(names) != count or len(values) != count * points or any(len(name) != 4 for name in names):
+        raise TrimError(f"the operating point file holds {len(values)} values for {points} points of {count} variables")
+    values = values[-count:]
     voltages = {}
     for (_, _, name, kind), value in zip(names, values):
         if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:

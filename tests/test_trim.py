@@ -201,6 +201,13 @@ def test_node_voltages_keep_circuit_nodes_only():
     assert trim.node_voltages(RAW, {"d5s"}) == {"vccs": 2.5, "xdut.xcore.cp": 1.75}
 
 
+def test_node_voltages_of_the_last_point_of_a_sweep():
+    sweep = RAW.replace("No. Points: 1", "No. Points: 2") + " 1\t2.6\n\t1.2\n\t1.8\n\t0.3\n\t-0.025\n"
+    assert trim.node_voltages(sweep, {"d5s"}) == {"vccs": 2.6, "xdut.xcore.cp": 1.8}
+    with pytest.raises(trim.TrimError):
+        trim.node_voltages(sweep.replace("No. Points: 2", "No. Points: 3"))
+
+
 def test_short_or_garbled_operating_point_fails():
     with pytest.raises(trim.TrimError):
         trim.node_voltages(RAW.replace("\t-0.024\n", ""))
