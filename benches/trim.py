@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -35,9 +36,15 @@ CLOCK_PERIOD = 10e-9
 CLOCK_EDGE = 5.05e-9
 PULSE_CLOCK = "VCLK   CLK    0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)"
 
-# Search start, and the static deck's own source nodes that it lacks
+# Search start
+# A search whose first operating point is lost runs again from the points
+# deck's operating point at code 32, set on every circuit node. The plain
+# start was lost on sample 3 of the low-gain search at slow_hot, and the start
+# from code 32 on sample 5 of the high-gain search, so both are tried, the
+# plain start first.
 START_POINT = "code32.raw"
 STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
+OPERATING_POINT_LOST = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
 
 # Held and fused codes
 HELD_TEMPERATURES = (-40, 95)
@@ -241,7 +248,10 @@ def fused_null(shared, folder, held):
 
 
 def nodeset(voltages):
-    """The search's first operating point, started from the static deck's."""
+    """The search's first operating point, started from the static deck's; none
+    where `voltages` is empty."""
+    if not voltages:
+        return ""
     lines = [f"+ v({node})={value:.9g}" for node, value in voltages.items()]
     return "\n* start from the operating point at code 32\n.nodeset\n" + "\n".join(lines) + "\n"
 
@@ -289,11 +299,17 @@ def main(argv=None):
     # search on the transistors
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
     start = trim.node_voltages((folder / START_POINT).read_text(), STATIC_NODES)
-    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain, vertex_clock(vdd_logic, STOP))
-            + controller() + nodeset(start)
-            + SEARCH.format(stop=STOP, name="search"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    decks.run(deck, folder, "search")
+    for attempt, nodes in enumerate(({}, start), 1):
+        deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain, vertex_clock(vdd_logic, STOP))
+                + controller() + nodeset(nodes) + SEARCH.format(stop=STOP, name="search"))
+        try:
+            decks.run(deck, folder, "search")
+            break
+        except decks.BenchError:
+            if nodes or not OPERATING_POINT_LOST.search((folder / "search.log").read_text()):
+                raise
+            (folder / "search.log").rename(folder / "search_unstarted.log")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     search_cpu = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
     time, vdiff, done, code = search_result(folder, "search", vdd_logic)
@@ -336,6 +352,7 @@ def main(argv=None):
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_offset_after_mv = {abs(model_vdiff[-1]) * 1e3:.4f}")
     print(f"trim_done = {int(done)}")
+    print(f"search_attempts = {attempt}")
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
     if high_gain:
