@@ -654,7 +654,7 @@ committed bench.
    120 um), so the divider is off, under 1 nA a device, rather than
    carrying a few uA that moved with every corner and code.
 
-9.14 Held point 0.27 mV off at slow_hot
+9.14 DC points lost or off at slow_hot
    Once the trim bench compared the held DC point of the found code at the
    corner's own temperature with the end of the search, slow_hot sample 2
    failed: code 31 read 1.2228 mV at 95 C in the DC point and 1.4935 mV at
@@ -663,23 +663,33 @@ committed bench.
    point, taken afresh after the code was set, missed dynamic gmin, true
    gmin and source stepping and ended in the transient operating point,
    which left it short. The old bench printed it as offset_held_own_mv and
-   judged offset_held on it. Fix: each held code is swept in temperature
-   from 27 C out to -40 C and to 95 C in 16 steps, each point starting
-   from the last, and the same point reads 1.4933 mV (commit 2897fa0, same
-   command). A point at -40 C taken afresh and the same point reached by
-   the sweep differ by up to 40 uV, which is the spread of the DC points
-   under reltol=1e-4. The bench fails when the two readings of the found
-   code differ by more than 0.1 mV.
+   judged offset_held on it. The points deck's operating points at codes
+   16, 32 and 48 were lost the same way, with no value at all, at slow_hot
+   sample 8 with GAIN high and sample 10 with GAIN low (``signoff sim
+   signoff/deserfront.toml trim --corner typ,slow_hot`` and ``trim_low
+   --corner slow_hot`` on commit 2897fa0, and the same samples in the CI
+   run of 25be3d6). Fix: every DC point of the bench is swept in
+   temperature from 27 C in 16 steps, each point starting from the last.
+   Code 31 of slow_hot sample 2 then reads 1.4933 mV at 95 C, and sample
+   10's points converge (a copy of its points deck with the sweeps, at
+   offsets within 0.5 uV of the two points that had converged). A point
+   at -40 C taken afresh and the same point reached by the sweep differ by
+   up to 40 uV, which is the spread of the DC points under reltol=1e-4.
+   The bench fails when the two readings of the found code differ by more
+   than 0.1 mV.
 
-9.15 Low-gain search without an operating point at slow_hot
+9.15 Search without an operating point at slow_hot
    ``signoff sim signoff/deserfront.toml trim_low --corner slow_hot
    --samples 3`` on commit 7afd58a stopped at sample 3 with "Transient op
    failed, timestep too small" on an npn13G2 of the core, after dynamic
    gmin and source stepping, while the points deck of the same sample had
-   converged at code 32. Fix: the points deck writes its operating point
-   at code 32, and the search starts from it through .nodeset on every
-   circuit node. The sample then converges and ends at code 39 with
-   -1.01 mV (commit 2897fa0).
+   converged at code 32. Started from the points deck's operating point at
+   code 32 through .nodeset on every circuit node, the sample converged
+   and ended at code 39 with -1.01 mV (commit 2897fa0), but with that
+   start the high-gain search of slow_hot sample 5 lost its operating
+   point in the same way. Fix: the search starts as before, and runs
+   again from the operating point at code 32 only when its own first
+   operating point is lost.
 
 9.16 Search transient of 50 to 70 CPU s
    ngspice's statistics of the search (``rusage all``, added in commit
