@@ -199,9 +199,10 @@ def point_name(code, temperature):
 
 
 def temperature_sweep(temperature):
-    """A DC sweep from 27 C to a temperature, and the index of its last point."""
+    """A DC sweep from 27 C to a temperature, and the index of its last point;
+    an operating point, and no index, at 27 C."""
     if temperature == TESTER_TEMPERATURE:
-        return f"dc temp {TESTER_TEMPERATURE} {TESTER_TEMPERATURE} 1", 0
+        return "op", None
     step = (temperature - TESTER_TEMPERATURE) / SWEEP_STEPS
     return f"dc temp {TESTER_TEMPERATURE} {temperature + np.sign(step) * 0.01} {step}", SWEEP_STEPS
 
@@ -288,7 +289,8 @@ def main(argv=None):
         points += [decks.set_code(code), sweep]
         if code == 32:
             points.append(f"set filetype=ascii\nwrite {START_POINT}")
-        points.append(f"let offset_{code} = v(outp)[{last}] - v(outn)[{last}]\nprint offset_{code}")
+        output = "v(outp) - v(outn)" if last is None else f"v(outp)[{last}] - v(outn)[{last}]"
+        points.append(f"let offset_{code} = {output}\nprint offset_{code}")
     points = "\n".join(points)
     deck = (decks.COMMON.format(what="trim points", **shared) + decks.static_sources()
             + f".control\n{decks.set_gain(high_gain)}\n{points}\n.endc\n.end\n")
