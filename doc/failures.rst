@@ -745,3 +745,11 @@ committed bench.
    (20 uV at slow_hot sample 1). Over the eleven runs that both made, the
    searches took 659 CPU s before and 298 CPU s after (-55 %), and 147,724
    and 65,801 iterations (-55 %).
+
+   On the final bench (commit f6d9dee, ``signoff sim
+   signoff/deserfront.toml trim --corner typ,slow_hot`` and ``trim_low
+   --corner slow_hot``, ten samples each) a search took 23 to 34 CPU s at
+   typ, 24 to 31 CPU s at slow_hot and 25 to 37 CPU s with GAIN low at
+   slow_hot, where sample 3 needed its second start (section 9.15). The
+   whole bench took 44 to 75 CPU s a sample with GAIN high, with its DC
+   points and the model's search, and 40 to 60 CPU s with GAIN low.
