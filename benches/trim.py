@@ -4,6 +4,8 @@
 
 import argparse
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,16 +17,57 @@ from benches import decks  # noqa: E402
 from measure import trim  # noqa: E402
 
 ROOT = decks.ROOT
-STOP = 430e-9
-SETTLED = (400e-9, 425e-9)
+
+# Search timing
+STOP = 360e-9
+SETTLED = (335e-9, 355e-9)
 BEFORE = (28e-9, 38e-9)
 RESET_END = 22e-9
 START_EDGE = 41e-9
+
+# Tester clock
+# The pulse crosses half the logic supply 5.05 ns into each period, rising,
+# and 5 ns later, falling. CLK reaches only the controller's input bridge,
+# which reads it at time points, so the search's clock crosses the threshold
+# by 1 uV at a vertex on each edge instead. The bridge switches exactly there,
+# and the long segments between vertices spare the short steps that ngspice
+# takes after each end of a 100 ps ramp.
+CLOCK_PERIOD = 10e-9
+CLOCK_EDGE = 5.05e-9
+PULSE_CLOCK = "VCLK   CLK    0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)"
+
+# Search start
+# A search whose first operating point is lost runs again from the points
+# deck's operating point at code 32, set on every circuit node. The plain
+# start was lost on sample 3 of the low-gain search at slow_hot, and the start
+# from code 32 on sample 5 of the high-gain search, so both are tried, the
+# plain start first.
+START_POINT = "code32.raw"
+STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
+OPERATING_POINT_LOST = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
+
+# Held and fused codes
 HELD_TEMPERATURES = (-40, 95)
+TESTER_TEMPERATURE = 27
+NULL_ROUNDS = 6
+
+# Every DC point is swept in temperature from 27 C in 16 steps, each point
+# starting from the last. Taken afresh at slow_hot, some points missed every
+# stepping method, and either stopped the bench or ended 0.27 mV off in the
+# transient operating point. The sweep's stop lies 0.01 K past the end, so
+# that rounding in the sweep cannot drop the last point.
+SWEEP_STEPS = 16
+
+# The held DC point of the found code at the corner's own temperature must
+# match the end of the search within 0.1 mV, about 2 % of a code. The search
+# has settled to within about 20 uV by then, and DC points of one code spread
+# by about 40 uV with the path that Newton takes, so a larger gap means that
+# the two runs differ in sample, mode or code, and no held figure can be trusted.
+OWN_TOLERANCE = 0.1e-3
 
 TESTER = """
 * tester: clock, reset, a start edge that stays high and the mode
-VCLK   CLK    0  pulse(0 {{vdd_logic}} 5n 100p 100p 4.9n 10n)
+{clock}
 VGAIN  GAIN   0  {gain}
 VRST   RST_N  0  pwl(0 0 {reset} 0 {reset_end} {{vdd_logic}})
 VSTART START  0  pwl(0 0 {start} 0 {start_end} {{vdd_logic}})
@@ -50,16 +93,19 @@ AOUT   [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d half_d swap_d strobe_d done_d
 .model to_analog dac_bridge(out_low=0 out_high={{vdd_logic}} out_undef={{vdd_logic/2}} t_rise=50p t_fall=50p)
 """
 
-# The clock and bridge edges are breakpoints, so a 1 ns step limit costs
-# nothing between them. ngspice drops trtol from 7 to 1 when a circuit has
-# A devices; xtrtol keeps 7, because the bridges and the controller hold no
-# charge of their own, and the steps after each edge then fall by 40 %.
+# The clock and bridge edges are breakpoints, and ngspice starts small after
+# each, so the steps are set by the edges and not by the truncation error.
+# ngspice drops trtol to 1 when a circuit has A devices, and xtrtol=100
+# lifts the truncation limit almost entirely, with a 5 ns limit between
+# edges. Every decision falls 15 ns after its trial, on a settled output,
+# and the trimmed offset is read 20 ns after TRIM_DONE.
 SEARCH = """
 .control
 option klu
-set xtrtol=7
-save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(comp) v(strobe) v(swap)
-tran 20p {stop} 0 1n
+set xtrtol=100
+save v(outp) v(outn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 20p {stop} 0 5n
+rusage all
 let vdiff = v(outp) - v(outn)
 wrdata {name}.txt vdiff v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
@@ -121,10 +167,25 @@ def controller(fuse="0 0 0 0 0 0 0 0 0 0 0 0 0 GAIN", vvp="trim_ctrl.vvp"):
     return CONTROLLER.format(fuse=fuse, vvp=vvp)
 
 
-def tester(gain=True):
+def tester(gain=True, clock=PULSE_CLOCK):
     """Tester sources, with GAIN high (the high-gain mode) or low."""
     timing = dict(reset=RESET_END, reset_end=RESET_END + 50e-12, start=START_EDGE, start_end=START_EDGE + 50e-12)
-    return TESTER.format(gain="{vdd_logic}" if gain else 0, **timing)
+    return TESTER.format(clock=clock, gain="{vdd_logic}" if gain else 0, **timing)
+
+
+def vertex_clock(vdd_logic, stop):
+    """The tester's clock as a piecewise-linear wave that crosses half the logic
+    supply at a vertex on each edge, and peaks 2.5 ns either side."""
+    threshold, margin = vdd_logic / 2, 1e-6
+    points = [(0.0, 0.0)]
+    for period in range(int(stop / CLOCK_PERIOD) + 1):
+        start = period * CLOCK_PERIOD
+        if period:
+            points.append((start + CLOCK_EDGE - CLOCK_PERIOD / 2, threshold - margin))
+        points += [(start + CLOCK_EDGE - CLOCK_PERIOD / 4, 0.0), (start + CLOCK_EDGE, threshold + margin),
+                   (start + CLOCK_EDGE + CLOCK_PERIOD / 4, vdd_logic)]
+    wave = "\n".join(f"+ {time:.6g} {level:.9g}" for time, level in points)
+    return f"VCLK   CLK    0  pwl(\n{wave})"
 
 
 def held_name(temperature):
@@ -132,14 +193,68 @@ def held_name(temperature):
     return f"held_{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}"
 
 
-def held_deck(shared, code, temperatures):
-    """DC points of the fused code at each temperature, on the same sample."""
-    points = [decks.set_code(code)]
-    for temperature in temperatures:
-        name = held_name(temperature)
-        points.append(f"dc temp {temperature} {temperature} 1\nlet {name} = v(outp) - v(outn)\nprint {name}")
-    return (decks.COMMON.format(what="held code", **shared) + decks.static_sources()
-            + ".control\n" + "\n".join(points) + "\n.endc\n.end\n")
+def point_name(code, temperature):
+    """c31_held_m40: the name of one DC point of the held deck."""
+    return f"c{code}_{held_name(temperature)}"
+
+
+def temperature_sweep(temperature):
+    """A DC sweep from 27 C to a temperature, and the index of its last point;
+    an operating point, and no index, at 27 C."""
+    if temperature == TESTER_TEMPERATURE:
+        return "op", None
+    step = (temperature - TESTER_TEMPERATURE) / SWEEP_STEPS
+    return f"dc temp {TESTER_TEMPERATURE} {temperature + np.sign(step) * 0.01} {step}", SWEEP_STEPS
+
+
+def held_deck(shared, codes):
+    """DC points of each code at -40, 27 and 95 C, on the same sample."""
+    lines = []
+    for code in codes:
+        lines.append(decks.set_code(code))
+        for temperature in HELD_TEMPERATURES:
+            sweep, last = temperature_sweep(temperature)
+            lines.append(f"{sweep}\n"
+                         f"let sweep = v(outp) - v(outn)\n"
+                         f"let {point_name(code, TESTER_TEMPERATURE)} = sweep[0]\n"
+                         f"let {point_name(code, temperature)} = sweep[{last}]\n"
+                         f"print {point_name(code, temperature)}")
+        lines.append(f"print {point_name(code, TESTER_TEMPERATURE)}")
+    return (decks.COMMON.format(what="held codes", **shared) + decks.static_sources()
+            + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+def held_points(shared, folder, name, codes, held):
+    """Run the codes that `held` lacks at every held temperature, and add them to
+    it as {code: {temperature: offset}}."""
+    codes = [code for code in dict.fromkeys(codes) if code not in held]
+    if not codes:
+        return
+    log = decks.run(held_deck(shared, codes), folder, name)
+    for code in codes:
+        held[code] = {temperature: decks.printed(log, point_name(code, temperature))
+                      for temperature in (TESTER_TEMPERATURE, *HELD_TEMPERATURES)}
+
+
+def fused_null(shared, folder, held):
+    """The codes on either side of the null at the tester's temperature, found by
+    DC points added to `held` one round at a time."""
+    for attempt in range(1, NULL_ROUNDS + 1):
+        at_tester = {code: points[TESTER_TEMPERATURE] for code, points in held.items()}
+        codes = trim.next_codes(at_tester)
+        if not codes:
+            return trim.straddle(at_tester)
+        held_points(shared, folder, f"null_{attempt}", codes, held)
+    raise trim.TrimError(f"no two adjacent codes straddle the null at {TESTER_TEMPERATURE} C after {NULL_ROUNDS} rounds")
+
+
+def nodeset(voltages):
+    """The search's first operating point, started from the static deck's; none
+    where `voltages` is empty."""
+    if not voltages:
+        return ""
+    lines = [f"+ v({node})={value:.9g}" for node, value in voltages.items()]
+    return "\n* start from the operating point at code 32\n.nodeset\n" + "\n".join(lines) + "\n"
 
 
 def search_result(folder, name, vdd_logic):
@@ -149,6 +264,12 @@ def search_result(folder, name, vdd_logic):
     if data[-1, 0] < STOP * 0.999 or len(end) != 7:
         raise trim.TrimError(f"the {name} run ended early or wrote too few columns")
     return data[:, 0], data[:, 1], end[0] > vdd_logic / 2, trim.code_from_bits(list(end[1:]), vdd_logic)
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulation that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
@@ -161,8 +282,16 @@ def main(argv=None):
     vdd_logic = shared["vdd_logic"]
 
     # operating points at the model's codes
-    points = "\n".join(f"{decks.set_code(code)}\nop\nlet offset_{code} = v(outp) - v(outn)\nprint offset_{code}"
-                       for code in trim.MODEL_CODES)
+    corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    points = []
+    for code in trim.MODEL_CODES:
+        sweep, last = temperature_sweep(corner_temperature)
+        points += [decks.set_code(code), sweep]
+        if code == 32:
+            points.append(f"set filetype=ascii\nwrite {START_POINT}")
+        output = "v(outp) - v(outn)" if last is None else f"v(outp)[{last}] - v(outn)[{last}]"
+        points.append(f"let offset_{code} = {output}\nprint offset_{code}")
+    points = "\n".join(points)
     deck = (decks.COMMON.format(what="trim points", **shared) + decks.static_sources()
             + f".control\n{decks.set_gain(high_gain)}\n{points}\n.endc\n.end\n")
     log = decks.run(deck, folder, "points")
@@ -171,9 +300,20 @@ def main(argv=None):
 
     # search on the transistors
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim_ctrl.vvp"), str(ROOT / "rtl/trim_ctrl.sv")], check=True)
-    deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain) + controller()
-            + SEARCH.format(stop=STOP, name="search"))
-    decks.run(deck, folder, "search")
+    start = trim.node_voltages((folder / START_POINT).read_text(), STATIC_NODES)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for attempt, nodes in enumerate(({}, start), 1):
+        deck = (decks.COMMON.format(what="trim search", **shared) + tester(high_gain, vertex_clock(vdd_logic, STOP))
+                + controller() + nodeset(nodes) + SEARCH.format(stop=STOP, name="search"))
+        try:
+            decks.run(deck, folder, "search")
+            break
+        except decks.BenchError:
+            if nodes or not OPERATING_POINT_LOST.search((folder / "search.log").read_text()):
+                raise
+            (folder / "search.log").rename(folder / "search_unstarted.log")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    search_cpu = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
     time, vdiff, done, code = search_result(folder, "search", vdd_logic)
     before = trim.window_mean(time, vdiff, *BEFORE)
     after = trim.window_mean(time, vdiff, *SETTLED)
@@ -183,13 +323,17 @@ def main(argv=None):
         raise trim.TrimError(f"the offset at code 32 is {offsets[32] * 1e3:.2f} mV in the operating point and "
                              f"{before * 1e3:.2f} mV in the search run, so the two runs are not the same sample")
 
-    # the code held over temperature, as a fused part is
+    # the found code held over temperature, and the production case: the
+    # codes on either side of the null at the tester's temperature, held
     if high_gain:
         own_temperature = float(os.environ["SIGNOFF_TEMP"])
-        temperatures = tuple(dict.fromkeys((*HELD_TEMPERATURES, own_temperature)))
-        log = decks.run(held_deck(shared, code, temperatures), folder, "held")
-        held = {temperature: decks.printed(log, held_name(temperature)) for temperature in HELD_TEMPERATURES}
-        own = decks.printed(log, held_name(own_temperature))
+        held = {}
+        held_points(shared, folder, "held", (code, *trim.null_codes(offsets)), held)
+        pair = fused_null(shared, folder, held)
+        if own_temperature not in held[code]:
+            raise trim.TrimError(f"the corner's temperature {own_temperature} C is none of the held temperatures")
+        own = held[code][own_temperature]
+        at_tester = {fused: points[TESTER_TEMPERATURE] for fused, points in held.items()}
 
     # the same search on the model of this sample
     card = folder / "deserfront.mod"
@@ -210,13 +354,24 @@ def main(argv=None):
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"model_offset_after_mv = {abs(model_vdiff[-1]) * 1e3:.4f}")
     print(f"trim_done = {int(done)}")
+    print(f"search_attempts = {attempt}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     if high_gain:
-        for temperature, offset in held.items():
-            print(f"offset_{held_name(temperature)}_mv = {offset * 1e3:.4f}")
+        for temperature in HELD_TEMPERATURES:
+            print(f"offset_{held_name(temperature)}_mv = {held[code][temperature] * 1e3:.4f}")
         print(f"offset_held_own_mv = {own * 1e3:.4f}")
-        print(f"offset_held_mv = {max(abs(offset) for offset in held.values()) * 1e3:.4f}")
+        print(f"offset_held_mv = {trim.fused_offset(held, (code,), HELD_TEMPERATURES) * 1e3:.4f}")
+        print(f"fused_code_low = {pair[0]}")
+        print(f"fused_code_high = {pair[1]}")
+        print(f"fused_null_code = {trim.null_position(at_tester, pair):.4f}")
+        print(f"offset_fused_mv = {trim.fused_offset(held, pair, HELD_TEMPERATURES) * 1e3:.4f}")
     if not done:
         raise trim.TrimError("TRIM_DONE never rose on the transistors")
+    if high_gain and abs(own - after) > OWN_TOLERANCE:
+        raise trim.TrimError(f"the found code {code} reads {own * 1e3:.4f} mV in a DC point and {after * 1e3:.4f} mV "
+                             f"at the end of the search, {abs(own - after) * 1e3:.4f} mV apart against "
+                             f"{OWN_TOLERANCE * 1e3:.2f} mV, so the search had not settled or ran another circuit")
     if not model_done:
         raise trim.TrimError("TRIM_DONE never rose on the model")
     return 0
