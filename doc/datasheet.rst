@@ -80,10 +80,10 @@ The macro has the following pins.
      -
      - supply
      - 1.2 V supply of the trim logic and the comparator latch
-   * - GND
+   * - VSS
      -
      - ground
-     -
+     - substrate and every return except the photodiode's
    * - CLK
      - VDDL
      - input
@@ -206,14 +206,22 @@ bits drift by a few mV (long_run record, typ, extracted core, doc/records.rst).
 The dummy returns to VPD, so a ripple on VCC reaches both inputs alike and
 leaves the output as common mode, and a ripple on the cathode bias, which
 the board also puts on VPD, reaches both inputs through their matched
-networks. The dummy's MIM moves by 10 % over the kit's corners while the
-photodiode does not, so the two networks part above about 100 MHz. Section
-4 gives the rejection of VCC ripple up to 10 GHz and of VPD ripple up to
-100 MHz. Above 100 MHz the board must keep the ripple on the cathode bias
-and VPD under the vpd_ripple_limit of section 4, the amplitude that leaves
-2 mV of differential output, under the output's own noise, at the worst
-frequency up to 10 GHz. Ordinary decoupling of the photodiode bias meets it.
-Section 10 draws both transfers at the four corners.
+networks. The common-base and divider base capacitors return to VPD as
+well, so the bases, the photodiode and the dummy share one reference, and
+a ripple between VSS and the board is the same case as a ripple on VPD.
+The trim DAC's switch drivers take VCC through a 5 kOhm and 3.2 pF filter,
+because the on switches' gates would otherwise couple VCC ripple into one
+input at every code but those near 32. The dummy's MIM moves by 10 % over
+the kit's corners while the photodiode does not, so the two networks part
+above about 100 MHz. Section 4 gives the rejection of VCC ripple up to
+10 GHz and of VPD and ground ripple up to 100 MHz, each the worst of codes
+0, 31, 32 and 63 with the output nulled as in a trimmed part. Above
+100 MHz the board must keep the ripple on the cathode bias and VPD under
+vpd_ripple_limit, and the ripple between VSS and the board under
+gnd_ripple_limit, the amplitudes that leave 2 mV of differential output,
+under the output's own noise, at the worst frequency up to 10 GHz.
+Ordinary decoupling of the photodiode bias and a solid ground meet them.
+Section 10 draws the three transfers at the four corners.
 
 5.1 Overload mode
 ~~~~~~~~~~~~~~~~~
@@ -253,8 +261,10 @@ moves the split of each input's current. A code is then 4.6 to 7.5 mV at
 the output over the four corners (trim_low bench at slow_hot and fast_cold,
 make overload at typ and slow_cold), because the divider's own area draws spread the low-gain offset
 about twice as far as the high-gain one (design review R26). Each mode is
-searched and fused on its own. The code is found at one temperature and fused, and
-section 4 gives the offset with that code held at -40 C and 95 C. A higher
+searched and fused on its own. The code is found at 27 C and fused, and
+section 4 gives the offset with either code beside the null held at
+-40 C and 95 C (offset_fused), and with a code found at a corner's own
+temperature held over the range (offset_held). A higher
 code lowers OUTP - OUTN. A half cell of 0.625 uA (DH) sits on its final side
 except during the first pass of a search.
 
@@ -376,7 +386,7 @@ log.
 model/deserfront.va is the macro's Verilog-A model for link simulation,
 compiled by ``make model`` with OpenVAF into build/model/deserfront.osdi
 (ngspice: ``pre_osdi`` in .control). Its module is ``deserfront`` with the
-pins IN, OUTP, OUTN, D5 to D0, DH, GAIN, VCC, VDDL and GND. It obeys the
+pins IN, OUTP, OUTN, D5 to D0, DH, GAIN, VCC, VDDL and VSS. It obeys the
 following equations, in which zt, f0, q, in_rms, offset0 and lsb take
 their values of the mode that GAIN, read against VDDL/2, selects (the low
 values carry the suffix _low).

@@ -294,7 +294,24 @@ def test_ngspice_failure_is_an_error(tmp_path, monkeypatch, capsys, osdi):
     captured = capsys.readouterr()
     assert code == 2
     assert "ngspice failed in search_high" in captured.err
+    assert f"(run folder {tmp_path / 'run'}, kept)" in captured.err
     assert "PASS" not in captured.out and "FAIL" not in captured.out
+
+
+@pytest.mark.parametrize("where", ["card", "out"])
+def test_path_with_white_space_is_rejected_up_front(tmp_path, capsys, where):
+    spaced = tmp_path / "a folder"
+    spaced.mkdir()
+    card = CASES / "typ_negative.mod"
+    if where == "card":
+        card = spaced / "typ.mod"
+        shutil.copy(CASES / "typ_negative.mod", card)
+    out = spaced / "run" if where == "out" else tmp_path / "run"
+    code = tester.main(["--model", str(card), "--corner", "typ", "--out", str(out)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert "white space" in captured.err
+    assert not out.exists()
 
 
 # ---------------------------------------------------------------------------

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import eye, model, noise, prbs  # noqa: E402
+from measure import eye, model, noise, prbs, supply  # noqa: E402
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 
@@ -132,15 +132,17 @@ def supply_rejection(runs, output):
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for index, corner in enumerate(CORNERS):
         colour = f"C{index}"
-        for name, style, source in (("psr_vcc", "-", "VCC"), ("psr_vpd", "--", "VPD")):
-            data = np.loadtxt(existing(runs / "supply" / corner / f"{name}.txt"), ndmin=2)
-            axes.semilogx(data[:, 0], data[:, 1], style, color=colour, label=f"{source}, {corner}")
+        for source, style, label in (("vcc", "-", "VCC"), ("vpd", "--", "VPD"), ("gnd", ":", "VSS")):
+            curves = [np.loadtxt(existing(runs / "supply" / corner / f"psr_{source}_c{code}.txt"), ndmin=2)
+                      for code in supply.CODES]
+            worst = np.max([curve[:, 1] for curve in curves], axis=0)
+            axes.semilogx(curves[0][:, 0], worst, style, color=colour, label=f"{label}, {corner}")
     axes.set_xlim(1e6, 50e9)
     axes.set_ylim(-100, 20)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential output per volt of ripple (dB)")
-    axes.set_title("Ripple on VCC and on VPD with the cathode bias, extracted core")
-    axes.legend(ncol=2, fontsize="small")
+    axes.set_title("Ripple on VCC, VPD and VSS, worst of four codes, extracted core")
+    axes.legend(ncol=3, fontsize="small")
     finish(figure, axes, output)
 
 
