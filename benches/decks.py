@@ -37,11 +37,15 @@ CCOMP  COMP 0 5f
 
 
 # A deck whose operating point is still lost is tried again on the other
-# solver, and a noise deck, which runs on the sparse solver only, with other
-# pivot limits (design failures 9.13). The solver and pivots change the path
-# to the point, not the point. Every failed attempt keeps its log.
-RETRIES = ("", ".option sparse")
-SPARSE = (".option sparse", ".option sparse pivtol=1e-20", ".option sparse pivrel=1e-6")
+# solver and gmin, and a noise deck, which runs on the sparse solver only,
+# with other pivot limits (design failures 9.13). An operating point that
+# only ngspice's transient last resort found counts as lost, because that
+# transient can stop short of the point (2.3 mV at IN in one low-gain run).
+# The solver and pivots change the path to the point, not the point. Every
+# failed attempt keeps its log.
+RETRIES = ("", ".option sparse", ".option gmin=1e-10", ".option sparse gmin=1e-10")
+SPARSE = (".option sparse", ".option sparse pivtol=1e-20", ".option sparse pivrel=1e-6",
+          ".option sparse gmin=1e-10")
 
 
 class BenchError(Exception):
@@ -79,6 +83,9 @@ def run_once(deck, folder, name):
     (Path(folder) / f"{name}.log").write_text(output)
     if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)|simulation\(s\) aborted|timestep too small", output):
         raise BenchError(f"ngspice failed in {name}; see {Path(folder) / (name + '.log')}")
+    if "Transient op started" in output:
+        raise BenchError(f"an operating point in {name} was found only by the transient last resort; "
+                         f"see {Path(folder) / (name + '.log')}")
     return done.stdout
 
 

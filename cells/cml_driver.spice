@@ -4,9 +4,10 @@
 
 .subckt cml_driver FP FN OUTP OUTN VBT VCC VSS
 
-* four Nx=4 instances a side at 1.5 mA (fT 218 GHz, re 7.1 ohm), each near
-* 1.8 mW, so the thermal tail stays small; Nx=4 holds re' near 6 ohm for
-* D = 2 at A4 = 2;
+* six Nx=4 instances a side at 1 mA, each near 1.2 mW, so the thermal tail
+* and the Vbe drift of their area draws over temperature stay small (design
+* failures 9.18); Nx=4 holds re' near 6 ohm for D = 2 at A4 = 2; the fifth
+* and sixth come last so that the others keep their draws;
 * light lowers FP, so OUTP rises with light
 XQDP1  OUTP FP EDP VSS  npn13G2 Nx=4
 XQDP2  OUTP FP EDP VSS  npn13G2 Nx=4
@@ -16,6 +17,10 @@ XQDN1  OUTN FN EDN VSS  npn13G2 Nx=4
 XQDN2  OUTN FN EDN VSS  npn13G2 Nx=4
 XQDN3  OUTN FN EDN VSS  npn13G2 Nx=4
 XQDN4  OUTN FN EDN VSS  npn13G2 Nx=4
+XQDN5  OUTN FN EDN VSS  npn13G2 Nx=4
+XQDN6  OUTN FN EDN VSS  npn13G2 Nx=4
+XQDP5  OUTP FP EDP VSS  npn13G2 Nx=4
+XQDP6  OUTP FP EDP VSS  npn13G2 Nx=4
 
 * back-termination 50 ohm a side and 45 ohm common-mode drop, all rppd. The
 * output common mode sits 0.77 V (fast_cold) to 0.95 V (slow_hot) under VCC

@@ -4,12 +4,18 @@
 
 .subckt followers AP AN FP FN VBN VCC VSS
 
-* two Nx=1 instances a side at 0.75 mA each (fT 275 GHz), separate so that
-* their Vbe draws average; each dissipates about 0.8 mW
+* four Nx=1 instances a side at 0.375 mA each, separate so that their Vbe
+* draws average; two a side left a drift over temperature that a code
+* found at one end of the range could not follow (design failures 9.18).
+* The third and fourth come last so that the others keep their draws.
 XQFP1  VCC AP FP VSS  npn13G2 Nx=1
 XQFP2  VCC AP FP VSS  npn13G2 Nx=1
 XQFN1  VCC AN FN VSS  npn13G2 Nx=1
 XQFN2  VCC AN FN VSS  npn13G2 Nx=1
+XQFP3  VCC AP FP VSS  npn13G2 Nx=1
+XQFP4  VCC AP FP VSS  npn13G2 Nx=1
+XQFN3  VCC AN FN VSS  npn13G2 Nx=1
+XQFN4  VCC AN FN VSS  npn13G2 Nx=1
 
 * sinks, 1.5 mA each with 0.2 V degeneration, thick oxide because the
 * outputs rise to VCC less a Vbe without IREF; 0.3 V of series rsil hides
