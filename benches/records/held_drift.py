@@ -174,6 +174,7 @@ def main(argv=None):
     parser.add_argument("--held", type=float, default=-40, help="the held temperature, -40 or 95")
     parser.add_argument("--out", type=Path, help="working folder (default RUN/drift)")
     parser.add_argument("--jobs", type=int, default=3, help="decks run at once")
+    parser.add_argument("--groups", nargs="+", choices=GROUPS, default=GROUPS, help="groups run alone")
     options = parser.parse_args(argv)
     run = options.run.resolve()
     folder = (options.out or run / "drift").resolve()
@@ -184,7 +185,7 @@ def main(argv=None):
     (folder / "cells.spice").write_text(grouped_cells((run / "cells.spice").read_text()))
 
     # every group on, none, then each alone
-    cases = {"all": set(GROUPS), "none": set()} | {group: {group} for group in GROUPS}
+    cases = {"all": set(GROUPS), "none": set()} | {group: {group} for group in options.groups}
     with ThreadPoolExecutor(options.jobs) as pool:
         futures = {name: pool.submit(held_offsets, run, folder, name, switches,
                                      (options.code, *LSB_CODES) if name == "none" else (options.code,))
@@ -204,7 +205,7 @@ def main(argv=None):
     print(f"code = {options.code}")
     print(f"lsb_mv = " + " ".join(f"{lsb[temperature] * 1e3:.4f}" for temperature in TEMPERATURES))
     print(f"{'group':16s} {'-40 C':>9s} {'27 C':>9s} {'95 C':>9s} {'drift':>9s} {'unfollowed':>11s} {'from 27 C':>10s}")
-    for name in ("all", "none", *GROUPS):
+    for name in ("all", "none", *options.groups):
         points = results[name][options.code]
         offset = {temperature: points[temperature] - (0 if name == "none" else none[options.code][temperature])
                   for temperature in TEMPERATURES}
