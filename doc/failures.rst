@@ -786,6 +786,30 @@ committed bench.
    whole bench took 44 to 75 CPU s a sample with GAIN high, with its DC
    points and the model's search, and 40 to 60 CPU s with GAIN low.
 
+9.18 Held offset, attempts 1 to 3
+   At commit 76e1d9e the held offset misses only on sample 4, by 9.37 mV
+   at slow_hot and 8.23 mV at slow_cold (the same part, trimmed at either
+   end), with an untrimmed offset of -4.07 mV and code 31, so the miss is
+   the offset's own drift. benches/records/held_drift.py (commit 65b8bde)
+   ran the sample's DC points with one device group's mismatch at a time,
+   on copies of the kit's mismatch libraries that take every draw and
+   scale it by a switch, because a device with mm_ok=0 takes no draw and
+   moves every later device's. Of the 9.33 mV that a code found at 95 C
+   leaves at -40 C, the gain pair holds 5.53 mV, the CML stage 1.95 mV,
+   the followers 1.10 mV and the CB pair 0.73 mV. The gain pair's area
+   draw moves Vbe by (VT + Ic re) times the draw, and the ohmic part does
+   not grow with temperature as the DAC's code step does. Followers four
+   a side gave 8.74 and 9.05 mV (7.80 to 8.14 GHz at slow_hot), CML six
+   a side 10.69 and 9.14 mV (7.39 GHz), because the added devices' new
+   draws move the sample as much as the averaging helps. Both together
+   gave 6.62 and 6.59 mV and at most 3.80 mV on samples 1 to 3, at
+   7.84 GHz, on four samples a corner only. Eight gain-pair
+   devices at Nx=2, on the extracted netlist with the same draws, took the
+   gain pair's part to 2.23 mV and the whole to 6.96 mV, but the schematic
+   then fell to 5.79 GHz at slow_hot, and the core is drawn. Not fixed;
+   the three attempts are recorded in doc/attempts/offset_held_1.rst to
+   _3.rst.
+
 10 Supply ends and the reference
 --------------------------------
 
