@@ -41,7 +41,8 @@ The gain pair holds the larger part of the drift, and it is in the drawn
 core. A probe kept every draw of slow_hot sample 4 and gave the gain
 pair's eight devices Nx=2 in the extracted netlist, which halves the
 ohmic part of their Vbe draw. With ``python3
-benches/records/held_drift.py RUN --code 31 --groups gain_pair`` the
+benches/records/held_drift.py RUN --code 31 --groups gain_pair`` (commit
+a34bac6) the
 gain pair's unfollowed part fell from 5.53 to 2.23 mV and that of every
 group from 9.33 to 6.96 mV. The same change on the schematic took the
 bandwidth at slow_hot from 8.59 to 5.79 GHz (``signoff sim
