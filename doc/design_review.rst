@@ -346,8 +346,13 @@ wire loads or from the extracted core.
      - medium
      - offset_held stays as it is. A second row holds the codes on either
        side of each sample's null at 27 C, found by DC points on the same
-       sample, at -40 C and 95 C.
-     - trim bench, offset_fused row at every corner and sample
+       sample, at -40 C and 95 C. The drift was traced to the gain pair,
+       CML and follower area draws by group (benches/records/held_drift.py),
+       and the followers (four a side) and CML stage (six a side) average
+       theirs, which brings both rows to 7.75 mV worst (design failures
+       9.18, doc/attempts/offset_held_1.rst to _3.rst).
+     - trim bench, offset_held and offset_fused rows at every corner and
+       sample
    * - R32
      - input_wiring carried out_of_reach as three sentences, which signoff
        cannot open, so the row could not stand at a release.

@@ -806,9 +806,15 @@ committed bench.
    7.84 GHz, on four samples a corner only. Eight gain-pair
    devices at Nx=2, on the extracted netlist with the same draws, took the
    gain pair's part to 2.23 mV and the whole to 6.96 mV, but the schematic
-   then fell to 5.79 GHz at slow_hot, and the core is drawn. Not fixed;
-   the three attempts are recorded in doc/attempts/offset_held_1.rst to
-   _3.rst.
+   then fell to 5.79 GHz at slow_hot, and the core is drawn. The three
+   attempts are recorded in doc/attempts/offset_held_1.rst to _3.rst. Fix:
+   attempt 3 went into the followers and the CML stage, with the added
+   instances last. On every sample of the four corners it holds offset_held
+   and offset_fused to 7.75 mV (slow_hot sample 7), trimmed offsets to
+   2.76 mV and the search within one code of the model (``signoff sim
+   signoff/deserfront.toml trim --corner typ,slow_hot,slow_cold,fast_cold``
+   on commit a556c4e), a narrow margin, because the new draws moved the
+   other samples too.
 
 10 Supply ends and the reference
 --------------------------------
