@@ -66,7 +66,7 @@ The macro has the following pins.
      - output
      - CML output into 100 ohm differential, common mode 0.86 V under VCC
        at typ and 0.77 to 0.95 V over the corners and supply ends (op
-       bench, clean-clone sign-off run of commit 16a08e2); OUTP rises
+       bench, clean-clone sign-off run of commit 4d9c985); OUTP rises
        with light
    * - IREF
      - VCC
@@ -288,7 +288,7 @@ counting the first edge after the rise as one, or on the 27th or 29th when
 TRIM_START changes within its setup and hold window. The table below gives
 that window against the rising edge of CLK, from the routed controller at
 its slow and fast Liberty corners, worst of both (flow bench, clean-clone
-sign-off run of commit 16a08e2).
+sign-off run of commit 4d9c985).
 
 .. list-table::
    :header-rows: 1
@@ -297,11 +297,11 @@ sign-off run of commit 16a08e2).
      - Setup
      - Hold
    * - TRIM_START
-     - 0.17 ns
-     - 0.32 ns
+     - 0.18 ns
+     - 0.29 ns
    * - RST_N, release
-     - 0.20 ns
-     - 0.14 ns
+     - 0.36 ns
+     - 0.04 ns
 
 RST_N sets the synchroniser and the edge detector as if TRIM_START had
 long been high, so only a rising edge of TRIM_START after the release
@@ -318,11 +318,11 @@ these times at 100 MHz.
    * - TRIM_START
      - Minimum
    * - high
-     - 10.49 ns
+     - 10.47 ns
    * - low
-     - 10.49 ns
+     - 10.47 ns
    * - low after the release of RST_N
-     - 10.52 ns
+     - 10.65 ns
 
 With FUSE_SEL high the DAC takes FUSE_CODE with GAIN high and
 FUSE_CODE_LOW with GAIN low, through gates alone, and the half cell stays
@@ -454,7 +454,7 @@ falling clock edge with 2 ns of input delay, and the comparator alone
 decides in at most 1.01 ns at slow_cold (1.08 V, -40 C) for 0.5 mV of
 input (comparator_decision record, schematic, doc/records.rst). The routed controller
 is the following (flow bench and its reports, clean-clone sign-off run of
-commit 16a08e2).
+commit 4d9c985).
 
 .. list-table::
    :header-rows: 1
@@ -462,15 +462,15 @@ commit 16a08e2).
    * - Figure
      - Value
    * - worst setup slack, slow corner
-     - 0.483 ns
+     - 0.511 ns
    * - worst hold slack, fast corner
-     - 0.109 ns
+     - 0.111 ns
    * - router violations
      - 0
    * - cells after synthesis
-     - 216, of which 33 flip-flops
+     - 224, of which 33 flip-flops
    * - design area after routing
-     - 3841 um2, 42 % of the core
+     - 3859 um2, 42 % of the core
    * - die
      - 133.5 by 133.5 um
 
@@ -486,7 +486,7 @@ tails and its load strips ABBA with end dummies. The dummy's top plate
 runs on TopMetal1 to the VPD pin, which rises at the left edge beside IN.
 IN and EN carry buses of equal span. The extracted wiring is 7.9 and
 8.7 fF on the collector nodes CP and CN and 11.8 fF on each of IN and EN
-(model bench, clean-clone sign-off run of commit 16a08e2).
+(model bench, clean-clone sign-off run of commit 4d9c985).
 
 .. image:: img/tia_core_layout.png
 

@@ -816,6 +816,19 @@ committed bench.
    on commit a556c4e), a narrow margin, because the new draws moved the
    other samples too.
 
+9.19 VCC ripple at 9.9 GHz after the held-offset fix
+   The clean-clone sign-off run of 4d9c985, with the followers at four and
+   the CML stage at six instances a side (9.18), gave -19.2 dB of VCC
+   ripple at the output at 9.9 GHz at slow_cold, at all four codes alike,
+   against -20 dB; the run of ae48cc9 before that change gave -20.2 dB.
+   The other corners hold -20.6 dB (fast_cold) or better. The transfer
+   does not depend on the code, so the DAC is not its path; the larger
+   follower and CML arrays move the output network's high-frequency
+   balance. Not fixed: the change holds offset_held and offset_fused to
+   7.75 mV on every sample, which a design review weighs above a 0.8 dB
+   miss at the band's edge at one corner, and psr_vcc is on the pending
+   list with no attempt of its own yet.
+
 10 Supply ends and the reference
 --------------------------------
 

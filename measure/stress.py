@@ -237,28 +237,14 @@ class Worst:
     index: int
 
 
-def largest_terminal_voltage(devices, vectors, names=TERMINALS):
-    """Largest voltage between any two terminals of any device, over every point."""
+def largest_terminal_voltage(devices, vectors, names=TERMINALS, supply=None):
+    """Largest voltage between any two terminals of any device, over every point, less the supply's
+    voltage at the same point where a supply node is given."""
+    level = 0.0 if supply is None else np.atleast_1d(voltage(vectors, supply))
     worst = None
     for device in devices:
         levels = [np.atleast_1d(voltage(vectors, node)) for node in device.nodes]
         for (first, a), (second, b) in itertools.combinations(zip(names, levels), 2):
-            difference = np.abs(a - b)
-            index = int(np.argmax(difference))
-            if worst is None or difference[index] > worst.value:
-                worst = Worst(float(difference[index]), device.path, f"{first}-{second}", index)
-    if worst is None:
-        raise StressError("no device to judge")
-    return worst
-
-
-def largest_over_supply(devices, vectors, supply):
-    """Largest excess of a terminal voltage over the supply at the same point, over every point."""
-    level = np.atleast_1d(voltage(vectors, supply))
-    worst = None
-    for device in devices:
-        levels = [np.atleast_1d(voltage(vectors, node)) for node in device.nodes]
-        for (first, a), (second, b) in itertools.combinations(zip(TERMINALS, levels), 2):
             excess = np.abs(a - b) - level
             index = int(np.argmax(excess))
             if worst is None or excess[index] > worst.value:
@@ -266,6 +252,11 @@ def largest_over_supply(devices, vectors, supply):
     if worst is None:
         raise StressError("no device to judge")
     return worst
+
+
+def largest_over_supply(devices, vectors, supply):
+    """Largest excess of a terminal voltage over the supply at the same point, over every point."""
+    return largest_terminal_voltage(devices, vectors, supply=supply)
 
 
 def largest_vce(devices, vectors):

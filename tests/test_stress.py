@@ -12,13 +12,13 @@ from measure import stress
 ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """* a two-level macro
-.subckt inner A B GND
-XM1  A  B  S  GND  sg13_lv_nmos w=1u l=0.13u
-XR1  S  GND GND  rppd w=1u l=2u b=0
+.subckt inner A B VSS
+XM1  A  B  S  VSS  sg13_lv_nmos w=1u l=0.13u
+XR1  S  VSS VSS  rppd w=1u l=2u b=0
 .ends inner
-.subckt outer IN OUT VCC GND
-XQ1  VCC IN OUT GND  npn13G2 Nx=1
-XI   OUT MID GND  inner
+.subckt outer IN OUT VCC VSS
+XQ1  VCC IN OUT VSS  npn13G2 Nx=1
+XI   OUT MID VSS  inner
 XM2  MID IN VCC VCC  sg13_lv_pmos w=2u l=0.13u
 + as=0.68p ad=0.68p
 .ends outer
@@ -183,9 +183,9 @@ def test_vce_keeps_its_sign_and_picks_the_worst_in_both_orders():
 STATES = ("dark", "light", "dark_low", "light_low")
 
 LOGIC_NETLIST = """* a follower from the analog side into a logic inverter
-.subckt stage IN OUT VCC VDDL GND
-XMF  VCC IN LAT GND  sg13_lv_nmos w=1u l=0.13u
-XMN  OUT LAT GND GND  sg13_lv_nmos w=1u l=0.13u
+.subckt stage IN OUT VCC VDDL VSS
+XMF  VCC IN LAT VSS  sg13_lv_nmos w=1u l=0.13u
+XMN  OUT LAT VSS VSS  sg13_lv_nmos w=1u l=0.13u
 XMP  OUT LAT VDDL VDDL  sg13_lv_pmos w=2u l=0.13u
 .ends stage
 XDUT  in out vcc vddl 0  stage

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 from benches import decks  # noqa: E402
+from benches.noise import DECK as NOISE_DECK  # noqa: E402
 from measure import eye, noise, overload, prbs, stress  # noqa: E402
 
 MEANS_UA = (25, 50, 100, 150, 200, 300, 400, 600, 800)
@@ -32,15 +33,10 @@ wrdata {name}.txt vdiff
 .end
 """
 
-SMALL_SIGNAL = """
+# the DC photocurrent that thin oxide survives
+SWEEP = """
 .control
 {gain}
-ac lin 1 100meg 100meg
-let zt = mag(v(outp) - v(outn))
-wrdata zt_{mode}.txt zt
-noise v(outp, outn) IPH dec 40 1meg 10g
-setplot previous
-wrdata onoise_{mode}.txt onoise_spectrum
 dc IPH {sweep}
 write safe_{mode}.raw
 .endc
@@ -79,13 +75,14 @@ def main():
     # noise and the DC sweep of each mode
     figures = {}
     for mode, gain in MODES.items():
-        deck = (decks.COMMON.format(what=f"noise and DC sweep, GAIN {mode}", **shared) + decks.static_sources()
-                + SMALL_SIGNAL.format(gain=decks.set_gain(gain), mode=mode, sweep=SAFE_SWEEP))
-        decks.run(deck, folder, f"small_signal_{mode}")
+        decks.run_sparse(decks.COMMON.format(what=f"noise, GAIN {mode}", **shared) + decks.static_sources()
+                         + NOISE_DECK.format(mode=decks.set_gain(gain), suffix=f"_{mode}"), folder, f"noise_{mode}")
+        decks.run(decks.COMMON.format(what=f"DC sweep, GAIN {mode}", **shared) + decks.static_sources()
+                  + SWEEP.format(gain=decks.set_gain(gain), mode=mode, sweep=SAFE_SWEEP), folder, f"sweep_{mode}")
         frequency, density = noise.load(folder / f"onoise_{mode}.txt")
         _, zt = noise.load(folder / f"zt_{mode}.txt")
         figures[f"in_rms_{mode}"] = noise.input_rms(frequency, density, zt[0])
-        devices = stress.select(stress.flatten([folder / f"small_signal_{mode}.sp"]), stress.THIN_OXIDE, 4)
+        devices = stress.select(stress.flatten([folder / f"sweep_{mode}.sp"]), stress.THIN_OXIDE, 4)
         sweep = stress.read_raw(folder / f"safe_{mode}.raw")
         currents = sweep["i(i-sweep)"]
         worst = [stress.largest_terminal_voltage(devices, {name: np.atleast_1d(vector)[[index]]

@@ -36,137 +36,134 @@ before the gain pair, and the mode has its own trim code.
 ## Results
 
 Every figure below comes from one whole sign-off, `.ci/run` on a clean
-clone of commit 16a08e2, which ran `signoff run signoff/tia_core.toml`
-(SIGNOFF PASS) and `signoff run signoff/deserfront.toml` (SIGNOFF OPEN).
-The core (the common-base pair, the dummy and the gain pair) is drawn, and
-every transistor row is simulated with its extraction (capacitance only)
-and the other blocks on their schematics with estimated wire loads;
-"extracted" below means exactly that. Worst means the worst of the four
+clone of commit 4d9c985, which ran `signoff run signoff/tia_core.toml`
+(SIGNOFF PASS) and `signoff run signoff/deserfront.toml`. That run ended
+SIGNOFF FAIL on psr_vcc alone, which this commit adds to `signoff/pending`,
+so the configuration stands OPEN. The core (the common-base pair, the
+dummy and the gain pair) is drawn, and every transistor row is simulated
+with its extraction (capacitance only) and the other blocks on their
+schematics with estimated wire loads. Worst means the worst of the four
 corners, and of the ten fixed-seed mismatch samples at each corner where
-the row has samples. The datasheet (doc/datasheet.rst, section 4) gives
-every row with its source.
+the row has samples. Rows are with GAIN high unless they say GAIN low.
+The datasheet (doc/datasheet.rst, section 4) gives every row with its
+source.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| transimpedance into 100 ohm differential | at least 60 dBohm | 64.0 dBohm | fast_cold | met, extracted |
-| -3 dB bandwidth | at least 7 GHz | 8.08 GHz | slow_hot | met, extracted |
-| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.69 dB | slow_cold | met, extracted |
-| bandwidth, stretch | at least 9 GHz | 8.08 GHz | slow_hot | missed, extracted |
-| core bandwidth (analog configuration of the core) | at least 7 GHz | 8.08 GHz | slow_hot | met, extracted |
-| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 152.1 mV | fast_cold | met, extracted |
-| PRBS7 eye width about its own crossing | at least 0.65 UI | 0.954 UI | slow_hot | met, extracted |
-| output shift from the mean photocurrent | printed | 84.9 to 92.4 mV | all | extracted |
-| eye opens at typical | open | open | typ | met, extracted |
-| input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.67 uA | slow_hot | met, extracted |
-| input-referred noise, stretch | at most 2 uA | 1.67 uA | slow_hot | met, extracted |
-| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.36 V | fast_cold | met, extracted |
-| power at typical | at most 70 mW | 59.8 mW | typ | met, extracted |
-| dark offset after trim | at most 8 mV | 3.61 mV | typ sample 3 | met, extracted |
-| dark offset before trim | printed | -27.7 to +32.4 mV | all | extracted |
-| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met, extracted and model |
-| model bandwidth against the transistors | at most 10 % | 1.96 % | slow_hot | met, model and extracted |
-| Q factor of the model's PRBS15 eye | printed | 21.7 to 25.2 | all | model |
-| controller testbench failures, seeded input phases included | 0 | 0 | | met, RTL |
-| controller outputs unknown after reset | 0 | 0 | | met, RTL |
-| searches from a TRIM_START held high | 0 | 0 | | met, RTL |
-| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.483 ns | slow | met, routed |
-| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.109 ns | fast | met, routed |
-| router violations | 0 | 0 | | met, routed |
-| VCC ripple to differential output, 1 MHz to 10 GHz | at most -20 dB | -21.8 dB | slow_cold | met, extracted |
-| VPD ripple to differential output, 1 MHz to 100 MHz | at most -30 dB | -35.5 dB | slow_cold | met, extracted |
-| VPD ripple above 100 MHz for 2 mV at the output | printed | 1.20 to 3.63 mV | all | extracted |
-| CML tail and sink margin over saturation | at least 0.05 V | 0.068 V | slow_cold | met, extracted |
-| largest VCE, dark to 200 uA, at 2.375 and 2.625 V | at most 1.5 V | 1.41 V | fast_cold, 2.375 V | met, extracted |
-| thin oxide, IREF ramped through 0, 10 and 100 uA | at most 1.32 V | 1.32 V | fast_cold | met, extracted |
-| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.25 % | slow_cold | met, extracted |
-| offset with the code held at -40 C and 95 C | at most 8 mV | 9.03 mV | fast_cold sample 1 | missed, extracted |
-| thermal shelf, 1 MHz against 100 MHz (plan) | within 0.5 dB | -0.90 dB | fast_cold | missed, extracted |
-| large-signal gain at DC against 100 MHz | printed | +0.20 to +0.69 dB | all | extracted |
-| wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | | missed, extracted |
+| transimpedance into 100 ohm differential | at least 60 dBOhm | 64.6 dBOhm | fast_cold | met |
+| -3 dB bandwidth | at least 7 GHz | 7.84 GHz | slow_hot | met |
+| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.726 dB | slow_cold | met |
+| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 161.2 mV | fast_cold | met |
+| PRBS7 eye width about its own crossing | at least 0.65 UI | 0.948 UI | slow_hot | met |
+| eye opens at typical | at least 1 | 1 | | met |
+| input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.76 uA | slow_hot | met |
+| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met |
+| power at typical | at most 70 mW | 62.4 mW | typ | met |
+| dark offset after trim | at most 8 mV | 2.76 mV | typ sample 7 | met |
+| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met |
+| model bandwidth against the transistors, worse mode | at most 10 % | 1.98 % | slow_hot | met |
+| controller testbench failures, both modes | at most 0 | 0 | | met |
+| controller outputs unknown after reset | at most 0 | 0 | | met |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.511 ns | | met |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.111 ns | | met |
+| router violations | at most 0 | 0 | | met |
+| searches from a TRIM_START held high | at most 0 | 0 | | met |
+| start chain cases from every power-up state | at most 0 | 0 | | met |
+| VCC ripple to output, 1 MHz to 10 GHz, four codes | at most -20 dB | -19.2 dB | slow_cold | missed |
+| VPD ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -26.4 dB | slow_hot | missed |
+| VSS ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -25.7 dB | slow_hot | missed |
+| offset with the code held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met |
+| offset with a code fused at 27 C, held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met |
+| CML tail and sink margin, both supply ends | at least 0.05 V | 0.108 V | slow_cold | met |
+| replica loop phase margin, both supply ends | at least 60 deg | 85.5 deg | slow_hot | met |
+| largest VCE, dark to 200 uA, both supply ends | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met |
+| thin oxide not tied to VDDL, IREF at 0, 10 and 100 uA | at most 1.32 V | 1.29 V | slow_hot, 2.625 V | met |
+| logic devices' margin under VDDL, same runs | at least 0 mV | -212.6 mV | slow_hot, 2.625 V | missed |
+| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.313 % | slow_cold, 2.625 V | met |
+| -3 dB bandwidth, GAIN low | at least 7 GHz | 7.93 GHz | slow_hot | met |
+| peaking, GAIN low | at most 1.5 dB | 0.917 dB | slow_cold | met |
+| PRBS7 eye height at 267 to 533 uA, GAIN low | at least 60 mV | 82.8 mV | fast_cold | met |
+| PRBS7 eye width at 267 to 533 uA, GAIN low | at least 0.65 UI | 0.940 UI | slow_hot | met |
+| largest VCE, dark to 1 mA, both supply ends, GAIN low | at most 1.5 V | 1.38 V | slow_hot, 2.625 V | met |
+| power at typical, 400 uA mean, GAIN low | at most 70 mW | 60.3 mW | typ | met |
+| dark offset after the low-gain search | at most 8 mV | 3.69 mV | slow_hot sample 5 | met |
+| thermal shelf, 1 MHz against 100 MHz (plan) | at least -0.5 dB, at most 0.5 dB | -0.776 dB | fast_cold | missed |
+| wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | typ | missed |
 
-The table above has not been redrawn since the overload mode was added.
-The clean-clone `.ci/run` of commit a85906d, with the divider and every
-row of the overload mode, gave the figures below (every block but the core
-on its schematic, the core extracted). One trim sample, typ sample 7, gave
-no value in that run, because its search's operating point settled in a
-state with no output offset; commit 76d2b5a mends the operating point's
-last resort, and `signoff sim signoff/deserfront.toml trim --corner typ`
-on it gave 3.53 mV worst after trim, at most one code from the model and
-4.97 mV held, over the ten typ samples. Of that run's high-gain figures,
-these moved from the table above: 7.93 GHz at slow_hot, -20.14 dB of VCC
-ripple at slow_cold, 61.7 mW, 0.067 V of tail margin and 1.46 V of VCE
-(the divider's, off, at slow_hot and 2.625 V), all met, and the held
-offset, now 13.1 mV at slow_hot sample 4 (pending).
+The core's own analog configuration gives 7.85 GHz at slow_hot with the
+core extracted (core_bandwidth, at least 7 GHz). Of the rows above, the
+locked rows of the specification are all met. Six rows are missed, and
+each stands in `signoff/pending` with its figures and attempts:
 
-| Row, GAIN low | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| -3 dB bandwidth | at least 7 GHz | 7.90 GHz | slow_hot | met, extracted |
-| peaking | at most 1.5 dB | 0.81 dB | slow_cold | met, extracted |
-| transimpedance at 100 MHz | printed | 50.4 to 51.9 dBohm | all | extracted |
-| PRBS7 eye height at 267 to 533 uA | at least 60 mV | 79.9 mV | fast_cold | met, extracted |
-| PRBS7 eye width at 267 to 533 uA | at least 0.65 UI | 0.944 UI | slow_hot | met, extracted |
-| largest VCE, dark to 1 mA, both supply ends | at most 1.5 V | 1.41 V | fast_cold, 2.375 V | met, extracted |
-| power at typical, 400 uA mean | at most 70 mW | 60.2 mW | typ | met, extracted |
-| dark offset after the low-gain search | at most 8 mV | 2.93 mV | slow_hot sample 5 | met, extracted |
-| dark offset before the low-gain search | printed | -81.3 to +103.1 mV | slow_hot, fast_cold | extracted |
-| input-referred noise, 1 MHz to 7 GHz | printed | 8.5 to 9.5 uA | all | extracted |
-| model bandwidth against the transistors, worse mode | at most 10 % | 2.26 % | slow_hot | met, model and extracted |
-| Q factor, transistors' noise to 50 GHz | printed | 14.8 to 18.9 | all | model and extracted |
+- psr_vcc, 0.8 dB over at 9.9 GHz at slow_cold since the followers and
+  the CML stage grew for the held offset (design failures 9.19);
+- psr_vpd and psr_gnd, at slow_hot and the DAC's range ends only, with
+  three attempts (design failures 9.14);
+- lv_stress_vddl, the comparator latch's tail above VDDL with IREF
+  absent, no thin-oxide device above 1.32 V (design failures 10.1);
+- the plan's budgets for the thermal shelf and the input wiring, each with
+  three recorded attempts that the row carries as out_of_reach
+  (doc/attempts).
 
-The dynamic range of the two modes, their overlap and the switching point
-are in doc/dynamic_range.rst, written by `make overload` on commit
-fb294d1: the high-gain mode receives 35 to 200 uA of mean photocurrent
-(-10.6 to -3.0 dBm at 0.4 A/W) and the low-gain mode 193 uA to at least
-800 uA (-3.2 to +3.0 dBm) at typ, so the modes overlap by 7 uA at typ and
-22 uA at slow_hot. The whole of that `.ci/run` took 1376 s of wall time
-and 134 CPU minutes (user time) on eight cores.
+The stretch rows are printed and never gate: the 9 GHz bandwidth is missed
+(7.84 GHz at slow_hot), and the 2 uA input noise is met (1.76 uA). The
+other printed figures are the output shift from the mean photocurrent
+(88.0 to 97.8 mV), the untrimmed offset (-36.7 to +35.7 mV, and -91.1 to
++92.9 mV with GAIN low), the low-gain transimpedance (50.8 to 52.5 dBohm)
+and input noise (8.6 to 9.6 uA), the Q factor of the model's eye (14.7 to
+19.3), the large-signal gain (+0.03 to +0.46 dB) and the board's ripple
+limits above 100 MHz (VPD 1.79 to 4.00 mV, VSS 1.73 to 3.95 mV). The
+pending list also holds the blocks still to be drawn (followers, CML
+stage, trim DAC and the input divider). The five planted faults are
+caught: gain_pair_ce (by peaking), cml_re_long (by the model's
+bandwidth), layout_ce_width (by LVS of the core), logic_round_down (by
+the controller's testbench) and start_chain_unreset (by the start chain
+cases).
 
-Three rows are missed and stand in `signoff/pending` with their reasons:
-the held offset, where one sample's own drift over 135 K is about 6 mV
-and no temperature coefficient of the DAC reaches it (doc/failures.rst,
-8.9), and the plan's own budgets for the thermal shelf and the input
-wiring, the latter with three recorded attempts. The thin-oxide figure of
-1.32 V at fast_cold is VDDL itself on the logic devices of the DAC and the
-latch, printed to 1 mV, because the latch's kickback moves those nodes by
-tens of microvolts. The four planted faults are caught: gain_pair_ce (a CE
-drawn large in the core, by peaking), cml_re_long (a CML RE drawn ten
-times long, by the model's bandwidth), layout_ce_width (by LVS of the
-core) and logic_round_down (by the controller's testbench).
+The whole of that `.ci/run` took 1168 s of wall time and 114.5 CPU
+minutes (user time) on eight cores. The 60 trim searches took 29.5 CPU
+minutes (1195 s with GAIN high, 574 s with GAIN low) and the eight eyes
+about 14, against the 145 minutes that the budget allows them.
 
 The macro holds in a receiver's surroundings as well as on the
 specification's benches. The photodiode's cathode sits on a board bias of
-its own, and the on-chip dummy returns to the pin VPD, which the board ties
-to that bias. The CML tails keep their current at both supply ends through
-a replica loop, every device that can see more than 1.32 V with the
-reference absent is thick oxide, and TRIM_START and RST_N pass two-flop
-synchronisers, so the tester may change them at any phase of CLK (setup
-and hold in the datasheet, section 6). The failing case of each review
-finding was run before its fix and is kept in doc/records.rst, which
-`make records` writes with the runs of the benches that no row uses.
+its own, and the on-chip dummy and the common-base base capacitor return
+to the pin VPD, which the board ties to that bias. The ground is the pin
+VSS, and the supply bench puts ripple on VCC, on VPD and between VSS and
+the board, at trim codes 0, 31, 32 and 63 with the output nulled as in a
+trimmed part. The CML tails keep their current at both supply ends
+through a replica loop with 85 degrees of phase margin, every device that
+can see more than 1.32 V with the reference absent is thick oxide, and
+TRIM_START and RST_N pass synchronisers whose chain the reset sets, so the
+tester may change them at any phase of CLK. A trim code fused at 27 C
+holds 7.75 mV at -40 C and 95 C on every sample.
 
-The Verilog-A model (model/deserfront.va) carries transimpedance, two
-poles, a white input noise current and the offset against the six-bit code
-and the half cell. The model bench fits it at every corner from the
-transistors and writes its card (model/cards). Its bandwidth lies within
-0.75 to 1.96 % of the transistors', and its 2^15-bit eye has a Q factor of
-22 to 25 with the output noise from .noise, which is an estimate. The trim
+The records of the benches that no row uses are in doc/records.rst, which
+`make records` writes. The ones rerun on commit 4d9c985 are
+comparator_decision, comparator_noise, gain_pair_pz, long_run and
+settling. Six record failing cases before their fixes and are never rerun:
+headroom_before_replica_loop, logic_phases_before_synchronisers,
+stress_before_thick_oxide, supply_dummy_on_vcc,
+supply_ground_before_base_cap and supply_codes_before_driver_filter. The
+other review findings are covered by rows or by planted faults, not by
+records. The transient of the trim bench is noiseless, but the comparator
+decides on the output's noise, which comparator_noise puts at 0.74 to 0.95
+mV rms. The settling record leaves a 16-code trial 0.21 LSB from
+its final value at the strobe.
+
+The Verilog-A model (model/deserfront.va) carries both modes, each with
+transimpedance, two poles, a white input noise current and the offset
+against the six-bit code and the half cell. The model bench fits it at
+every corner from the transistors and writes its card (model/cards). Its
+bandwidth lies within 1.98 % of the transistors' in the worse mode, and
+its Q factor takes the transistors' own output noise to 50 GHz. The trim
 bench runs the same RTL search on each sample's model, whose code is at
 most one code from the transistors'. `tools/tester.py` runs the
-datasheet's trim procedure on a model card and logs it as a production
-tester would.
+datasheet's trim procedure in both modes on a model card and logs it as a
+production tester would.
 
-The transient of the trim bench is noiseless, but the comparator decides
-on the output's noise, which an estimate from .noise puts at 0.71 to
-0.91 mV rms, about 0.2 code (comparator_noise record of commit d764579,
-extracted core,
-doc/records.rst). The controller's testbench draws a decision noise of
-0.20 code rms.
-
-The whole of .ci/run took 1812 s of wall time on eight cores on a clean
-clone of commit 3a80ece, with the same figures as on 16a08e2 (2083 s),
-over the 30-minute aim; 1634 s of it is the sign-off's rows, and the 40
-trim searches are the longest part. The open items are listed in
-`signoff/pending`.
+The dynamic range of the two modes is in doc/dynamic_range.rst, written
+by `make overload` on commit fb294d1, before the ground, the DAC supply and the held-offset changes.
 
 ![Transimpedance over corners](doc/img/transimpedance.png)
 
@@ -200,10 +197,10 @@ blocks are listed below, one file each.
 
 The trim bench runs the controller's RTL in Icarus through ngspice's
 d_cosim, with 50 ps bridges that drive the DAC's and the comparator's own
-CMOS drivers. In the sign-off run above, with eight samples running at
-once on eight cores, one trim sample (operating points at three codes, a
-430 ns search, the found code held at -40 C and 95 C, then the same search
-on the sample's model) took 219 to 401 (median 289) s.
+CMOS drivers. In the sign-off run above one trim sample (DC points at
+three codes, the null at 27 C, a search, the found and fused codes held at
+-40 C and 95 C, then the same search on the sample's model) took 64 CPU s
+on average, of which the search took 30 s.
 
 Every HBT is sized from the npn13G2 tables in `doc/devices`, made by
 `python3 tools/npn_tables.py`. The design review and its recorded runs are
