@@ -448,7 +448,10 @@ wire loads or from the extracted core.
        CML stage is drawn, the replica loop's mirror gate is an inner net
        that no deck can break.
      - low
-     - Four a side in ABBA BAAB and the followers in a cross-quad (11). The
+     - Four a side in ABBA BAAB and the followers in a cross-quad (11).
+       The held-offset fix (R31) has since made the CML stage six and the
+       followers four instances a side, so the drawn stage needs a six-a-side
+       common-centroid row and the followers two cross-quads. The
        schematic breaks the loop with the zero-volt source VLOOP at the
        gate of XMRN2, and once the stage is drawn the loop-gain run takes
        that schematic and says so (13.2).
