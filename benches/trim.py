@@ -37,14 +37,15 @@ CLOCK_EDGE = 5.05e-9
 PULSE_CLOCK = "VCLK   CLK    0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 10n)"
 
 # Search start
-# A search whose first operating point is lost runs again from the points
-# deck's operating point at code 32, set on every circuit node. The plain
-# start was lost on sample 3 of the low-gain search at slow_hot, and the start
-# from code 32 on sample 5 of the high-gain search, so both are tried, the
-# plain start first.
+# A search whose first operating point is lost on every solver that
+# decks.run tries, or found only by the transient last resort, runs again
+# from the points deck's operating point at code 32, set on every circuit
+# node. The plain start was lost on sample 3 of the low-gain search at
+# slow_hot, and the start from code 32 on sample 5 of the high-gain search,
+# so both are tried, the plain start first.
 START_POINT = "code32.raw"
 STATIC_NODES = {f"d{bit}s" for bit in range(6)} | {"dhs", "gains"}
-OPERATING_POINT_LOST = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
+OPERATING_POINT_LOST = re.compile(r"(?i)operating point could not be simulated|initial timepoint|transient op started")
 
 # Held and fused codes
 HELD_TEMPERATURES = (-40, 95)

@@ -630,7 +630,8 @@ committed bench.
 
 9.13 Operating points lost on singular inner nodes
    The model bench's deck of the failed fault run (cml_re_long, slow_hot)
-   was rerun by hand on its own and with one change at a time. Its
+   was rerun on its own, with the extracted core as that run had it, and
+   with one change at a time. Its
    operating point at code 48 failed in every run on ngspice's default
    sparse solver and options: the first Newton solve reported a singular
    matrix at a middle node of the extracted core's split loads, gmin and
@@ -667,8 +668,12 @@ committed bench.
    -18.2 dB (fast_cold, code 63) and -15.8 dB (slow_hot, code 0), and VCC
    ripple at -12.3 dB (slow_hot, code 0); codes 31 and 32 held -34.8 dB
    or better (records supply_ground_before_base_cap and, with the base
-   capacitors on VPD, supply_codes_before_driver_filter). Three causes
-   were found. First, a nominal part at code 0 sits 0.14 V off at the
+   capacitors on VPD, supply_codes_before_driver_filter). Those records
+   and the runs below are the supply bench (``signoff sim
+   signoff/deserfront.toml supply``) with the core extracted and the other
+   blocks on their schematics, on working copies between 25be3d6 and
+   ae48cc9; the slow_hot code 0 figures of each variant came from that
+   bench's deck with code 0 alone. Three causes were found. First, a nominal part at code 0 sits 0.14 V off at the
    output, and its CML stage turns its own common-mode ripple into a
    differential one; a trimmed part reaches code 0 only to cancel an
    offset of its own, so the bench now nulls the output at each code with

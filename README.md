@@ -42,7 +42,9 @@ SIGNOFF FAIL on psr_vcc alone, which this commit adds to `signoff/pending`,
 so the configuration stands OPEN. The core (the common-base pair, the
 dummy and the gain pair) is drawn, and every transistor row is simulated
 with its extraction (capacitance only) and the other blocks on their
-schematics with estimated wire loads. Worst means the worst of the four
+schematics with estimated wire loads ("extracted" below means exactly
+that; "model" is the Verilog-A model, "RTL" the controller in Icarus and
+"routed" the controller after the flow). Worst means the worst of the four
 corners, and of the ten fixed-seed mismatch samples at each corner where
 the row has samples. Rows are with GAIN high unless they say GAIN low.
 The datasheet (doc/datasheet.rst, section 4) gives every row with its
@@ -50,45 +52,45 @@ source.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| transimpedance into 100 ohm differential | at least 60 dBOhm | 64.6 dBOhm | fast_cold | met |
-| -3 dB bandwidth | at least 7 GHz | 7.84 GHz | slow_hot | met |
-| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.726 dB | slow_cold | met |
-| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 161.2 mV | fast_cold | met |
-| PRBS7 eye width about its own crossing | at least 0.65 UI | 0.948 UI | slow_hot | met |
-| eye opens at typical | at least 1 | 1 | | met |
-| input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.76 uA | slow_hot | met |
-| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met |
-| power at typical | at most 70 mW | 62.4 mW | typ | met |
-| dark offset after trim | at most 8 mV | 2.76 mV | typ sample 7 | met |
-| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met |
-| model bandwidth against the transistors, worse mode | at most 10 % | 1.98 % | slow_hot | met |
-| controller testbench failures, both modes | at most 0 | 0 | | met |
-| controller outputs unknown after reset | at most 0 | 0 | | met |
-| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.511 ns | | met |
-| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.111 ns | | met |
-| router violations | at most 0 | 0 | | met |
-| searches from a TRIM_START held high | at most 0 | 0 | | met |
-| start chain cases from every power-up state | at most 0 | 0 | | met |
-| VCC ripple to output, 1 MHz to 10 GHz, four codes | at most -20 dB | -19.2 dB | slow_cold | missed |
-| VPD ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -26.4 dB | slow_hot | missed |
-| VSS ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -25.7 dB | slow_hot | missed |
-| offset with the code held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met |
-| offset with a code fused at 27 C, held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met |
-| CML tail and sink margin, both supply ends | at least 0.05 V | 0.108 V | slow_cold | met |
-| replica loop phase margin, both supply ends | at least 60 deg | 85.5 deg | slow_hot | met |
-| largest VCE, dark to 200 uA, both supply ends | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met |
-| thin oxide not tied to VDDL, IREF at 0, 10 and 100 uA | at most 1.32 V | 1.29 V | slow_hot, 2.625 V | met |
-| logic devices' margin under VDDL, same runs | at least 0 mV | -212.6 mV | slow_hot, 2.625 V | missed |
-| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.313 % | slow_cold, 2.625 V | met |
-| -3 dB bandwidth, GAIN low | at least 7 GHz | 7.93 GHz | slow_hot | met |
-| peaking, GAIN low | at most 1.5 dB | 0.917 dB | slow_cold | met |
-| PRBS7 eye height at 267 to 533 uA, GAIN low | at least 60 mV | 82.8 mV | fast_cold | met |
-| PRBS7 eye width at 267 to 533 uA, GAIN low | at least 0.65 UI | 0.940 UI | slow_hot | met |
-| largest VCE, dark to 1 mA, both supply ends, GAIN low | at most 1.5 V | 1.38 V | slow_hot, 2.625 V | met |
-| power at typical, 400 uA mean, GAIN low | at most 70 mW | 60.3 mW | typ | met |
-| dark offset after the low-gain search | at most 8 mV | 3.69 mV | slow_hot sample 5 | met |
-| thermal shelf, 1 MHz against 100 MHz (plan) | at least -0.5 dB, at most 0.5 dB | -0.776 dB | fast_cold | missed |
-| wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | typ | missed |
+| transimpedance into 100 ohm differential | at least 60 dBOhm | 64.6 dBOhm | fast_cold | met, extracted |
+| -3 dB bandwidth | at least 7 GHz | 7.84 GHz | slow_hot | met, extracted |
+| peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.726 dB | slow_cold | met, extracted |
+| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 161.2 mV | fast_cold | met, extracted |
+| PRBS7 eye width about its own crossing | at least 0.65 UI | 0.948 UI | slow_hot | met, extracted |
+| eye opens at typical | at least 1 | 1 | | met, extracted |
+| input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.76 uA | slow_hot | met, extracted |
+| largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
+| power at typical | at most 70 mW | 62.4 mW | typ | met, extracted |
+| dark offset after trim | at most 8 mV | 2.76 mV | typ sample 7 | met, extracted |
+| search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met, model and extracted |
+| model bandwidth against the transistors, worse mode | at most 10 % | 1.98 % | slow_hot | met, model and extracted |
+| controller testbench failures, both modes | at most 0 | 0 | | met, RTL |
+| controller outputs unknown after reset | at most 0 | 0 | | met, RTL |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.511 ns | | met, routed |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.111 ns | | met, routed |
+| router violations | at most 0 | 0 | | met, routed |
+| searches from a TRIM_START held high | at most 0 | 0 | | met, RTL |
+| start chain cases from every power-up state | at most 0 | 0 | | met, RTL |
+| VCC ripple to output, 1 MHz to 10 GHz, four codes | at most -20 dB | -19.2 dB | slow_cold | missed, extracted |
+| VPD ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -26.4 dB | slow_hot | missed, extracted |
+| VSS ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -25.7 dB | slow_hot | missed, extracted |
+| offset with the code held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met, extracted |
+| offset with a code fused at 27 C, held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met, extracted |
+| CML tail and sink margin, both supply ends | at least 0.05 V | 0.108 V | slow_cold | met, extracted |
+| replica loop phase margin, both supply ends | at least 60 deg | 85.5 deg | slow_hot | met, extracted |
+| largest VCE, dark to 200 uA, both supply ends | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
+| thin oxide not tied to VDDL, IREF at 0, 10 and 100 uA | at most 1.32 V | 1.29 V | slow_hot, 2.625 V | met, extracted |
+| logic devices' margin under VDDL, same runs | at least 0 mV | -212.6 mV | slow_hot, 2.625 V | missed, extracted |
+| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.313 % | slow_cold, 2.625 V | met, extracted |
+| -3 dB bandwidth, GAIN low | at least 7 GHz | 7.93 GHz | slow_hot | met, extracted |
+| peaking, GAIN low | at most 1.5 dB | 0.917 dB | slow_cold | met, extracted |
+| PRBS7 eye height at 267 to 533 uA, GAIN low | at least 60 mV | 82.8 mV | fast_cold | met, extracted |
+| PRBS7 eye width at 267 to 533 uA, GAIN low | at least 0.65 UI | 0.940 UI | slow_hot | met, extracted |
+| largest VCE, dark to 1 mA, both supply ends, GAIN low | at most 1.5 V | 1.38 V | slow_hot, 2.625 V | met, extracted |
+| power at typical, 400 uA mean, GAIN low | at most 70 mW | 60.3 mW | typ | met, extracted |
+| dark offset after the low-gain search | at most 8 mV | 3.69 mV | slow_hot sample 5 | met, extracted |
+| thermal shelf, 1 MHz against 100 MHz (plan) | at least -0.5 dB, at most 0.5 dB | -0.776 dB | fast_cold | missed, extracted |
+| wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | typ | missed, extracted |
 
 The core's own analog configuration gives 7.85 GHz at slow_hot with the
 core extracted (core_bandwidth, at least 7 GHz). Of the rows above, the
