@@ -35,12 +35,13 @@ before the gain pair, and the mode has its own trim code.
 
 ## Results
 
-Every figure below comes from one whole sign-off, `.ci/run` on a clean
-clone of commit 4d9c985, which ran `signoff run signoff/tia_core.toml`
-(SIGNOFF PASS) and `signoff run signoff/deserfront.toml`. That run ended
-SIGNOFF FAIL on psr_vcc alone, which this commit adds to `signoff/pending`,
-so the configuration stands OPEN. The core (the common-base pair, the
-dummy and the gain pair) is drawn, and every transistor row is simulated
+Every figure below comes from one whole sign-off, `.ci/run` on a fresh
+clone of commit 0334e23 with an empty HOME, which ran `signoff run
+signoff/tia_core.toml` (SIGNOFF PASS) and `signoff run
+signoff/deserfront.toml` (SIGNOFF OPEN: everything that failed stands in
+`signoff/pending`). Every row gave the same figure as in the clean-clone
+run of 4d9c985, from which the datasheet's tables and curves are drawn.
+The core (the common-base pair, the dummy and the gain pair) is drawn, and every transistor row is simulated
 with its extraction (capacitance only) and the other blocks on their
 schematics with estimated wire loads ("extracted" below means exactly
 that; "model" is the Verilog-A model, "RTL" the controller in Icarus and
@@ -122,10 +123,11 @@ bandwidth), layout_ce_width (by LVS of the core), logic_round_down (by
 the controller's testbench) and start_chain_unreset (by the start chain
 cases).
 
-The whole of that `.ci/run` took 1168 s of wall time and 114.5 CPU
-minutes (user time) on eight cores. The 60 trim searches took 29.5 CPU
-minutes (1195 s with GAIN high, 574 s with GAIN low) and the eight eyes
-about 14, against the 145 minutes that the budget allows them.
+The whole of that `.ci/run` took 1236 s of wall time and 124.2 CPU
+minutes (user time) on eight cores. The 60 trim searches took 31.6 CPU
+minutes (1342 s with GAIN high, 555 s with GAIN low) and the eight eyes
+about 14 (95 to 118 s each in the run of 4d9c985), against the 145
+minutes that the budget allows them.
 
 The macro holds in a receiver's surroundings as well as on the
 specification's benches. The photodiode's cathode sits on a board bias of
