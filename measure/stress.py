@@ -275,20 +275,27 @@ def largest_vce(devices, vectors):
 
 SAVES_HEADER = """\
 * ---------------------------------------------------------------------------
-* stress_saves.spice    nodes of every thin-oxide device
+* {name}    nodes of every {kind}
 * ---------------------------------------------------------------------------
 
-* Written by `python3 -m measure.stress saves benches/fixture.spice cells/*.spice`.
+* Written by `python3 -m measure.stress saves{flag} benches/fixture.spice cells/*.spice`.
 * Rerun it after any cell changes, because the post script fails on a device
 * whose nodes were not saved.
 
 """
 
+SAVES = {
+    "thin": ("stress_saves.spice", "thin-oxide device", "", THIN_OXIDE),
+    "hbt": ("hbt_saves.spice", "npn13G2", " --hbt", HBT),
+}
 
-def saves(devices):
-    """A .save card for every node on a terminal of the given devices."""
+
+def saves(devices, kind="thin"):
+    """A .save card for every node on a terminal of the given devices, under the banner of its file."""
+    name, label, flag, _ = SAVES[kind]
     nodes = sorted({node for device in devices for node in device.nodes if node not in GROUND})
-    return SAVES_HEADER + "\n".join(f".save v({node})" for node in nodes) + "\n"
+    header = SAVES_HEADER.format(name=name, kind=label, flag=flag)
+    return header + "\n".join(f".save v({node})" for node in nodes) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -347,18 +354,66 @@ def run_op(folder):
     print(f"highest VCE with GAIN low {low.device} at {current * 1e6:.0f} uA")
 
 
+REFERENCE_STATES = [f"{state}_{gain}" for gain in ("high", "low") for state in ("dark", "light")]
+
+
+def where(vectors, index):
+    """The reference current of a held point, or the time of a transient point."""
+    if "i(i-sweep)" in vectors:
+        return f"IREF {vectors['i(i-sweep)'][index] * 1e6:.0f} uA held"
+    if "time" in vectors:
+        return f"{vectors['time'][index] * 1e9:.0f} ns into the power-up"
+    raise StressError("a reference run is neither a sweep of IREF nor a transient")
+
+
+def run_reference(folder):
+    """vce_max_v over every npn13G2 and lv_stress_v over the thin-oxide devices off the
+    logic supply, with IREF held from 100 uA down to 0 and in a power-up with IREF late,
+    dark and at 100 uA, in both gain modes."""
+    netlist = flatten([Path(folder) / "run.sp"])
+    hbts = select(netlist, HBT, 4)
+    thin = select(netlist, THIN_OXIDE, 4)
+    logic = logic_domain(thin)
+    rest = [device for device in thin if device not in logic]
+    if not logic or not rest:
+        raise StressError(f"{len(logic)} thin-oxide devices on {LOGIC_SUPPLY} and {len(rest)} off it; both groups must hold some")
+    vce, oxide = [], []
+    for run in ("held", "powerup"):
+        for state in REFERENCE_STATES:
+            vectors = read_raw(Path(folder) / f"reference_{run}_{state}.raw")
+            expected = "i(i-sweep)" if run == "held" else "time"
+            if expected not in vectors:
+                raise StressError(f"reference_{run}_{state}.raw holds no {expected}")
+            worst = largest_vce(hbts, vectors)
+            vce.append((worst.value, state, worst, where(vectors, worst.index)))
+            worst = largest_terminal_voltage(rest, vectors)
+            oxide.append((worst.value, state, worst, where(vectors, worst.index)))
+
+    value, state, worst, point = max(vce, key=lambda result: result[0])
+    print(f"vce_max_v = {value:.4f}")
+    print(f"highest VCE {worst.device}, {state}, {point}, of {len(hbts)} npn13G2")
+    value, state, worst, point = max(oxide, key=lambda result: result[0])
+    print(f"lv_stress_v = {value:.4f}")
+    print(f"worst thin-oxide device off {LOGIC_SUPPLY} {worst.device}, {worst.between}, {state}, {point}, "
+          f"of {len(rest)} devices")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="device voltages of the op and stress benches")
-    parser.add_argument("mode", choices=["lv", "op", "saves"])
+    parser.add_argument("mode", choices=["lv", "op", "reference", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its cell files")
+    parser.add_argument("--hbt", action="store_true", help="saves of the npn13G2 terminals rather than the thin-oxide ones")
     args = parser.parse_args(argv)
     try:
         if args.mode == "saves":
-            print(saves(select(flatten(args.paths), THIN_OXIDE, 4)), end="")
+            kind = "hbt" if args.hbt else "thin"
+            print(saves(select(flatten(args.paths), SAVES[kind][3], 4), kind), end="")
         elif len(args.paths) != 1:
             raise StressError("give one run folder")
         elif args.mode == "lv":
             run_lv(args.paths[0])
+        elif args.mode == "reference":
+            run_reference(args.paths[0])
         else:
             run_op(args.paths[0])
     except StressError as error:

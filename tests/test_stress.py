@@ -315,3 +315,86 @@ def test_op_with_a_garbled_raw_file_fails(tmp_path):
     for light in ("0", "100u", "200u"):
         (tmp_path / f"op_{light}.raw").write_text("Title: nothing useful\n")
     assert stress.main(["op", str(tmp_path)]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Reference held low or late
+# ---------------------------------------------------------------------------
+
+REFERENCE_NETLIST = LOGIC_NETLIST + "XQ1  col b emit 0  npn13G2 Nx=1\n"
+REFERENCE_NAMES = ["v(vcc)", "v(in)", "v(xdut.lat)", "v(out)", "v(vddl)", "v(col)", "v(b)", "v(emit)"]
+REFERENCE_RUNS = [(run, state) for run in ("held", "powerup") for state in stress.REFERENCE_STATES]
+
+
+def reference_folder(tmp_path, peak=("held", "dark_high"), vce=1.6, oxide=1.25):
+    """Eight runs of three points each, quiet but for the middle point of the peak run, where the
+    HBT's VCE and the follower's drain take the given values."""
+    (tmp_path / "run.sp").write_text(REFERENCE_NETLIST)
+    quiet = [1.2, 1.0, 0.4, 1.2, 1.2, 1.5, 1.0, 0.2]
+    for run, state in REFERENCE_RUNS:
+        scale, names = ([1e-4, 1e-5, 0.0], ["i(i-sweep)"]) if run == "held" else ([0.0, 1e-6, 2e-6], ["time"])
+        rows = [[point, *quiet] for point in scale]
+        if (run, state) == peak:
+            rows[1][1] = oxide
+            rows[1][6] = 0.2 + vce
+        write_raw(tmp_path / f"reference_{run}_{state}.raw", names + REFERENCE_NAMES, rows)
+    return tmp_path
+
+
+def test_reference_prints_both_figures_and_where(tmp_path, capsys):
+    assert stress.main(["reference", str(reference_folder(tmp_path, vce=1.6789, oxide=1.2345))]) == 0
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.6789" in printed
+    assert "lv_stress_v = 1.2345" in printed
+    assert "xdut.xmf, d-b, dark_high, IREF 10 uA held" in printed
+    assert "xq1, dark_high, IREF 10 uA held" in printed
+
+
+@pytest.mark.parametrize("peak", REFERENCE_RUNS)
+def test_reference_picks_the_worst_run(tmp_path, capsys, peak):
+    assert stress.main(["reference", str(reference_folder(tmp_path, peak, vce=1.5012, oxide=1.3012))]) == 0
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.5012" in printed
+    assert "lv_stress_v = 1.3012" in printed
+    point = "IREF 10 uA held" if peak[0] == "held" else "1000 ns into the power-up"
+    assert printed.count(f" {peak[1]}, {point},") == 2
+
+
+def test_reference_quiet_runs_give_the_quiet_figures(tmp_path, capsys):
+    assert stress.main(["reference", str(reference_folder(tmp_path, vce=0.1, oxide=0.1))]) == 0
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.3000" in printed
+    assert "lv_stress_v = 1.2000" in printed
+
+
+@pytest.mark.parametrize("run, state", REFERENCE_RUNS)
+def test_reference_without_a_raw_file_fails(tmp_path, run, state):
+    folder = reference_folder(tmp_path)
+    (folder / f"reference_{run}_{state}.raw").unlink()
+    assert stress.main(["reference", str(folder)]) == 1
+
+
+def test_reference_held_run_must_sweep_the_reference(tmp_path):
+    folder = reference_folder(tmp_path)
+    rows = [[0.0, 1.2, 1.0, 0.4, 1.2, 1.2, 1.5, 1.0, 0.2]]
+    write_raw(folder / "reference_held_light_low.raw", ["time"] + REFERENCE_NAMES, rows)
+    assert stress.main(["reference", str(folder)]) == 1
+
+
+def test_reference_with_a_garbled_raw_file_fails(tmp_path):
+    folder = reference_folder(tmp_path)
+    (folder / "reference_powerup_dark_low.raw").write_text("Title: test\nNo. Variables: 9\nNo. Points: 3\n")
+    assert stress.main(["reference", str(folder)]) == 1
+
+
+def test_reference_without_an_hbt_fails(tmp_path):
+    folder = reference_folder(tmp_path)
+    (folder / "run.sp").write_text(LOGIC_NETLIST)
+    assert stress.main(["reference", str(folder)]) == 1
+
+
+def test_hbt_saves_cover_the_repository_cells():
+    cells = sorted((ROOT / "cells").glob("*.spice"))
+    devices = stress.select(stress.flatten([ROOT / "benches/fixture.spice", *cells]), stress.HBT, 4)
+    assert (ROOT / "benches/hbt_saves.spice").read_text() == stress.saves(devices, "hbt"), \
+        "benches/hbt_saves.spice is stale; regenerate it as its header says"
