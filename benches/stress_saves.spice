@@ -17,6 +17,7 @@
 .save v(gain)
 .save v(strobe)
 .save v(swap)
+.save v(vcc)
 .save v(vddl)
 .save v(vss)
 .save v(xdut.xcmp.clock)
@@ -56,3 +57,4 @@
 .save v(xdut.xdac.xdg.bitp)
 .save v(xdut.xdac.xdh.bitn)
 .save v(xdut.xdac.xdh.bitp)
+.save v(xdut.xout.vcm)

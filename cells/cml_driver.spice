@@ -22,12 +22,15 @@ XQDN6  OUTN FN EDN VSS  npn13G2 Nx=4
 XQDP5  OUTP FP EDP VSS  npn13G2 Nx=4
 XQDP6  OUTP FP EDP VSS  npn13G2 Nx=4
 
-* back-termination 50 ohm a side and 45 ohm common-mode drop, all rppd. The
-* output common mode sits 0.77 V (fast_cold) to 0.95 V (slow_hot) under VCC
-* at either supply end, and the CML VCE stays under 1.42 V up to 200 uA.
+* back-termination 50 ohm a side, rppd, under a common-mode drop from a
+* wide pMOS diode, 0.55 V (fast_cold) to 0.68 V (slow_cold) at 12 mA. The
+* diode rather than a resistor sets the output common mode, because its
+* drop stays near a threshold when the tails starve with IREF low or late,
+* so the CML VCE stays near one Vbe there rather than two. It is thin
+* oxide, because no terminal pair sees more than its own drop.
 XRBP   VCM OUTP VSS  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN VSS  rppd w=20u l=3.6u b=0
-XRCM   VCC VCM  VSS  rppd w=40u l=6.8u b=0
+XMCM   VCM VCM VCC VCC  sg13_lv_pmos w=1100u l=0.13u ng=110 as=190.4p ad=187p ps=1158.1u pd=1137.4u
 
 * RE || CE on rppd and cmim, 12 ohm for A4 = 2 with D = 2. CE is held to
 * 1.5 pF, a zero near 9 GHz, because wcs passives pull both zeros of the
@@ -56,9 +59,13 @@ XMTN   EDN VBT VSS VSS  sg13_hv_nmos w=1440u l=0.45u ng=144 as=277p ad=274p ps=1
 * and a small diode takes the rest. The tails then hold 5.8 to 6.1 mA over
 * the corners and both supply ends, and a 10% step of IREF settles with
 * under 0.3% overshoot.
+*
+* The base filter returns to VCC, so that RB follows a supply ramp as FP
+* and FN do, because PR rises with VCC and the replica device would
+* otherwise come within 5 mV of 1.5 V of VCE in a 100 ns ramp.
 XRRP   FP  RB  VSS  rppd w=1u l=77u b=0                                                  $ 20 kOhm a side, the common mode
 XRRN   FN  RB  VSS  rppd w=1u l=77u b=0                                                  $ same
-XCRB   RB  VSS  cap_cmim w=18.3u l=18.3u                                                 $ 0.5 pF, keeps the signal out above 30 MHz
+XCRB   RB  VCC  cap_cmim w=18.3u l=18.3u                                                 $ 0.5 pF, keeps the signal out above 30 MHz
 XQR    PR  RB  RQ  VSS  npn13G2 Nx=1                                                     $ one Nx=1 device at 42 uA
 XRRQ   RQ  RD  VSS  rppd w=1u l=5u b=0                                                   $ 1.4 kOhm, makes up its lower current density
 XMR    RD  VBT VSS VSS  sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ one tail finger, 1/144

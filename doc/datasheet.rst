@@ -193,6 +193,11 @@ collector load drop, so the collector-base junction stays reverse biased. The CM
 voltage, so their current holds at both supply ends. Every sink and tail
 whose drain can rise when IREF is absent or low is thick oxide, so no
 thin-oxide device sees more than 1.32 V in any state of the reference.
+The CML output common mode hangs from a pMOS diode rather than a resistor,
+because its drop holds near a threshold when the tails starve. No npn13G2
+then passes 1.5 V of VCE with IREF held anywhere from 0 to 100 uA, or with
+IREF starting after a supply ramp of 100 ns (vce_reference in section 4),
+so the reference may come up after the supplies or fail in service.
 
 The response is linear up to the full 100 uA. HBT self-heating moves the
 low-frequency gain away from the 100 MHz transimpedance in two ways, both

@@ -18,7 +18,8 @@ short runs on copies of its decks and added R17 to R22, and its reading of
 the overload mode added R23 to R27. A fifth review probed the landed
 surroundings work with short runs (other trim codes, ripple on the ground,
 the loop broken at its mirror gate, every power-up state of the start
-chain) and added R28 to R40.
+chain) and added R28 to R40. A probe of the reference held low and
+starting late added R41.
 The table below gives each failing case, its severity, the fix and the bench
 or recorded run that covers it. Section 2 gives the command that made each
 recorded figure, and says whether it is from the schematic with estimated
@@ -68,7 +69,8 @@ wire loads or from the extracted core.
        would put an npn13G2 at 1.7 to 2.0 V.
      - high
      - CML loads and the common-mode resistor are rppd, the common-mode drop
-       is 0.85 V, and the base network's sink is a thick-oxide nMOS.
+       is 0.85 V, and the base network's sink is a thick-oxide nMOS. A pMOS
+       diode has since taken the resistor's place (R41).
      - op bench at 2.625 V, dark and at 100 uA (vce_max_v, 1.36 V worst)
    * - R5
      - Self-heating makes the DC transimpedance differ from the 100 MHz one,
@@ -456,6 +458,12 @@ wire loads or from the extracted core.
        gate of XMRN2, and once the stage is drawn the loop-gain run takes
        that schematic and says so (13.2).
      - LVS of each block; op bench, loop_phase_margin
+   * - R41
+     - IREF held at 2 to 35 uA, or late at power-up, starves the CML
+       loads, and the CML VCE reaches two cold Vbe, 1.69 V at slow_cold.
+     - high
+     - A pMOS diode sets the output common mode.
+     - reference bench, vce_reference
 
 2 Recorded runs
 ---------------

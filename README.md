@@ -82,6 +82,8 @@ source.
 | largest VCE, dark to 200 uA, both supply ends | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
 | thin oxide not tied to VDDL, IREF at 0, 10 and 100 uA | at most 1.32 V | 1.29 V | slow_hot, 2.625 V | met, extracted |
 | logic devices' margin under VDDL, same runs | at least 0 mV | -212.6 mV | slow_hot, 2.625 V | missed, extracted |
+| largest VCE, IREF held from 100 uA to 0 and late at power-up, both modes | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
+| thin oxide not tied to VDDL, same runs | at most 1.32 V | 1.30 V | slow_hot, 2.625 V | met, extracted |
 | CML tail overshoot after a 10 % IREF step | at most 10 % | 0.313 % | slow_cold, 2.625 V | met, extracted |
 | -3 dB bandwidth, GAIN low | at least 7 GHz | 7.93 GHz | slow_hot | met, extracted |
 | peaking, GAIN low | at most 1.5 dB | 0.917 dB | slow_cold | met, extracted |
@@ -136,19 +138,23 @@ to the pin VPD, which the board ties to that bias. The ground is the pin
 VSS, and the supply bench puts ripple on VCC, on VPD and between VSS and
 the board, at trim codes 0, 31, 32 and 63 with the output nulled as in a
 trimmed part. The CML tails keep their current at both supply ends
-through a replica loop with 85 degrees of phase margin, every device that
-can see more than 1.32 V with the reference absent is thick oxide, and
-TRIM_START and RST_N pass synchronisers whose chain the reset sets, so the
+through a replica loop with 85 degrees of phase margin, and every device
+that can see more than 1.32 V with the reference absent is thick oxide.
+The CML output common mode hangs from a pMOS diode, whose drop holds when
+the tails starve, so that no npn13G2 passes 1.5 V of VCE with IREF held
+low or starting after the supplies. TRIM_START and RST_N pass
+synchronisers whose chain the reset sets, so the
 tester may change them at any phase of CLK. A trim code fused at 27 C
 holds 7.75 mV at -40 C and 95 C on every sample.
 
 The records of the benches that no row uses are in doc/records.rst, which
 `make records` writes. The ones rerun on commit 4d9c985 are
 comparator_decision, comparator_noise, gain_pair_pz, long_run and
-settling. Six record failing cases before their fixes and are never rerun:
+settling. Seven record failing cases before their fixes and are never rerun:
 headroom_before_replica_loop, logic_phases_before_synchronisers,
-stress_before_thick_oxide, supply_dummy_on_vcc,
-supply_ground_before_base_cap and supply_codes_before_driver_filter. The
+reference_before_common_mode_diode, stress_before_thick_oxide,
+supply_dummy_on_vcc, supply_ground_before_base_cap and
+supply_codes_before_driver_filter. The
 other review findings are covered by rows or by planted faults, not by
 records. The transient of the trim bench is noiseless, but the comparator
 decides on the output's noise, which comparator_noise puts at 0.74 to 0.95
@@ -194,7 +200,7 @@ blocks are listed below, one file each.
 |---|---|---|
 | tia_core | cells/tia_core.spice, layout/tia_core.py | common-base pair with nMOS sinks, the photodiode dummy, gain pair with RE || CE; drawn |
 | followers | cells/followers.spice | emitter followers and their sinks |
-| cml_driver | cells/cml_driver.spice | CML pair with RE || CE, rppd back-termination and common-mode resistor |
+| cml_driver | cells/cml_driver.spice | CML pair with RE || CE, rppd back-termination under a pMOS common-mode diode, tail replica loop |
 | bias | cells/bias.spice | IREF mirror, bias lines, common-base base voltage, the divider's base line VBD switched by GAIN |
 | divider | cells/divider.spice | overload-mode input divider on IN and EN, and its base resistors, on with GAIN low |
 | trim_dac | cells/trim_dac.spice | six binary cells and a half cell of cascoded sinks, steering switches, level-shifting drivers, and the output selector that feeds the divider bases with GAIN low |
