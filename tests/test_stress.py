@@ -94,11 +94,13 @@ def test_netlist_without_thin_oxide_fails(tmp_path):
         stress.select(stress.flatten([top]), stress.THIN_OXIDE, 4)
 
 
-def test_saves_cover_the_repository_cells():
+@pytest.mark.parametrize("kind", sorted(stress.SAVES))
+def test_saves_cover_the_repository_cells(kind):
+    name, _, _, models = stress.SAVES[kind]
     cells = sorted((ROOT / "cells").glob("*.spice"))
-    expected = stress.saves(stress.select(stress.flatten([ROOT / "benches/fixture.spice", *cells]), stress.THIN_OXIDE, 4))
-    assert (ROOT / "benches/stress_saves.spice").read_text() == expected, \
-        "benches/stress_saves.spice is stale; regenerate it as its header says"
+    expected = stress.saves(stress.select(stress.flatten([ROOT / "benches/fixture.spice", *cells]), models, 4), kind)
+    assert (ROOT / "benches" / name).read_text() == expected, \
+        f"benches/{name} is stale; regenerate it as its header says"
 
 
 # ---------------------------------------------------------------------------
@@ -392,9 +394,3 @@ def test_reference_without_an_hbt_fails(tmp_path):
     (folder / "run.sp").write_text(LOGIC_NETLIST)
     assert stress.main(["reference", str(folder)]) == 1
 
-
-def test_hbt_saves_cover_the_repository_cells():
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    devices = stress.select(stress.flatten([ROOT / "benches/fixture.spice", *cells]), stress.HBT, 4)
-    assert (ROOT / "benches/hbt_saves.spice").read_text() == stress.saves(devices, "hbt"), \
-        "benches/hbt_saves.spice is stale; regenerate it as its header says"

@@ -3,8 +3,8 @@
 * high and with GAIN low; do not edit
 * corner = fast_cold
 .model deserfront_model deserfront
-+ zt=1688.85 f0=1.17776e+10 q=0.787493 in_rms=1.6303e-06
-+ offset0=-0.00361029 lsb=-0.00489598
-+ zt_low=346.329 f0_low=1.203e+10 q_low=0.825713 in_rms_low=9.55987e-06
-+ offset0_low=-0.00392632 lsb_low=-0.00532566
-+ vin=1.39336 rin=20.1597 vcm_drop=0.783422
++ zt=1689.53 f0=1.17718e+10 q=0.787451 in_rms=1.63021e-06
++ offset0=-0.00360376 lsb=-0.00488689
++ zt_low=346.47 f0_low=1.20233e+10 q_low=0.825698 in_rms_low=9.55934e-06
++ offset0_low=-0.0039193 lsb_low=-0.00531582
++ vin=1.39336 rin=20.1597 vcm_drop=0.826399
