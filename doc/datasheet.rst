@@ -64,9 +64,9 @@ The macro has the following pins.
    * - OUTP, OUTN
      - VCC
      - output
-     - CML output into 100 ohm differential, common mode 0.86 V under VCC
-       at typ and 0.77 to 0.95 V over the corners and supply ends (op
-       bench, clean-clone sign-off run of commit 4d9c985); OUTP rises
+     - CML output into 100 ohm differential, common mode 0.89 V under VCC
+       at typ and 0.82 to 1.00 V over the corners and supply ends (op
+       bench, clean-clone sign-off run of commit 5db52ba); OUTP rises
        with light
    * - IREF
      - VCC
@@ -293,7 +293,7 @@ counting the first edge after the rise as one, or on the 27th or 29th when
 TRIM_START changes within its setup and hold window. The table below gives
 that window against the rising edge of CLK, from the routed controller at
 its slow and fast Liberty corners, worst of both (flow bench, clean-clone
-sign-off run of commit 4d9c985).
+sign-off run of commit 5db52ba).
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,7 @@ falling clock edge with 2 ns of input delay, and the comparator alone
 decides in at most 1.01 ns at slow_cold (1.08 V, -40 C) for 0.5 mV of
 input (comparator_decision record, schematic, doc/records.rst). The routed controller
 is the following (flow bench and its reports, clean-clone sign-off run of
-commit 4d9c985).
+commit 5db52ba).
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +491,7 @@ tails and its load strips ABBA with end dummies. The dummy's top plate
 runs on TopMetal1 to the VPD pin, which rises at the left edge beside IN.
 IN and EN carry buses of equal span. The extracted wiring is 7.9 and
 8.7 fF on the collector nodes CP and CN and 11.8 fF on each of IN and EN
-(model bench, clean-clone sign-off run of commit 4d9c985).
+(model bench, clean-clone sign-off run of commit 5db52ba).
 
 .. image:: img/tia_core_layout.png
 

@@ -36,11 +36,11 @@ before the gain pair, and the mode has its own trim code.
 ## Results
 
 Every figure below comes from one whole sign-off, `.ci/run` on a fresh
-clone of commit 0334e23 with an empty HOME, which ran `signoff run
+clone of commit 5db52ba with an empty HOME, which ran `signoff run
 signoff/tia_core.toml` (SIGNOFF PASS) and `signoff run
 signoff/deserfront.toml` (SIGNOFF OPEN: everything that failed stands in
-`signoff/pending`). Every row gave the same figure as in the clean-clone
-run of 4d9c985, from which the datasheet's tables and curves are drawn.
+`signoff/pending`). The datasheet's tables and curves are drawn from the
+same run.
 The core (the common-base pair, the dummy and the gain pair) is drawn, and every transistor row is simulated
 with its extraction (capacitance only) and the other blocks on their
 schematics with estimated wire loads ("extracted" below means exactly
@@ -56,13 +56,13 @@ source.
 | transimpedance into 100 ohm differential | at least 60 dBOhm | 64.6 dBOhm | fast_cold | met, extracted |
 | -3 dB bandwidth | at least 7 GHz | 7.84 GHz | slow_hot | met, extracted |
 | peaking over the 100 MHz transimpedance | at most 1.5 dB | 0.726 dB | slow_cold | met, extracted |
-| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 161.2 mV | fast_cold | met, extracted |
+| PRBS7 eye height at 100 uA peak to peak | at least 60 mV | 161.3 mV | fast_cold | met, extracted |
 | PRBS7 eye width about its own crossing | at least 0.65 UI | 0.948 UI | slow_hot | met, extracted |
 | eye opens at typical | at least 1 | 1 | | met, extracted |
 | input-referred noise, 1 MHz to 7 GHz | at most 3 uA | 1.76 uA | slow_hot | met, extracted |
 | largest VCE of any npn13G2 at 2.625 V | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
 | power at typical | at most 70 mW | 62.4 mW | typ | met, extracted |
-| dark offset after trim | at most 8 mV | 2.76 mV | typ sample 7 | met, extracted |
+| dark offset after trim | at most 8 mV | 3.19 mV | slow_cold sample 8 | met, extracted |
 | search code against the model's code | at most 1 LSB | 1 LSB | typ sample 3 | met, model and extracted |
 | model bandwidth against the transistors, worse mode | at most 10 % | 1.98 % | slow_hot | met, model and extracted |
 | controller testbench failures, both modes | at most 0 | 0 | | met, RTL |
@@ -75,8 +75,8 @@ source.
 | VCC ripple to output, 1 MHz to 10 GHz, four codes | at most -20 dB | -19.2 dB | slow_cold | missed, extracted |
 | VPD ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -26.4 dB | slow_hot | missed, extracted |
 | VSS ripple to output, 1 MHz to 100 MHz, four codes | at most -30 dB | -25.7 dB | slow_hot | missed, extracted |
-| offset with the code held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met, extracted |
-| offset with a code fused at 27 C, held at -40 C and 95 C | at most 8 mV | 7.75 mV | slow_hot sample 7 | met, extracted |
+| offset with the code held at -40 C and 95 C | at most 8 mV | 6.39 mV | slow_cold sample 4 | met, extracted |
+| offset with a code fused at 27 C, held at -40 C and 95 C | at most 8 mV | 6.42 mV | fast_cold sample 1 | met, extracted |
 | CML tail and sink margin, both supply ends | at least 0.05 V | 0.108 V | slow_cold | met, extracted |
 | replica loop phase margin, both supply ends | at least 60 deg | 85.5 deg | slow_hot | met, extracted |
 | largest VCE, dark to 200 uA, both supply ends | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
@@ -84,15 +84,15 @@ source.
 | logic devices' margin under VDDL, same runs | at least 0 mV | -212.6 mV | slow_hot, 2.625 V | missed, extracted |
 | largest VCE, IREF held from 100 uA to 0 and late at power-up, both modes | at most 1.5 V | 1.46 V | slow_hot, 2.625 V | met, extracted |
 | thin oxide not tied to VDDL, same runs | at most 1.32 V | 1.30 V | slow_hot, 2.625 V | met, extracted |
-| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.313 % | slow_cold, 2.625 V | met, extracted |
-| -3 dB bandwidth, GAIN low | at least 7 GHz | 7.93 GHz | slow_hot | met, extracted |
+| CML tail overshoot after a 10 % IREF step | at most 10 % | 0.305 % | slow_cold, 2.625 V | met, extracted |
+| -3 dB bandwidth, GAIN low | at least 7 GHz | 7.92 GHz | slow_hot | met, extracted |
 | peaking, GAIN low | at most 1.5 dB | 0.917 dB | slow_cold | met, extracted |
-| PRBS7 eye height at 267 to 533 uA, GAIN low | at least 60 mV | 82.8 mV | fast_cold | met, extracted |
+| PRBS7 eye height at 267 to 533 uA, GAIN low | at least 60 mV | 82.9 mV | fast_cold | met, extracted |
 | PRBS7 eye width at 267 to 533 uA, GAIN low | at least 0.65 UI | 0.940 UI | slow_hot | met, extracted |
 | largest VCE, dark to 1 mA, both supply ends, GAIN low | at most 1.5 V | 1.38 V | slow_hot, 2.625 V | met, extracted |
 | power at typical, 400 uA mean, GAIN low | at most 70 mW | 60.3 mW | typ | met, extracted |
-| dark offset after the low-gain search | at most 8 mV | 3.69 mV | slow_hot sample 5 | met, extracted |
-| thermal shelf, 1 MHz against 100 MHz (plan) | at least -0.5 dB, at most 0.5 dB | -0.776 dB | fast_cold | missed, extracted |
+| dark offset after the low-gain search | at most 8 mV | 4.42 mV | fast_cold sample 1 | met, extracted |
+| thermal shelf, 1 MHz against 100 MHz (plan) | at least -0.5 dB, at most 0.5 dB | -0.761 dB | fast_cold | missed, extracted |
 | wiring on IN or EN (plan) | at most 8 fF | 11.8 fF | typ | missed, extracted |
 
 The core's own analog configuration gives 7.85 GHz at slow_hot with the
@@ -113,10 +113,10 @@ each stands in `signoff/pending` with its figures and attempts:
 The stretch rows are printed and never gate: the 9 GHz bandwidth is missed
 (7.84 GHz at slow_hot), and the 2 uA input noise is met (1.76 uA). The
 other printed figures are the output shift from the mean photocurrent
-(88.0 to 97.8 mV), the untrimmed offset (-36.7 to +35.7 mV, and -91.1 to
-+92.9 mV with GAIN low), the low-gain transimpedance (50.8 to 52.5 dBohm)
+(87.8 to 97.6 mV), the untrimmed offset (-40.0 to +29.0 mV, and -95.3 to
++104.7 mV with GAIN low), the low-gain transimpedance (50.8 to 52.5 dBohm)
 and input noise (8.6 to 9.6 uA), the Q factor of the model's eye (14.7 to
-19.3), the large-signal gain (+0.03 to +0.46 dB) and the board's ripple
+19.3), the large-signal gain (+0.02 to +0.45 dB) and the board's ripple
 limits above 100 MHz (VPD 1.79 to 4.00 mV, VSS 1.73 to 3.95 mV). The
 pending list also holds the blocks still to be drawn (followers, CML
 stage, trim DAC and the input divider). The five planted faults are
@@ -125,11 +125,10 @@ bandwidth), layout_ce_width (by LVS of the core), logic_round_down (by
 the controller's testbench) and start_chain_unreset (by the start chain
 cases).
 
-The whole of that `.ci/run` took 1236 s of wall time and 124.2 CPU
-minutes (user time) on eight cores. The 60 trim searches took 31.6 CPU
-minutes (1342 s with GAIN high, 555 s with GAIN low) and the eight eyes
-about 14 (95 to 118 s each in the run of 4d9c985), against the 145
-minutes that the budget allows them.
+The whole of that `.ci/run` took 765 s of wall time on eight cores. The
+60 trim searches took 42.4 CPU minutes (1877 s with GAIN high, 666 s with
+GAIN low, as the bench prints them) and the eight eyes about 8 (50 to
+70 s each), against the 145 minutes that the budget allows them.
 
 The macro holds in a receiver's surroundings as well as on the
 specification's benches. The photodiode's cathode sits on a board bias of
@@ -145,10 +144,10 @@ the tails starve, so that no npn13G2 passes 1.5 V of VCE with IREF held
 low or starting after the supplies. TRIM_START and RST_N pass
 synchronisers whose chain the reset sets, so the
 tester may change them at any phase of CLK. A trim code fused at 27 C
-holds 7.75 mV at -40 C and 95 C on every sample.
+holds 6.42 mV at -40 C and 95 C on every sample.
 
 The records of the benches that no row uses are in doc/records.rst, which
-`make records` writes. The ones rerun on commit 4d9c985 are
+`make records` writes. The ones rerun on commit 5db52ba are
 comparator_decision, comparator_noise, gain_pair_pz, long_run and
 settling. Seven record failing cases before their fixes and are never rerun:
 headroom_before_replica_loop, logic_phases_before_synchronisers,
@@ -157,7 +156,7 @@ supply_dummy_on_vcc, supply_ground_before_base_cap and
 supply_codes_before_driver_filter. The
 other review findings are covered by rows or by planted faults, not by
 records. The transient of the trim bench is noiseless, but the comparator
-decides on the output's noise, which comparator_noise puts at 0.74 to 0.95
+decides on the output's noise, which comparator_noise puts at 0.76 to 0.94
 mV rms. The settling record leaves a 16-code trial 0.21 LSB from
 its final value at the strobe.
 
