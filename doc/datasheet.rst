@@ -238,12 +238,13 @@ near 73 uA peak to peak. With GAIN low an input divider takes four fifths
 of each input's current: four Nx=4 npn13G2 a side, emitters on IN and EN,
 collectors on VCC, bases on a line VBD that the bias block sets equal to
 the common-base base voltage. The common-base stage then carries a fifth
-of the signal, and the transimpedance falls by 13.0 to 13.8 dB, while the
+of the signal, and the transimpedance falls by 13.2 to 13.9 dB, while the
 input's total transconductance, and with it the input pole that the CML
-zero cancels, stays as it is. With GAIN high VBD sits about 0.2 V under
-the common-base base (0.21 V at slow_hot), and the divider carries a few
-uA, with no reverse bias on its emitters. GAIN switches only bias lines: the sink that lowers VBD and the
-trim DAC's output selector of section 6.1.
+zero cancels, stays as it is. With GAIN high VBD sits 0.36 V (slow_cold)
+to 0.53 V (slow_hot) under the common-base base, so the divider is off,
+with no reverse bias on its emitters (ac and op benches, clean-clone
+sign-off run of 5db52ba). GAIN switches only bias lines: the sink that
+lowers VBD and the trim DAC's output selector of section 6.1.
 
 GAIN is static. Switch it with the photodiode at any level, then wait for
 the VBD line to settle (its rsil and 4 pF put the corner near 40 MHz) and
@@ -258,13 +259,14 @@ apply the mode's own trim code through FUSE_SEL.
 ~~~~~~~~~~
 
 Code c of the trim DAC sinks (2c - 63) times 1.25 uA differentially at the
-two common-base emitters, so one code is 2.5 uA at the input, 4.5 to
-4.9 mV at the output at the four corners (model cards), and the range is
+two common-base emitters, so one code is 2.5 uA at the input, 4.7 to
+5.2 mV at the output at the four corners (model cards), and the range is
 79 uA either way. With GAIN low an output selector steers the same
 currents to the divider bases, each through 150 ohm from VBD, where a code
-moves the split of each input's current. A code is then 4.6 to 7.5 mV at
-the output over the four corners (trim_low bench at slow_hot and fast_cold,
-make overload at typ and slow_cold), because the divider's own area draws spread the low-gain offset
+moves the split of each input's current. A code is then 4.2 to 7.7 mV at
+the output over the four corners (trim_low bench at slow_hot and fast_cold
+in the clean-clone sign-off run of 5db52ba, make overload at typ and
+slow_cold on a212b8e), because the divider's own area draws spread the low-gain offset
 about twice as far as the high-gain one (design review R26). Each mode is
 searched and fused on its own. The code is found at 27 C and fused, and
 section 4 gives the offset with either code beside the null held at

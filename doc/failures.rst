@@ -888,7 +888,11 @@ committed bench.
    100 uA. The row
    vce_reference holds every npn13G2 to 1.5 V in these runs, and
    lv_reference the thin-oxide devices, the new diode among them, to
-   1.32 V.
+   1.32 V. The diode draws its mismatch where the resistor drew its own,
+   so every later device of the netlist draws anew and the ten samples a
+   corner are other parts than before: in the clean-clone sign-off run of
+   5db52ba the trimmed offset is 3.19 mV at worst (2.76 mV before) and
+   offset_fused 6.42 mV (7.75 mV before).
 
 10.4 Supply operating point lost with 100 fingers
    With the pMOS diode at 1 mm in 100 fingers of 10 um, the supply bench

@@ -172,7 +172,7 @@ datasheet's trim procedure in both modes on a model card and logs it as a
 production tester would.
 
 The dynamic range of the two modes is in doc/dynamic_range.rst, written
-by `make overload` on the circuit of commit 4d9c985: the high-gain mode
+by `make overload` on commit a212b8e: the high-gain mode
 receives 35.7 to 200 uA of mean photocurrent (-10.5 to -3.0 dBm at
 0.4 A/W) and the low-gain mode 195 uA to at least 800 uA (-3.1 to
 +3.0 dBm) at typ, so the modes overlap by only 4.7 uA at typ and 19.7 uA
