@@ -23,7 +23,7 @@ XQDP5  OUTP FP EDP VSS  npn13G2 Nx=4
 XQDP6  OUTP FP EDP VSS  npn13G2 Nx=4
 
 * back-termination 50 ohm a side, rppd, under a common-mode drop from a
-* wide pMOS diode, 0.55 V (fast_cold) to 0.68 V (slow_cold) at 12 mA. The
+* wide pMOS diode, 0.55 V (fast_cold) to 0.67 V (slow_cold) at 12 mA. The
 * diode rather than a resistor sets the output common mode, because its
 * drop stays near a threshold when the tails starve with IREF low or late,
 * so the CML VCE stays near one Vbe there rather than two. It is thin
