@@ -30,7 +30,7 @@ XQDP6  OUTP FP EDP VSS  npn13G2 Nx=4
 * oxide, because no terminal pair sees more than its own drop.
 XRBP   VCM OUTP VSS  rppd w=20u l=3.6u b=0
 XRBN   VCM OUTN VSS  rppd w=20u l=3.6u b=0
-XMCM   VCM VCM VCC VCC  sg13_lv_pmos w=1100u l=0.13u ng=110 as=190.4p ad=187p ps=1158.1u pd=1137.4u
+XMCM   VCM VCM VCC VCC  sg13_lv_pmos w=1100u l=0.13u ng=110 as=190.4p ad=187p ps=1158.1u pd=1137.4u   $ 1.1 mm drops 0.01 to 0.07 V more than the 45 ohm it replaced at 12 mA; 10 um fingers, as the lv card gives wider ones little more current
 
 * RE || CE on rppd and cmim, 12 ohm for A4 = 2 with D = 2. CE is held to
 * 1.5 pF, a zero near 9 GHz, because wcs passives pull both zeros of the

@@ -66,7 +66,7 @@ The macro has the following pins.
      - output
      - CML output into 100 ohm differential, common mode 0.89 V under VCC
        at typ and 0.82 to 1.00 V over the corners and supply ends (op
-       bench, clean-clone sign-off run of commit 5db52ba); OUTP rises
+       bench, extracted core, clean-clone sign-off run of commit 5db52ba); OUTP rises
        with light
    * - IREF
      - VCC
@@ -242,8 +242,8 @@ of the signal, and the transimpedance falls by 13.2 to 13.9 dB, while the
 input's total transconductance, and with it the input pole that the CML
 zero cancels, stays as it is. With GAIN high VBD sits 0.36 V (slow_cold)
 to 0.53 V (slow_hot) under the common-base base, so the divider is off,
-with no reverse bias on its emitters (ac and op benches, clean-clone
-sign-off run of 5db52ba). GAIN switches only bias lines: the sink that
+with no reverse bias on its emitters (ac and op benches, extracted core,
+clean-clone sign-off run of 5db52ba). GAIN switches only bias lines: the sink that
 lowers VBD and the trim DAC's output selector of section 6.1.
 
 GAIN is static. Switch it with the photodiode at any level, then wait for
@@ -266,7 +266,7 @@ currents to the divider bases, each through 150 ohm from VBD, where a code
 moves the split of each input's current. A code is then 4.2 to 7.7 mV at
 the output over the four corners (trim_low bench at slow_hot and fast_cold
 in the clean-clone sign-off run of 5db52ba, make overload at typ and
-slow_cold on a212b8e), because the divider's own area draws spread the low-gain offset
+slow_cold on a212b8e, both with the core extracted), because the divider's own area draws spread the low-gain offset
 about twice as far as the high-gain one (design review R26). Each mode is
 searched and fused on its own. The code is found at 27 C and fused, and
 section 4 gives the offset with either code beside the null held at

@@ -866,8 +866,8 @@ committed bench.
    gain pair's collectors rise nearly to VCC and the CML emitters sit two
    cold Vbe under it, while OUTP and OUTN rise to VCC because the
    back-termination and the 45 ohm common-mode resistor carry almost no
-   current. The reference bench at commit b8a688d (record
-   reference_before_common_mode_diode) gave up to 1.608 V of CML VCE at
+   current. The reference bench at commit b8a688d (extracted core, other
+   blocks schematic, record reference_before_common_mode_diode) gave up to 1.608 V of CML VCE at
    slow_cold and 1.592 V at fast_cold with IREF held at 6 to 8 uA, and
    1.691 V (slow_cold), 1.652 V (fast_cold) and 1.522 V (typ) about 0.7 us
    into a power-up whose IREF ramps after the supplies. The op and stress
@@ -877,7 +877,8 @@ committed bench.
    pMOS diode (sg13_lv_pmos, 1.1 mm in 110 fingers) replaces the
    resistor, and its drop stays near a threshold as the current falls.
    The same bench then gave at most 1.25 V of CML VCE with IREF held from
-   0 to 35 uA and 1.370 V in the power-up (fast_cold), and the output
+   0 to 35 uA and 1.370 V in the power-up (fast_cold; clean-clone sign-off
+   run of 5db52ba, extracted core), and the output
    common mode moved down by 0.03 V (typ) to 0.08 V (slow_cold). The
    next device was the replica XQR, at 1.495 V at slow_cold 73 ns into
    the supply ramp with IREF still at zero: its collector PR rose with VCC
@@ -896,14 +897,15 @@ committed bench.
 
 10.4 Supply operating point lost with 100 fingers
    With the pMOS diode at 1 mm in 100 fingers of 10 um, the supply bench
-   lost an operating point at slow_hot, code 63, in the secant step to
+   (extracted core, ``signoff sim``) lost an operating point at slow_hot, code 63, in the secant step to
    about 82 uA of IOFS: dynamic and true gmin stepping, source stepping
    and the transient last resort all failed. A copy of the deck that
    differed only in control lines converged on the same point, and so did
    90 and 110 fingers of 10 um and 50 fingers of 20 um, so the loss is the
    one of 9.13 and no fault of the device. Fifty fingers of 20 um are no
    cure either: the lv PSP card gives them nearly the drop of 500 um
-   (0.656 V against 0.672 V at 12 mA, typ), while 100 and 200 fingers of
+   (0.656 V against 0.672 V at 12 mA, typ, in a deck of the lone device
+   that is not kept), while 100 and 200 fingers of
    1 mm agree within 1 mV. The diode is 1.1 mm in 110 fingers of 10 um,
    with which every supply point converged at the four corners.
 

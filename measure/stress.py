@@ -141,6 +141,15 @@ def logic_domain(devices, supply=LOGIC_SUPPLY):
     return [device for device in devices if {device.nodes[0], device.nodes[2]} & reached]
 
 
+def split_at_logic_supply(devices):
+    """The thin-oxide devices on the logic supply and those off it; both groups must hold some."""
+    logic = logic_domain(devices)
+    rest = [device for device in devices if device not in logic]
+    if not logic or not rest:
+        raise StressError(f"{len(logic)} thin-oxide devices on {LOGIC_SUPPLY} and {len(rest)} off it; both groups must hold some")
+    return logic, rest
+
+
 def select(devices, models, terminals):
     """Devices of the given models, each checked for its terminal count."""
     chosen = [device for device in devices if device.model in models]
@@ -307,10 +316,7 @@ def run_lv(folder):
     lv_stress_vddl_margin_mv of those on it, judged against the supply as set,
     over the dark and lit transients of the stress bench in both modes."""
     devices = select(flatten([Path(folder) / "run.sp"]), THIN_OXIDE, 4)
-    logic = logic_domain(devices)
-    rest = [device for device in devices if device not in logic]
-    if not logic or not rest:
-        raise StressError(f"{len(logic)} thin-oxide devices on {LOGIC_SUPPLY} and {len(rest)} off it; both groups must hold some")
+    logic, rest = split_at_logic_supply(devices)
     found, over = [], []
     for state in ("dark", "light", "dark_low", "light_low"):
         vectors = read_raw(Path(folder) / f"stress_{state}.raw")
@@ -373,10 +379,7 @@ def run_reference(folder):
     netlist = flatten([Path(folder) / "run.sp"])
     hbts = select(netlist, HBT, 4)
     thin = select(netlist, THIN_OXIDE, 4)
-    logic = logic_domain(thin)
-    rest = [device for device in thin if device not in logic]
-    if not logic or not rest:
-        raise StressError(f"{len(logic)} thin-oxide devices on {LOGIC_SUPPLY} and {len(rest)} off it; both groups must hold some")
+    logic, rest = split_at_logic_supply(thin)
     vce, oxide = [], []
     for run in ("held", "powerup"):
         for state in REFERENCE_STATES:
