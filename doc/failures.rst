@@ -897,15 +897,15 @@ committed bench.
 
 10.4 Supply operating point lost with 100 fingers
    With the pMOS diode at 1 mm in 100 fingers of 10 um, the supply bench
-   (extracted core, ``signoff sim``) lost an operating point at slow_hot, code 63, in the secant step to
-   about 82 uA of IOFS: dynamic and true gmin stepping, source stepping
-   and the transient last resort all failed. A copy of the deck that
-   differed only in control lines converged on the same point, and so did
-   90 and 110 fingers of 10 um and 50 fingers of 20 um, so the loss is the
-   one of 9.13 and no fault of the device. Fifty fingers of 20 um are no
-   cure either: the lv PSP card gives them nearly the drop of 500 um
-   (0.656 V against 0.672 V at 12 mA, typ, in a deck of the lone device
-   that is not kept), while 100 and 200 fingers of
-   1 mm agree within 1 mV. The diode is 1.1 mm in 110 fingers of 10 um,
-   with which every supply point converged at the four corners.
+   (extracted core, ``signoff sim``) lost an operating point at slow_hot,
+   code 63, in the secant step to about 82 uA of IOFS: dynamic and true
+   gmin stepping, source stepping and the transient last resort all
+   failed. A copy of the deck that differed only in control lines
+   converged on the same point, and so did 90 and 110 fingers of 10 um and
+   50 fingers of 20 um, so the loss is the one of 9.13 and no fault of the
+   device. Fifty fingers of 20 um are no cure either: the lv PSP card
+   gives them nearly the drop of 500 um (0.656 V against 0.672 V at 12 mA,
+   typ, in a deck of the lone device that is not kept), while 100 and 200
+   fingers of 1 mm agree within 1 mV. The diode is 1.1 mm in 110 fingers
+   of 10 um, with which every supply point converged at the four corners.
 
