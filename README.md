@@ -126,9 +126,11 @@ the controller's testbench) and start_chain_unreset (by the start chain
 cases).
 
 The whole of that `.ci/run` took 765 s of wall time on eight cores. A
-second clean-clone run, of commit 756a090, which changed only documents,
-model cards, records and a test, gave every row the same figure in 803 s
-of wall time and 82.0 CPU minutes (user time). The 60 trim searches took 42.4 CPU
+later clean-clone run with an empty HOME, of commit 854745b, which
+changed only documents, model cards, records, tests, comments and the
+stress script's structure, gave every row the same figure in 747 s of wall
+time and 73.8 CPU minutes (user time). `make sim` took 1 min 58 s in a
+fresh clone with an empty HOME. The 60 trim searches took 42.4 CPU
 minutes in the run of 5db52ba (1877 s with GAIN high, 666 s with GAIN
 low, as the bench prints them) and the eight eyes about 8 (50 to 70 s
 each), against the 145 minutes that the budget allows them.
